@@ -1,0 +1,50 @@
+# conserve-cell: size, build and sign off the zero-aware 8T SRAM cell.
+#   make setup      the Python venv (.venv) with the project installed
+#   make all        netlists and layouts from the committed sizes/
+#   make sizes      re-size into build/sizes/ (conserve size cell)
+#   make accept     copy build/sizes/*.json into sizes/
+#   make signoff    signoff run signoff/za16x16.toml (only SIGNOFF PASS is signed off)
+#   make test       pytest
+PY      ?= .venv/bin/python
+CONSERVE = PYTHONPATH=src $(PY) -m conserve
+CELLS    = za8t ref6t
+SPEC     = spec/za8t.toml
+
+.PHONY: setup all netlists layouts benches sizes accept signoff test clean
+.DEFAULT_GOAL := all
+
+setup: .venv/.done
+.venv/.done: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install -q --upgrade pip
+	.venv/bin/pip install -q -e .
+	touch $@
+
+all: netlists layouts benches
+
+netlists: $(CELLS:%=build/netlist/%.spice)
+build/netlist/%.spice: sizes/%.json src/conserve/netlist/templates/%.spice.j2 src/conserve/netlist/__init__.py
+	$(CONSERVE) netlist $* --sizes $< --out $@
+
+layouts: $(CELLS:%=build/gds/%.gds)
+build/gds/%.gds: sizes/%.json $(wildcard src/conserve/layout/*.py src/conserve/layout/cells/*.py)
+	$(CONSERVE) layout cell $* --sizes $< --out $@
+
+benches: build/benches/write.spice
+build/benches/write.spice: $(SPEC) src/conserve/benchparams.py
+	$(CONSERVE) bench-params --spec $(SPEC) --out $@
+
+sizes:
+	$(CONSERVE) size cell --vdd 1.2 --spec $(SPEC) --out build/sizes
+
+accept:
+	@for f in build/sizes/*.json; do test -f "$$f" || { echo "nothing to accept: run make sizes"; exit 1; }; cp "$$f" sizes/; echo "accepted $$f"; done
+
+signoff: all
+	signoff run signoff/za16x16.toml
+
+test:
+	PYTHONPATH=src $(PY) -m pytest -q
+
+clean:
+	rm -rf build

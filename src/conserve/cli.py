@@ -1,0 +1,134 @@
+"""The conserve command line. Every generating command writes under build/; `make accept`
+copies accepted outputs into the committed tree. Bad input ends with one error line
+and a non-zero exit, and overwrites nothing."""
+
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import click
+
+from .spec import SpecError
+
+
+def _fail(message: str) -> None:
+    click.echo(f"conserve: error: {message}", err=True)
+    sys.exit(2)
+
+
+@click.group()
+def cli() -> None:
+    """Size, lay out and prove the zero-aware 8T SRAM column."""
+
+
+@cli.group()
+def size() -> None:
+    """Sizing commands."""
+
+
+@size.command("cell")
+@click.option("--vdd", type=float, required=True, help="core supply, V (the spec's)")
+@click.option("--spec", "spec_path", default="spec/za8t.toml", show_default=True)
+@click.option("--out", "out_dir", default="build/sizes", show_default=True)
+def size_cell(vdd: float, spec_path: str, out_dir: str) -> None:
+    """Size za8t and ref6t to the spec; writes OUT/za8t.json and OUT/ref6t.json and their netlists."""
+    from . import spec as specmod
+    from .sizing import cell as sizing
+
+    spec = specmod.load(spec_path)
+    if abs(vdd - spec.vdd) > 1e-9:
+        raise SpecError(f"--vdd {vdd} differs from the spec's supply.vdd {spec.vdd}")
+    sizing.run(spec, Path(out_dir))
+
+
+@cli.command("netlist")
+@click.argument("cell")
+@click.option("--sizes", "sizes_path", default=None, help="default sizes/CELL.json")
+@click.option("--out", "out_path", default=None, help="default build/netlist/CELL.spice")
+def netlist_cmd(cell: str, sizes_path: str | None, out_path: str | None) -> None:
+    """Write the LVS schematic of CELL from its sizes."""
+    from . import netlist
+
+    if cell not in netlist.TOPOLOGY:
+        raise SpecError(f"unknown cell {cell!r}; cells: {', '.join(netlist.TOPOLOGY)}")
+    sizes_path = sizes_path or f"sizes/{cell}.json"
+    made = netlist.write(sizes_path, out_path or f"build/netlist/{cell}.spice")
+    if made != cell:
+        raise SpecError(f"{sizes_path} holds sizes of {made}, not {cell}")
+
+
+@cli.group()
+def layout() -> None:
+    """Layout generators (klayout.db)."""
+
+
+@layout.command("cell")
+@click.argument("cell")
+@click.option("--sizes", "sizes_path", default=None, help="default sizes/CELL.json")
+@click.option("--out", "out_path", default=None, help="default build/gds/CELL.gds")
+def layout_cell(cell: str, sizes_path: str | None, out_path: str | None) -> None:
+    """Draw CELL from its sizes and the kit's rule table."""
+    from .layout import cells as generators
+
+    generators.build(cell, sizes_path or f"sizes/{cell}.json", out_path or f"build/gds/{cell}.gds")
+
+
+@cli.command("bench-params")
+@click.option("--spec", "spec_path", default="spec/za8t.toml", show_default=True)
+@click.option("--out", "out_path", default="build/benches/write.spice", show_default=True)
+def bench_params(spec_path: str, out_path: str) -> None:
+    """Write the write-pulse parameters that every writing bench includes."""
+    from . import benchparams, spec as specmod
+
+    benchparams.write(specmod.load(spec_path), out_path)
+
+
+@cli.command("bench")
+@click.argument("name")
+@click.option("--corner", "corners", default="tt_27", show_default=True, help="corner names, comma separated")
+@click.option("--samples", type=int, default=0, help="mismatch samples at each corner (0: none)")
+@click.option("--seed", type=int, default=1, show_default=True)
+@click.option("--netlist", "netlist_dir", default="build/netlist", show_default=True,
+              help="folder of the cell netlists simulated (schematic by default)")
+@click.option("--jobs", type=int, default=0, help="parallel ngspice runs (0: the cores)")
+def bench_cmd(name: str, corners: str, samples: int, seed: int, netlist_dir: str, jobs: int) -> None:
+    """Run benches/NAME.sp at corners (and samples) and print a table."""
+    from . import sim, spec as specmod
+
+    chosen = [specmod.corner(word) for word in corners.split(",") if word]
+    if not chosen:
+        raise SpecError("--corner names no corner")
+    if samples < 0:
+        raise SpecError("--samples must be 0 or more")
+    table = sim.sweep(name, chosen, samples=samples, seed=seed, netlist_dir=Path(netlist_dir), jobs=jobs or None)
+    click.echo(sim.format_table(table))
+
+
+@cli.command("signoff")
+@click.argument("args", nargs=-1)
+def signoff_cmd(args: tuple) -> None:
+    """Run `signoff run signoff/za16x16.toml`, passing its output and exit status through."""
+    if not shutil.which("signoff"):
+        raise SpecError("the signoff command is not on PATH")
+    sys.exit(subprocess.call(["signoff", "run", "signoff/za16x16.toml", *args]))
+
+
+def main() -> None:
+    try:
+        cli.main(standalone_mode=False)
+    except SpecError as error:
+        _fail(str(error))
+    except click.exceptions.Abort:
+        _fail("aborted")
+    except click.ClickException as error:
+        _fail(error.format_message())
+    except FileNotFoundError as error:
+        _fail(f"missing file or tool: {error.filename or error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,144 @@
+"""Reading spec/za8t.toml: supply, corners, write pulse, targets; and the worst-corner reduction.
+
+Every error here is a SpecError with one line that says what is wrong; the
+command line turns it into one error line and a non-zero exit.
+"""
+
+from __future__ import annotations
+
+import dataclasses
+import math
+import re
+import tomllib
+from pathlib import Path
+
+PROCESSES = ("tt", "ff", "ss", "fs", "sf")
+TEMPERATURES = {"m40": -40.0, "27": 27.0, "125": 125.0}
+
+
+class SpecError(Exception):
+    """A spec, corner or input that can't be used; the message is one line."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+
+
+def corner(name: str, vdd: float = 1.2) -> Corner:
+    """A corner from its name, such as ss_m40 (process ss at -40 C)."""
+    match = re.fullmatch(r"([a-z]{2})_(m40|27|125)", str(name))
+    if not match or match[1] not in PROCESSES:
+        raise SpecError(f"unknown corner {name!r}: a corner is one of {', '.join(PROCESSES)} with _m40, _27 or _125")
+    return Corner(name, match[1], TEMPERATURES[match[2]], vdd)
+
+
+@dataclasses.dataclass(frozen=True)
+class Target:
+    name: str
+    min: float | None
+    max: float | None
+    guard: float
+
+    @property
+    def bound(self) -> float:
+        """The limit moved inward by the guard band: what the sizing aims at."""
+        return self.min + self.guard if self.min is not None else self.max - self.guard
+
+    def margin(self, value: float) -> float:
+        """How far a value lies inside the guarded bound (negative: outside)."""
+        return value - self.bound if self.min is not None else self.bound - value
+
+
+@dataclasses.dataclass(frozen=True)
+class Spec:
+    path: Path
+    vdd: float
+    corners: tuple
+    mc_samples: int
+    mc_corners: tuple
+    write: dict
+    targets: dict
+
+
+WRITE_KEYS = ("pulse_ns", "edge_ps", "ws_lead_ps", "ws_lag_ps", "settle_ns", "assist_vdd")
+TARGET_KEYS = ("hold_snm_mv", "read_snm_mv", "write_trip_0to1_v", "write_trip_1to0_v", "retention_v", "cell_area_ratio")
+
+
+def _number(table: dict, key: str, where: str, low: float = -math.inf, high: float = math.inf) -> float:
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpecError(f"{where}.{key} must be a number, found {value!r}")
+    if not low <= value <= high:
+        raise SpecError(f"{where}.{key} = {value} lies outside {low} .. {high}")
+    return float(value)
+
+
+def load(path: str | Path) -> Spec:
+    """Read and check a spec file; any fault raises SpecError with one line."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpecError(f"cannot read spec {path}: {error.strerror or error}") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"spec {path} is not valid TOML: {error}") from None
+    for section in ("supply", "corners", "write", "targets"):
+        if not isinstance(data.get(section), dict):
+            raise SpecError(f"spec {path} has no [{section}] table")
+    vdd = _number(data["supply"], "vdd", "supply", 0.5, 1.5)
+    names = data["corners"].get("names")
+    if not isinstance(names, list) or not names:
+        raise SpecError("corners.names must be a non-empty list of corner names")
+    corners = tuple(corner(name, vdd) for name in names)
+    if len({c.name for c in corners}) != len(corners):
+        raise SpecError("corners.names lists a corner twice")
+    samples = _number(data["corners"], "mc_samples", "corners", 0, 10000)
+    if samples != int(samples):
+        raise SpecError("corners.mc_samples must be a whole number")
+    mc = data["corners"].get("mc_corners", [])
+    if not isinstance(mc, list):
+        raise SpecError("corners.mc_corners must be a list of corner names")
+    mc_corners = tuple(corner(name, vdd) for name in mc)
+    write = {key: _number(data["write"], key, "write", 0.0, 1e6) for key in WRITE_KEYS}
+    if write["pulse_ns"] <= 0 or write["edge_ps"] <= 0:
+        raise SpecError("write.pulse_ns and write.edge_ps must be above zero")
+    if write["assist_vdd"] > vdd:
+        raise SpecError("write.assist_vdd must not exceed supply.vdd")
+    targets = {}
+    for key in TARGET_KEYS:
+        entry = data["targets"].get(key)
+        if not isinstance(entry, dict) or ("min" in entry) == ("max" in entry):
+            raise SpecError(f"targets.{key} needs exactly one of min or max, and a guard")
+        bound = "min" if "min" in entry else "max"
+        targets[key] = Target(key, _number(entry, "min", f"targets.{key}") if bound == "min" else None,
+                              _number(entry, "max", f"targets.{key}") if bound == "max" else None,
+                              _number(entry, "guard", f"targets.{key}", 0.0))
+    unknown = set(data["targets"]) - set(TARGET_KEYS)
+    if unknown:
+        raise SpecError(f"targets has unknown entries: {', '.join(sorted(unknown))}")
+    return Spec(path, vdd, corners, int(samples), mc_corners, write, targets)
+
+
+def worst(values: dict, sense: str) -> tuple:
+    """The worst (corner, value) of per-corner figures.
+
+    sense "min" means the figure has a lower limit, so the worst is the least
+    value; "max" means an upper limit, so the worst is the greatest. A missing
+    or non-finite value is an error, never skipped.
+    """
+    if sense not in ("min", "max"):
+        raise SpecError(f"sense must be min or max, not {sense!r}")
+    if not values:
+        raise SpecError("no per-corner values to reduce")
+    for name, value in values.items():
+        if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SpecError(f"corner {name} has no finite value ({value!r})")
+    pick = min if sense == "min" else max
+    name = pick(values, key=lambda key: values[key])
+    return name, values[name]
