@@ -37,11 +37,12 @@ def size() -> None:
 def size_cell(vdd: float, spec_path: str, out_dir: str) -> None:
     """Size za8t and ref6t to the spec; writes OUT/za8t.json and OUT/ref6t.json and their netlists."""
     from . import spec as specmod
-    from .sizing import cell as sizing
 
     spec = specmod.load(spec_path)
     if abs(vdd - spec.vdd) > 1e-9:
         raise SpecError(f"--vdd {vdd} differs from the spec's supply.vdd {spec.vdd}")
+    from .sizing import cell as sizing
+
     sizing.run(spec, Path(out_dir))
 
 

@@ -1,0 +1,98 @@
+"""The spec reader and the worst-corner reduction (src/conserve/spec.py)."""
+
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from conserve import spec
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "spec/za8t.toml"
+
+
+def test_default_spec_reads_the_locks_fifteen_corners():
+    s = spec.load(SPEC)
+    assert s.vdd == 1.2
+    assert len(s.corners) == 15
+    assert {c.process for c in s.corners} == {"tt", "ff", "ss", "fs", "sf"}
+    assert {c.temp for c in s.corners} == {-40.0, 27.0, 125.0}
+    assert s.mc_samples == 40
+    assert s.write["pulse_ns"] > 0
+
+
+def test_corner_names():
+    assert spec.corner("ss_m40") == spec.Corner("ss_m40", "ss", -40.0, 1.2)
+    assert spec.corner("fs_125").temp == 125.0
+
+
+@pytest.mark.parametrize("name", ["nokit", "xx", "tt_26", "ts_27", "", "TT_27"])
+def test_unknown_corner_fails(name):
+    with pytest.raises(spec.SpecError, match="unknown corner"):
+        spec.corner(name)
+
+
+def test_missing_spec_fails(tmp_path):
+    with pytest.raises(spec.SpecError, match="cannot read spec"):
+        spec.load(tmp_path / "none.toml")
+
+
+def test_garbled_spec_fails():
+    with pytest.raises(spec.SpecError, match="not valid TOML"):
+        spec.load(ROOT / "tests/cases/garbled_spec.toml")
+
+
+def _edited(tmp_path, old, new):
+    text = SPEC.read_text()
+    assert old in text
+    path = tmp_path / "za8t.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_unknown_corner_in_spec_fails(tmp_path):
+    with pytest.raises(spec.SpecError, match="unknown corner 'nokit'"):
+        spec.load(_edited(tmp_path, '"tt_m40", "tt_27"', '"nokit", "tt_27"'))
+
+
+def test_missing_target_fails(tmp_path):
+    with pytest.raises(spec.SpecError, match="retention_v"):
+        spec.load(_edited(tmp_path, "retention_v = { max = 0.55, guard = 0.05 }", ""))
+
+
+def test_non_number_fails(tmp_path):
+    with pytest.raises(spec.SpecError, match="pulse_ns"):
+        spec.load(_edited(tmp_path, "pulse_ns = 2.0", 'pulse_ns = "two"'))
+
+
+def test_guarded_bound_and_margin():
+    low = spec.Target("hold_snm_mv", 180.0, None, 20.0)
+    assert low.bound == 200.0
+    assert low.margin(201.0) == pytest.approx(1.0)
+    assert low.margin(199.0) == pytest.approx(-1.0)
+    high = spec.Target("write_trip_1to0_v", None, 0.9, 0.03)
+    assert high.bound == pytest.approx(0.87)
+    assert high.margin(0.86) == pytest.approx(0.01)
+    assert high.margin(0.88) == pytest.approx(-0.01)
+
+
+def test_worst_of_a_lower_limit_is_the_least_in_both_orders():
+    assert spec.worst({"ss_m40": 150.0, "tt_27": 300.0}, "min") == ("ss_m40", 150.0)
+    assert spec.worst({"tt_27": 300.0, "ss_m40": 150.0}, "min") == ("ss_m40", 150.0)
+
+
+def test_worst_of_an_upper_limit_is_the_greatest_in_both_orders():
+    assert spec.worst({"ss_m40": 0.95, "ff_125": 0.6}, "max") == ("ss_m40", 0.95)
+    assert spec.worst({"ff_125": 0.6, "ss_m40": 0.95}, "max") == ("ss_m40", 0.95)
+
+
+@pytest.mark.parametrize("values", [{}, {"tt_27": math.nan}, {"tt_27": None}, {"tt_27": "0.5"}])
+def test_worst_refuses_missing_values(values):
+    with pytest.raises(spec.SpecError):
+        spec.worst(values, "min")
+
+
+def test_worst_refuses_an_unknown_sense():
+    with pytest.raises(spec.SpecError):
+        spec.worst({"tt_27": 1.0}, "best")
