@@ -1,4 +1,5 @@
 # conserve-cell: size, build and sign off the zero-aware 8T SRAM cell.
+#   make flow       the main job: setup, sizes (build/sizes), all, signoff
 #   make setup      the Python venv (.venv) with the project installed
 #   make all        netlists and layouts from the committed sizes/
 #   make sizes      re-size into build/sizes/ (conserve size cell)
@@ -10,7 +11,9 @@ CONSERVE = PYTHONPATH=src $(PY) -m conserve
 CELLS    = za8t ref6t
 SPEC     = spec/za8t.toml
 
-.PHONY: setup all netlists layouts benches sizes accept signoff test clean
+flow: setup sizes all signoff
+
+.PHONY: flow setup all netlists layouts benches sizes accept signoff test clean
 .DEFAULT_GOAL := all
 
 setup: .venv/.done
