@@ -138,7 +138,7 @@ def snap(value: int, canvas: Canvas) -> int:
     return int(round(value / grid)) * grid
 
 
-def tie_rows(canvas: Canvas, width: int, height: int) -> dict:
+def tie_rows(canvas: Canvas, width: int, height: int, nwell_x0: int = 0) -> dict:
     """The substrate tie with the VSS rail at the bottom and the well tie with the VDD rail
     at the top. Returns the tie and rail edges that the cell's other parts keep clear of."""
     r = canvas.r
@@ -152,11 +152,11 @@ def tie_rows(canvas: Canvas, width: int, height: int) -> dict:
     # well tie: n+ diffusion inside the NWell by NW_e, the NWell reaching the edge
     n1 = height - r("NW_e")
     n0 = n1 - tie_h
-    canvas.box("Activ.drawing", r("NW_e"), n0, width - r("NW_e"), n1)
+    canvas.box("Activ.drawing", nwell_x0 + r("NW_e"), n0, width - r("NW_e"), n1)
     # contacts along both ties, at the contact spacing, centred in the cell
     pitch = cnt + r("Cnt_b")
     for lo, hi, y in ((half_act, width - half_act, p0 + enc + cnt // 2),
-                      (r("NW_e"), width - r("NW_e"), n0 + enc + cnt // 2)):
+                      (nwell_x0 + r("NW_e"), width - r("NW_e"), n0 + enc + cnt // 2)):
         count = max(1, (hi - lo - 2 * enc - cnt) // pitch + 1)
         span = (count - 1) * pitch
         start = (lo + hi) // 2 - span // 2
