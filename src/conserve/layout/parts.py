@@ -159,7 +159,7 @@ def tie_rows(canvas: Canvas, width: int, height: int, nwell_x0: int = 0) -> dict
                       (nwell_x0 + r("NW_e"), width - r("NW_e"), n0 + enc + cnt // 2)):
         count = max(1, (hi - lo - 2 * enc - cnt) // pitch + 1)
         span = (count - 1) * pitch
-        start = (lo + hi) // 2 - span // 2
+        start = snap((lo + hi) // 2 - span // 2, canvas)
         for k in range(count):
             canvas.contact(start + k * pitch, y)
     # rails: Metal1 from the edge over the tie contacts (they merge with the neighbour's)

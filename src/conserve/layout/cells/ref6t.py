@@ -104,8 +104,14 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
     nwell_bottom = pb - r("NW_c")
     canvas.box("NWell.drawing", 0, nwell_bottom, width, height)
     pleft, pright = xqp - hc - cenc, xqbp + hc + cenc
-    canvas.box("pSD.drawing", pleft - r("pSD_c"), pb - r("pSD_i"), pright + r("pSD_c"),
-               max(pt + r("pSD_c"), pgate_top + r("pSD_i")))
+    # the PMOS pSD; where it comes nearer the edge than half the pSD spacing it runs to the
+    # edge, so that it merges with the mirrored neighbour's instead of facing it
+    psd_x0, psd_x1 = pleft - r("pSD_c"), pright + r("pSD_c")
+    if psd_x0 < -(-r("pSD_b") // 2):
+        psd_x0 = 0
+    if width - psd_x1 < -(-r("pSD_b") // 2):
+        psd_x1 = width
+    canvas.box("pSD.drawing", psd_x0, pb - r("pSD_i"), psd_x1, max(pt + r("pSD_c"), pgate_top + r("pSD_i")))
 
     # ---- diffusion strips and contacts -------------------------------------------------
     ncon = nstrip.draw(canvas, nb)
@@ -127,8 +133,10 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
     canvas.box("GatPoly.drawing", xn1 - hpoly, route - penc, xn1 + hpoly, route + cnt + penc)
     canvas.contact(xn1, y_cqb)
     # N2/P2 (gate net Q): contact in the gap, left of the QB strap
-    vpoly(xn2, ln2, nb - gat_c, pb - gat_c)
-    vpoly(xn2, lp2, pb - gat_c, pt + gat_c)
+    # N2 at its own length up to the gap contact's pad, P2's length from there up (no notch
+    # between the pad and a widening below the PMOS)
+    vpoly(xn2, ln2, nb - gat_c, a)
+    vpoly(xn2, lp2, a, pt + gat_c)
     qb_strap_l = min(xqb, xqbp) - hc
     xcq = min(xn2, qb_strap_l - m1s - hc)
     y_cq = a + hc

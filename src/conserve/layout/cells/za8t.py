@@ -66,7 +66,15 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
     nstrip = Strip([("c", "BLB"), ("g", "RB", w["RB"], ln["RB"]), ("c", "QB"), ("g", "N2", w["N2"], ln["N2"]),
                     ("u", "T"), ("g", "N3", w["N3"], ln["N3"]), ("c", "VSS"), ("g", "N1", w["N1"], ln["N1"]),
                     ("c", "Q"), ("g", "RA", w["RA"], ln["RA"]), ("c", "BL")])
+    # WWL contact right of the column (clear of N4's BLB landing); N2/P2's poly keeps clear of it
+    xc4 = snap_up(max(col_x1 + pcnt_act + hc, col_x1 + gat_d + hpoly,
+                      col_xc + hv1pad + m1s + m1end + hc), grid)
+    n2_min_left = xc4 + hpoly + gat_b
     nstrip.place(canvas, col_xc)
+    n2_left = nstrip.centre("N2") - ln["N2"] // 2
+    if n2_left < n2_min_left:
+        pitch = nstrip.centre("N2") - nstrip.centre("RB") + (n2_min_left - n2_left)
+        nstrip.place(canvas, col_xc, {("RB", "N2"): snap_up(pitch, grid)})
     if nstrip.left(canvas) < act_s // 2:
         raise ValueError("za8t: the NMOS strip does not fit beside the left edge")
     x = {name: nstrip.centre(name) for name in ("RB", "N2", "N3", "N1", "RA")}
@@ -77,6 +85,10 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
                     ("c", "Q")])
     p_left = col_x1 + nw_sep
     pstrip.place(canvas, p_left + cenc + hc)
+    p2_left = pstrip.x[1] - ln["P2"] // 2
+    if p2_left < n2_min_left:
+        p_left = snap_up(p_left + n2_min_left - p2_left, grid)
+        pstrip.place(canvas, p_left + cenc + hc)
     xqbp, xp2, xvdd, xp1, xqp = (pstrip.x[i] for i in range(5))
     p_right = pstrip.right(canvas)
     width = max(nstrip.right(canvas) + act_s // 2, p_right + r("NW_c"))
@@ -132,7 +144,16 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
                      pgate_top + r("pSD_i") + r("pSD_d1")), grid)
 
     # ---- N4's column: QB' at the bottom, BLB' at the top -------------------------------------------
-    strip_blb_top = nb + nstrip.contact_h(canvas, 0)
+    strip_blb_top = nb
+    for index, item in enumerate(nstrip.items):
+        if item[0] == "c":
+            x_lo, top = nstrip.x[index] - hc - cenc, nb + nstrip.contact_h(canvas, index)
+        elif item[0] == "g":
+            x_lo, top = nstrip.x[index - 1], nb + item[2]
+        else:
+            continue
+        if x_lo < col_x1 + act_s:
+            strip_blb_top = max(strip_blb_top, top)
     rb_top_endcap = nb + w["RB"] + gat_c
     col_y0 = snap_up(max(strip_blb_top + act_s,
                          rb_top_endcap + gat_d if x["RB"] - ln["RB"] // 2 - col_x1 < gat_d else 0), grid)
@@ -148,8 +169,14 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
     nwell_x0 = p_left - r("NW_c")
     ties = tie_rows(canvas, width, height, nwell_x0)
     canvas.box("NWell.drawing", nwell_x0, pb - r("NW_c"), width, height)
-    canvas.box("pSD.drawing", pstrip.left(canvas) - r("pSD_c"), pb - r("pSD_i"), p_right + r("pSD_c"),
-               max(pt + r("pSD_c"), pgate_top + r("pSD_i")))
+    # the PMOS pSD; where it comes nearer the edge than half the pSD spacing it runs to the
+    # edge, so that it merges with the mirrored neighbour's instead of facing it
+    psd_x0, psd_x1 = pstrip.left(canvas) - r("pSD_c"), p_right + r("pSD_c")
+    if psd_x0 < -(-r("pSD_b") // 2):
+        psd_x0 = 0
+    if width - psd_x1 < -(-r("pSD_b") // 2):
+        psd_x1 = width
+    canvas.box("pSD.drawing", psd_x0, pb - r("pSD_i"), psd_x1, max(pt + r("pSD_c"), pgate_top + r("pSD_i")))
 
     # ---- diffusion ------------------------------------------------------------------------------------
     nstrip.draw(canvas, nb)
@@ -190,8 +217,6 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
     vpoly(xp2, ln["P2"], br_y0, route - penc)
     canvas.box("GatPoly.drawing", xp2 - hpoly, route - penc, xp2 + hpoly, route + cnt + penc)
     canvas.contact(xp2, route + hc)
-    # N4: horizontal gate from the left edge to its contact right of the column
-    xc4 = snap_up(max(col_x1 + pcnt_act + hc, col_x1 + gat_d + hpoly), grid)
 
     # ---- Metal1 / Metal2 / Metal3 -----------------------------------------------------------------
     m1, m2, m3 = "Metal1.drawing", "Metal2.drawing", "Metal3.drawing"
@@ -217,15 +242,15 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
     # QB strap: from the strip's QB along the strip to below the PMOS QB, then up to the route level
     strip_m1_top = y_cnt_n + hc + m1end
     canvas.box(m1, xqb - hc, y_cnt_n - hc - m1end, xqb + hc, strip_m1_top)
-    canvas.box(m1, min(xqb, xqbp) - hc, y_cnt_n - hc, max(xqb, xqbp) + hc, y_cnt_n + hc)
-    canvas.box(m1, xqbp - hc, y_cnt_n - hc, xqbp + hc, y_cnt_p + hc + m1end)
+    canvas.box(m1, min(xqb, xqbp) - hc, y_cnt_n - hc - m1end, max(xqb, xqbp) + hc, strip_m1_top)
+    canvas.box(m1, xqbp - hc, y_cnt_n - hc - m1end, xqbp + hc, y_cnt_p + hc + m1end)
     canvas.box(m1, col_xc - hc - m1end, qb4_y0, xqbp + hc, qb4_y1)
     # QB track in the gap to the gate contact of N1/P1 (tall landing on the contact)
     canvas.box(m1, xqbp - hc, a, xcqb + hc, a + cnt)
     canvas.box(m1, xcqb - hc, a - m1end, xcqb + hc, tall_top)
     # Q strap: up from the strip's Q, across to the PMOS Q at the contact row, up to the route
     canvas.box(m1, xq - hc, y_cnt_n - hc - m1end, xq + hc, y_cnt_p + hc)
-    canvas.box(m1, min(xq, xqp) - hc, y_cnt_p - hc, max(xq, xqp) + hc, y_cnt_p + hc)
+    canvas.box(m1, min(xq, xqp) - hc, y_cnt_p - hc - m1end, max(xq, xqp) + hc, y_cnt_p + hc)
     canvas.box(m1, xqp - hc, y_cnt_p - hc - m1end, xqp + hc, route + cnt)
     canvas.box(m1, xp2 - hc - m1end, route, xqp + hc, route + cnt)
     # VSS: landing with Via1 on the strip's VSS; Metal2 down to the rail
@@ -250,6 +275,12 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
         """Metal1 from the contact at (xc, yc) to Via1 at (xv, yc), Metal2 up to y_line, Via2 there."""
         lo_x = min(xc - hc - m1end, xv - v1 // 2 - v1end)
         hi_x = max(xc + hc + m1end, xv + v1 // 2 + v1end)
+        need = snap_up(-(-m1_area // (2 * hv1pad)), grid)
+        if hi_x - lo_x < need:                      # grow away from the via, toward the contact
+            if xc >= xv:
+                hi_x = lo_x + need
+            else:
+                lo_x = hi_x - need
         canvas.box(m1, lo_x, yc - hv1pad, hi_x, yc + hv1pad)
         canvas.via1(xv, yc)
         y0 = min(yc, y_line) - v1 // 2 - m2end
@@ -271,10 +302,8 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
     # WWL: contact right of N4's column, above N4's QB' track, landing and Via1 clear of the BLB line
     y_c4 = snap_up(max(y_n4, qb4_y1 + m1s + m1end + hc), grid)
     xv4 = max(xc4, m2_left)
-    b4_right = b4[2]
-    if xc4 - hc - m1end - b4_right < m1s:
-        xc4 = b4_right + m1s + m1end + hc
-        xv4 = max(xc4, m2_left)
+    if xc4 - hc - m1end - b4[2] < m1s:
+        raise ValueError("za8t: the WWL contact is too close to N4's BLB landing")
     canvas.box("GatPoly.drawing", 0, y_n4 - ln["N4"] // 2, xc4 + hpoly, y_n4 + ln["N4"] // 2)
     canvas.box("GatPoly.drawing", xc4 - hpoly, min(y_n4 - ln["N4"] // 2, y_c4 - hpoly), xc4 + hpoly, y_c4 + hpoly)
     canvas.contact(xc4, y_c4)
