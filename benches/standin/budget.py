@@ -1,0 +1,354 @@
+"""The stand-in tile's simulation budget: step-size convergence, cost per simulated ns, CI estimate.
+
+Runs the decks of benches/standin/array16x16.py, each in its own folder under
+build/standin/runs/, one ngspice thread, pinned with `taskset -c CORES`, at most
+two processes at a time; reads each run's printed figures and ngspice's rusage
+report, and the run's own CPU time (user + system, from wait4).
+
+  converge  read at each --corners and --steps; the split at each fixed time after
+            RWL rises is compared with the finest step's; the chosen step is the
+            largest whose splits all lie within --tol (1 %) of the finest step's.
+  cost      --repeats runs of each deck (read and write, with and without wire RC,
+            at each --steps), one at a time, pinned to one core (--core).
+  pair      two runs of the same deck side by side, both pinned to --cores (2 cores).
+  estimate  CPU-minutes of the tile benches from the counts of architecture section 9,
+            from a cost run's figures (results in build/standin/results.json).
+
+Run from the project root: PYTHONPATH=src .venv/bin/python benches/standin/budget.py converge
+Errors end with one line on stderr and exit 1; results.json is rewritten only whole.
+"""
+
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import re
+import statistics
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "src"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import array16x16 as standin  # noqa: E402
+from conserve.sim import spiceinit  # noqa: E402
+from conserve.spec import SpecError, load as load_spec  # noqa: E402
+
+RUNS = ROOT / "build/standin/runs"
+RESULTS = ROOT / "build/standin/results.json"
+_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such command|"
+                    r"Unable to open input file|^Undefined parameter|Too (few|many) parameters for subcircuit")
+_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+_RUSAGE = {"elapsed_s": "Total elapsed time (seconds)", "expand_s": "Subckt and Param expansion time",
+           "parse_s": "Netlist parsing time", "load_s": "Netlist loading time",
+           "analysis_s": "Total analysis time (seconds)", "tran_s": "Transient analysis time",
+           "points": "Transient timepoints", "rejected": "Rejected timepoints", "equations": "Circuit Equations"}
+
+# Tile benches of architecture section 9 (DR5): runs implied by the lock, and the
+# short deck of each, in simulated ns, as multiples of this stand-in's read and
+# write (plan, not measured): swing one read; energy two writes on each of two
+# tiles (the 6T tile counted as 6/8 of the za8t array); sequence one write on
+# each of rows 0 and 15; access one read; march 32 cycles of one write each.
+BENCHES = {
+    "swing": {"runs": 135, "reads": 1, "writes": 0, "tiles": 1.0},
+    "energy": {"runs": 55, "reads": 0, "writes": 2, "tiles": 1.75},
+    "sequence": {"runs": 15, "reads": 0, "writes": 2, "tiles": 1.0},
+    "access": {"runs": 15, "reads": 1, "writes": 0, "tiles": 1.0},
+    "march": {"runs": 5, "reads": 0, "writes": 32, "tiles": 1.0},
+}
+PERIPHERY = 1.2   # the tile's periphery (sense amplifiers, drivers, buffers) over the bare array: an assumption
+
+
+class BudgetError(SpecError):
+    """A run or a result that can't be used; one line."""
+
+
+def parse_log(text: str) -> dict:
+    """Figures (name = number) and ngspice's rusage report of one run; any ngspice error fails."""
+    bad = [line.strip() for line in text.splitlines() if _ERROR.search(line)]
+    if bad:
+        raise BudgetError(f"ngspice reported: {bad[0]}")
+    figures: dict = {}
+    for line in text.splitlines():
+        match = _FIGURE.match(line)
+        if match:
+            if match[1] in figures:
+                raise BudgetError(f"figure {match[1]} printed twice")
+            figures[match[1]] = float(match[2])
+        elif re.match(r"^\s*\w+\s*=\s*$", line):
+            raise BudgetError(f"figure {line.split('=')[0].strip()} printed without a value")
+    usage = {}
+    for key, label in _RUSAGE.items():
+        match = re.search(rf"^{re.escape(label)}\s*=\s*([0-9.eE+-]+)", text, re.M)
+        if not match:
+            raise BudgetError(f"no '{label}' in the ngspice report")
+        usage[key] = float(match[1])
+    if "sim_ns" not in figures or not figures["sim_ns"] > 0:
+        raise BudgetError("the run printed no simulated length (sim_ns)")
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BudgetError(f"figure {name} is not a number")
+    return {"figures": figures, "usage": usage}
+
+
+def relative_error(coarse: float, fine: float) -> float:
+    if not (math.isfinite(coarse) and math.isfinite(fine)) or fine == 0:
+        raise BudgetError(f"can't compare {coarse} with {fine}")
+    return abs(coarse - fine) / abs(fine)
+
+
+def choose_step(splits: dict, tol: float = 0.01) -> tuple:
+    """(chosen step, {step: worst relative error}) from {step_ps: {figure: value}}.
+
+    The finest step is the reference; the chosen step is the largest whose figures
+    all lie within tol of the reference's (the reference itself if none does).
+    """
+    if len(splits) < 2:
+        raise BudgetError("a convergence check needs at least two steps")
+    fine = min(splits)
+    reference = splits[fine]
+    if not reference:
+        raise BudgetError(f"no figures at the finest step {fine:g} ps")
+    worst = {}
+    for step, figures in splits.items():
+        if set(figures) != set(reference):
+            raise BudgetError(f"the {step:g} ps run has other figures than the {fine:g} ps run")
+        worst[step] = max(relative_error(figures[k], reference[k]) for k in reference)
+    passing = [step for step in splits if worst[step] <= tol]
+    return max(passing), worst
+
+
+def run_deck(name: str, cores: str, **deck_args) -> subprocess.Popen:
+    """Write a run's deck and .spiceinit in its own folder and start ngspice pinned to cores."""
+    folder = RUNS / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "deck.sp").write_text(standin.deck(**deck_args))
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    log = open(folder / "run.log", "w")
+    proc = subprocess.Popen(["taskset", "-c", cores, "ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                            stdout=log, stderr=subprocess.STDOUT)
+    proc.folder, proc.started, proc.logfile = folder, time.monotonic(), log
+    return proc
+
+
+def finish(proc: subprocess.Popen) -> dict:
+    """Wait for a run; its figures, ngspice's report and its own wall and CPU time."""
+    _, status, usage = os.wait4(proc.pid, 0)
+    wall = time.monotonic() - proc.started
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    proc.logfile.close()
+    text = (proc.folder / "run.log").read_text()
+    if proc.returncode:
+        raise BudgetError(f"ngspice exit {proc.returncode}; see {proc.folder}/run.log")
+    try:
+        result = parse_log(text)
+    except BudgetError as error:
+        raise BudgetError(f"{error}; see {proc.folder}/run.log") from None
+    result.update(wall_s=wall, cpu_s=usage.ru_utime + usage.ru_stime, folder=str(proc.folder.relative_to(ROOT)),
+                  load=os.getloadavg()[0])
+    return result
+
+
+class Context:
+    def __init__(self, args):
+        self.spec = load_spec(args.spec)
+        self.cell = args.cell.resolve()
+        self.wires = None
+
+    def deck_args(self, bench, corner, step, rc=True, seed=None, solver="sparse", marks=False):
+        if not self.cell.is_file():
+            raise BudgetError(f"no cell netlist {self.cell}: run `make netlists`")
+        if rc and self.wires is None:
+            self.wires = standin.wire_values()
+        r_bl, c_bl, r_wl, c_wl, notes = self.wires if rc else (0.0, 0.0, 0.0, 0.0, "")
+        return dict(bench=bench, corner_name=corner, step_ps=step, rc=rc, seed=seed, cell_netlist=self.cell,
+                    write=self.spec.write, r_bl=r_bl, c_bl=c_bl, r_wl=r_wl, c_wl=c_wl, values=notes, solver=solver, marks=marks)
+
+
+def save_results(update: dict) -> dict:
+    data = {}
+    if RESULTS.exists():
+        try:
+            data = json.loads(RESULTS.read_text())
+        except json.JSONDecodeError as error:
+            raise BudgetError(f"{RESULTS} is not valid JSON ({error.msg}); remove it to start again") from None
+    data.update(update)
+    standin.write_atomic(RESULTS, json.dumps(data, indent=1, sort_keys=True) + "\n")
+    return data
+
+
+def name_of(bench, corner, step, rc, seed=None, solver="sparse", tag="", marks=False):
+    return (f"{bench}_{corner}_{step:g}ps_{'rc' if rc else 'bare'}_{solver}" + ("_marks" if marks and bench == "read" else "")
+            + (f"_s{seed}" if seed else "") + tag)
+
+
+def compared(bench: str, figures: dict, until_ps: int) -> dict:
+    """The figures that a convergence check compares: the read's splits up to until_ps after
+    RWL rises, or the write's flip times (WWL start to Q at half supply)."""
+    if bench == "read":
+        picked = {k: v for k, v in figures.items() if re.fullmatch(r"split[01]_\d+ps_mv", k)
+                  and int(re.search(r"_(\d+)ps", k)[1]) <= until_ps}
+    else:
+        picked = {k: v for k, v in figures.items() if k in ("flip10_ps", "flip01_ps")}
+    if not picked:
+        raise BudgetError(f"the {bench} run printed none of the figures that the check compares")
+    return picked
+
+
+def cmd_converge(ctx, args) -> int:
+    out = {}
+    for corner in args.corners.split(","):
+        splits = {}
+        for step in sorted((float(s) for s in args.steps.split(",")), reverse=True):
+            name = name_of(args.bench, corner, step, True, solver=args.solver, marks=args.marks)
+            result = finish(run_deck(name, args.core, **ctx.deck_args(args.bench, corner, step, solver=args.solver,
+                                                                      marks=args.marks)))
+            splits[step] = compared(args.bench, result["figures"], args.until_ps)
+            print(f"{args.bench} {corner} {step:g} ps: {result['usage']['points']:g} points; "
+                  + " ".join(f"{k}={v:.5g}" for k, v in sorted(splits[step].items())), flush=True)
+        chosen, worst = choose_step(splits, args.tol)
+        for step in sorted(worst, reverse=True):
+            print(f"{args.bench} {corner} {step:g} ps: worst error against {min(splits):g} ps {100 * worst[step]:.3f} %")
+        print(f"{args.bench} {corner}: chosen step {chosen:g} ps (tol {100 * args.tol:g} %)")
+        out[corner] = {"figures": {f"{k:g}": v for k, v in splits.items()},
+                       "worst_error": {f"{k:g}": v for k, v in worst.items()}, "chosen_ps": chosen}
+    key = f"converge_{args.bench}_{args.solver}{'_marks' if args.marks else ''}_{args.steps.replace(',', '_')}"
+    save_results({key: out})
+    return 0
+
+
+def cmd_cost(ctx, args) -> int:
+    rows = {}
+    benches = args.benches.split(",")
+    for step in (float(s) for s in args.steps.split(",")):
+        for bench in benches:
+            for rc in ((True, False) if args.rc == "both" else (args.rc == "rc",)):
+                runs = []
+                for repeat in range(args.repeats):
+                    name = name_of(bench, args.corner, step, rc, args.seed, args.solver, f"_r{repeat}", args.marks)
+                    runs.append(finish(run_deck(name, args.core, **ctx.deck_args(bench, args.corner, step, rc,
+                                                                                   args.seed, args.solver, args.marks))))
+                key = name_of(bench, args.corner, step, rc, args.seed, args.solver, marks=args.marks)
+                rows[key] = summary(runs)
+                print(format_row(key, rows[key]), flush=True)
+    save_results({f"cost_{k}": v for k, v in rows.items()})
+    return 0
+
+
+def summary(runs: list) -> dict:
+    """Median and least of each run's times; per simulated ns from ngspice's transient time."""
+    sim_ns = runs[0]["figures"]["sim_ns"]
+    out = {"sim_ns": sim_ns, "runs": len(runs), "points": runs[0]["usage"]["points"],
+           "equations": runs[0]["usage"]["equations"], "figures": runs[0]["figures"],
+           "load": [r["load"] for r in runs], "folders": [r["folder"] for r in runs]}
+    for key, values in (("cpu_s", [r["cpu_s"] for r in runs]), ("wall_s", [r["wall_s"] for r in runs]),
+                        ("tran_s", [r["usage"]["tran_s"] for r in runs]),
+                        ("setup_s", [r["cpu_s"] - r["usage"]["tran_s"] for r in runs])):
+        out[key] = {"median": statistics.median(values), "min": min(values), "all": values}
+    out["tran_s_per_ns"] = out["tran_s"]["median"] / sim_ns
+    return out
+
+
+def format_row(key: str, row: dict) -> str:
+    return (f"{key}: sim {row['sim_ns']:g} ns, points {row['points']:g}, cpu {row['cpu_s']['median']:.2f} s "
+            f"(min {row['cpu_s']['min']:.2f}), wall {row['wall_s']['median']:.2f} s, transient "
+            f"{row['tran_s']['median']:.2f} s = {row['tran_s_per_ns']:.3f} s/ns, setup {row['setup_s']['median']:.2f} s, "
+            f"load {' '.join(f'{v:.1f}' for v in row['load'])}")
+
+
+def cmd_pair(ctx, args) -> int:
+    rows = {}
+    for bench in args.benches.split(","):
+        for repeat in range(args.repeats):
+            procs = [run_deck(name_of(bench, args.corner, args.step, True, solver=args.solver, tag=f"_pair{repeat}{side}"),
+                              args.cores, **ctx.deck_args(bench, args.corner, args.step, True, solver=args.solver))
+                     for side in "ab"]
+            results = [finish(p) for p in procs]
+            rows.setdefault(bench, []).extend(results)
+        key = name_of(bench, args.corner, args.step, True, solver=args.solver, tag="_pair")
+        row = summary(rows[bench])
+        save_results({f"pair_{key}": row})
+        print(format_row(key, row) + f" (two at a time on cores {args.cores})", flush=True)
+    return 0
+
+
+def estimate(read: dict, write: dict, benches: dict = BENCHES, periphery: float = PERIPHERY) -> dict:
+    """CPU-seconds of each tile bench from the read and write runs' (setup_s, tran_s_per_ns, sim_ns)."""
+    out = {}
+    for name, b in benches.items():
+        if b["runs"] < 0 or b["reads"] < 0 or b["writes"] < 0 or b["tiles"] <= 0:
+            raise BudgetError(f"bench {name} has a negative count")
+        sim_ns = b["reads"] * read["sim_ns"] + b["writes"] * write["sim_ns"]
+        per_ns = (b["reads"] * read["sim_ns"] * read["tran_s_per_ns"] +
+                  b["writes"] * write["sim_ns"] * write["tran_s_per_ns"]) / sim_ns
+        setup = max(read["setup_s"] if b["reads"] else 0.0, write["setup_s"] if b["writes"] else 0.0)
+        one = b["tiles"] * periphery * (setup + per_ns * sim_ns)
+        out[name] = {"runs": b["runs"], "sim_ns": sim_ns, "run_s": one, "cpu_min": b["runs"] * one / 60}
+    out["total_cpu_min"] = sum(v["cpu_min"] for v in out.values() if isinstance(v, dict))
+    return out
+
+
+def cmd_estimate(ctx, args) -> int:
+    data = json.loads(RESULTS.read_text()) if RESULTS.exists() else {}
+    picks = {}
+    for bench in ("read", "write"):
+        key = f"cost_{name_of(bench, args.corner, args.step, True, solver=args.solver)}"
+        if key not in data:
+            raise BudgetError(f"no {key} in {RESULTS}: run `budget.py cost` at {args.step:g} ps first")
+        row = data[key]
+        picks[bench] = {"sim_ns": row["sim_ns"], "tran_s_per_ns": row["tran_s_per_ns"],
+                        "setup_s": row["setup_s"]["median"]}
+    result = estimate(picks["read"], picks["write"])
+    for name in BENCHES:
+        r = result[name]
+        print(f"{name}: {r['runs']} runs x {r['sim_ns']:.3g} ns, {r['run_s']:.1f} s a run, {r['cpu_min']:.1f} CPU-min")
+    total = result["total_cpu_min"]
+    print(f"tile benches: {total:.1f} CPU-min; on 2 cores {total / 2:.1f} min (ideal sharing)")
+    save_results({f"estimate_{args.solver}_{args.step:g}ps": {"inputs": picks, "result": result,
+                                                              "periphery": PERIPHERY}})
+    return 0
+
+
+def main(argv: list | None = None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("command", choices=("converge", "cost", "pair", "estimate"))
+    parser.add_argument("--corners", default="tt_27,ss_m40")
+    parser.add_argument("--corner", default="tt_27")
+    parser.add_argument("--steps", default="100,50,20")
+    parser.add_argument("--step", type=float, default=100.0)
+    parser.add_argument("--until-ps", type=int, default=500, help="splits compared up to this long after RWL rises")
+    parser.add_argument("--tol", type=float, default=0.01)
+    parser.add_argument("--benches", default="read,write")
+    parser.add_argument("--bench", default="read", choices=("read", "write"), help="the deck of converge")
+    parser.add_argument("--rc", default="both", choices=("both", "rc", "bare"))
+    parser.add_argument("--seed", type=int, default=None)
+    parser.add_argument("--marks", action="store_true", help="read decks with timepoints at the read instants")
+    parser.add_argument("--solver", default="sparse")
+    parser.add_argument("--repeats", type=int, default=3)
+    parser.add_argument("--core", default="6", help="the one core of single runs")
+    parser.add_argument("--cores", default="6,7", help="the two cores of paired runs")
+    parser.add_argument("--cell", type=Path, default=ROOT / "build/netlist/za8t.spice")
+    parser.add_argument("--spec", type=Path, default=ROOT / "spec/za8t.toml")
+    args = parser.parse_args(argv)
+    try:
+        if args.command != "pair" and "," in args.core:
+            raise BudgetError("--core names one core")
+        if len(args.cores.split(",")) != 2:
+            raise BudgetError("--cores names two cores")
+        ctx = Context(args)
+        return {"converge": cmd_converge, "cost": cmd_cost, "pair": cmd_pair, "estimate": cmd_estimate}[
+            args.command](ctx, args)
+    except (SpecError, OSError, subprocess.SubprocessError) as error:
+        print(f"budget: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
