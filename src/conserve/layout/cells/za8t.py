@@ -333,4 +333,7 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
     canvas.pin("Metal1", "VDD", ties["vdd_rail"])
     canvas.text("Metal1.text", "Q", xq, (y_cnt_n + y_cnt_p) // 2)
     canvas.text("Metal1.text", "QB", xqbp, (qb4_y0 + qb4_y1) // 2)
+    # T has no metal (uncontacted diffusion between N3 and N2): its label sits on the
+    # diffusion drawing layer, which Magic reads as a label of that diffusion
+    canvas.text("Activ.drawing", "T", nstrip.x[4], nb + min(w["N2"], w["N3"]) // 2)
     return {"width": width, "height": height}

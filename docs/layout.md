@@ -90,8 +90,8 @@ coupling; the PMOS strip in the NWell; an upper band; the well tie with the VDD 
 - Ports are labelled in the top cell on the kit's pin and text layers that Magic reads as
   ports (`Metal1.pin`/`Metal1.text` 8/2, 8/25; Metal2 10/2, 10/25; Metal3 30/2, 30/25), the
   way the kit's standard cells mark theirs. Q and QB carry text labels on Metal1. T has no
-  metal (its diffusion is not contacted), so it carries no label; signoff's extraction
-  names it `t` from the schematic.
+  metal (its diffusion is not contacted); its text label sits on the diffusion drawing layer
+  (Activ 1/0), which Magic's cifin reads as a diffusion label. drc and lvs pass with it.
 
 ## Tie scheme (design review DR4)
 
