@@ -37,8 +37,10 @@ class Strip:
 
     def place(self, canvas: Canvas, x_first: int, min_pitch: dict | None = None) -> None:
         """Place from the first terminal's centre. min_pitch[(gate_a, gate_b)] can widen the
-        centre distance between two consecutive gates (to align wider poly above them);
-        the terminal between them stays centred."""
+        centre distance between two consecutive gates (to align wider poly above them).
+        Gate centres keep half() of their length on either side, so edges stay on the grid."""
+        if half(canvas.rules.grid_nm * 2) != canvas.rules.grid_nm:
+            raise ValueError("the kit's grid differs from the generators' 5 nm")
         gat_b, act_c = canvas.r("Gat_b"), canvas.r("Act_c")
         min_pitch = min_pitch or {}
         items = self.items
@@ -47,29 +49,31 @@ class Strip:
         while i < len(items):
             kind = items[i][0]
             if kind == "g":                      # gate after a contacted terminal
-                self.x[i] = self.x[i - 1] + gate_offset(canvas, items[i][2], self.contact_h(canvas, i - 1)) + items[i][3] // 2
+                self.x[i] = self.x[i - 1] + gate_offset(canvas, items[i][2], self.contact_h(canvas, i - 1)) + half(items[i][3])
                 i += 1
             elif kind == "c":                    # contacted terminal after a gate
                 gate = items[i - 1]
                 h = self.contact_h(canvas, i)
-                self.x[i] = self.x[i - 1] + gate[3] // 2 + gate_offset(canvas, gate[2], h)
+                self.x[i] = self.x[i - 1] + half(gate[3]) + gate_offset(canvas, gate[2], h)
                 nxt = items[i + 1] if i + 1 < len(items) else None
                 if nxt is not None and nxt[0] == "g" and (gate[1], nxt[1]) in min_pitch:
-                    natural = self.x[i] + gate_offset(canvas, nxt[2], h) + nxt[3] // 2
-                    wanted = self.x[i - 1] + min_pitch[(gate[1], nxt[1])]
+                    natural = self.x[i] + gate_offset(canvas, nxt[2], h) + half(nxt[3])
+                    wanted = snap_up(self.x[i - 1] + min_pitch[(gate[1], nxt[1])], canvas.rules.grid_nm)
                     if wanted > natural:
+                        # the contact stays at its own distance from the gate before it
                         self.x[i + 1] = wanted
-                        self.x[i] = snap(self.x[i - 1] + (wanted - self.x[i - 1]) // 2, canvas)
                         i += 2
                         continue
                 i += 1
             elif kind == "u":                    # uncontacted: gate to gate at the poly spacing
                 before, after = items[i - 1], items[i + 1]
                 gap = gat_b if before[2] == after[2] else 2 * act_c
-                natural = self.x[i - 1] + before[3] // 2 + gap + after[3] // 2
+                right = self.x[i - 1] + half(before[3])
+                natural = right + gap + half(after[3])
                 wanted = self.x[i - 1] + min_pitch.get((before[1], after[1]), 0)
-                self.x[i + 1] = max(natural, wanted)
-                self.x[i] = snap((self.x[i - 1] + self.x[i + 1]) // 2, canvas)
+                self.x[i + 1] = snap_up(max(natural, wanted), canvas.rules.grid_nm)
+                # the diffusion's step (if the widths differ) midway between the two gates
+                self.x[i] = snap((right + self.x[i + 1] - half(after[3])) // 2, canvas)
                 i += 2
             else:
                 raise ValueError(f"unknown strip item {items[i]!r}")
@@ -120,6 +124,25 @@ class Strip:
                 a, b = self.x[index - 1], self.x[index + 1]
                 canvas.box("Activ.drawing", a, y0, b, y0 + item[2])
         return contacts
+
+
+GRID_NM = 5  # the kit's grid (rule "grid"); checked against the table in half()
+
+
+def half(length: int, grid: int = GRID_NM) -> int:
+    """Half of a drawn length, rounded up to the grid: a gate of length L centred at c is drawn
+    from c - half(L) to c - half(L) + L, so both edges stay on the grid when L/2 does not."""
+    return -(-length // (2 * grid)) * grid
+
+
+def gl(centre: int, length: int) -> int:
+    """Left (or bottom) edge of a gate of this length at this centre, on the grid."""
+    return centre - half(length)
+
+
+def gr(centre: int, length: int) -> int:
+    """Right (or top) edge of a gate of this length at this centre, on the grid."""
+    return centre - half(length) + length
 
 
 def gate_offset(canvas: Canvas, w_gate: int, h_contact: int) -> int:

@@ -18,7 +18,7 @@ on opposite sides of the PMOS strip, so that only VDD has to jump (on Metal2).
 from __future__ import annotations
 
 from ..draw import Canvas
-from ..parts import Strip, gate_offset, ptap_block, snap, snap_up, tie_rows
+from ..parts import Strip, gate_offset, gl, gr, half, ptap_block, snap, snap_up, tie_rows
 
 
 def _um(value: float) -> int:
@@ -50,16 +50,16 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
     hcp = cnt + 2 * cenc                           # PMOS contact landing (the PMOS are dogbones if narrower)
     pitch_12 = max(gate_offset(canvas, wn1, max(hcp, wn1, wn2)) + gate_offset(canvas, wn2, max(hcp, wn1, wn2)),
                    gate_offset(canvas, wp1, max(hcp, wp1, wp2)) + gate_offset(canvas, wp2, max(hcp, wp1, wp2))) \
-        + (max(ln1, lp1) + max(ln2, lp2)) // 2
+        + half(max(ln1, lp1)) + half(max(ln2, lp2))
     nstrip = Strip([("c", "BL"), ("g", "A1", wa1, la1), ("c", "Q"), ("g", "N1", wn1, ln1), ("c", "VSS"),
                     ("g", "N2", wn2, ln2), ("c", "QB"), ("g", "A2", wa2, la2), ("c", "BLB")])
     x0 = r("Act_b") // 2 + cenc + hc
     nstrip.place(canvas, x0, {("N1", "N2"): pitch_12})
     xn1, xn2 = nstrip.centre("N1"), nstrip.centre("N2")
     # PMOS strip: P1, P2 centred on N1, N2
-    xqp = xn1 - lp1 // 2 - gate_offset(canvas, wp1, max(hcp, wp1))
-    xvdd = snap((xn1 + lp1 // 2 + xn2 - lp2 // 2) // 2, canvas)
-    xqbp = xn2 + lp2 // 2 + gate_offset(canvas, wp2, max(hcp, wp2))
+    xqp = gl(xn1, lp1) - gate_offset(canvas, wp1, max(hcp, wp1))
+    xvdd = gr(xn1, lp1) + gate_offset(canvas, wp1, max(hcp, wp1, wp2))
+    xqbp = gr(xn2, lp2) + gate_offset(canvas, wp2, max(hcp, wp2))
     shift = max(0, r("NW_c") - (xqp - hc - cenc))
     if shift:
         nstrip.place(canvas, x0 + shift, {("N1", "N2"): pitch_12})
@@ -119,7 +119,7 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
 
     # ---- poly ------------------------------------------------------------------------------
     def vpoly(x, length, y0, y1):
-        canvas.box("GatPoly.drawing", x - length // 2, y0, x + length // 2, y1)
+        canvas.box("GatPoly.drawing", gl(x, length), y0, gr(x, length), y1)
 
     # A1, A2: from their pads in the lower band to the endcap above the strip
     for xg, (w, l) in ((xa1, dev["A1"]), (xa2, dev["A2"])):
@@ -141,11 +141,11 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
     xcq = min(xn2, qb_strap_l - m1s - hc)
     y_cq = a + hc
     wide_at_pad = (pb - gat_c) - (a + cnt + penc) < gat_b
-    gqb_half = (max(ln1, lp1) if wide_at_pad else ln1) // 2
+    gqb_half = half(max(ln1, lp1) if wide_at_pad else ln1)
     if xcq - hpoly < xn1 + gqb_half + gat_b:
         raise ValueError("ref6t: no room for the gate contact of N2/P2 in the gap")
-    canvas.box("GatPoly.drawing", min(xcq - hpoly, xn2 - ln2 // 2), a - penc,
-               max(xcq + hpoly, xn2 + ln2 // 2), a + cnt + penc)
+    canvas.box("GatPoly.drawing", min(xcq - hpoly, gl(xn2, ln2)), a - penc,
+               max(xcq + hpoly, gr(xn2, ln2)), a + cnt + penc)
     canvas.contact(xcq, y_cq)
 
     # ---- Metal1 ------------------------------------------------------------------------------
@@ -183,8 +183,13 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
     # WL: poly contacts of A1, A2 -> Metal1 pads -> Via1 -> Metal2 bar -> Via2 -> Metal3 line
     xv_l = xbl + m2w // 2 + m2s + m2end + v1 // 2
     xv_r = xblb - m2w // 2 - m2s - m2end - v1 // 2
-    canvas.box(m1, xa1 - hc - m1end, y_wl - hv1pad, xv_l + v1 // 2 + v1end, y_wl + hv1pad)
-    canvas.box(m1, xv_r - v1 // 2 - v1end, y_wl - hv1pad, xa2 + hc + m1end, y_wl + hv1pad)
+    need = snap_up(-(-m1_area // (2 * hv1pad)), canvas.rules.grid_nm)   # Metal1 area of a landing
+    left_pad = [min(xa1 - hc - m1end, xv_l + v1 // 2 + v1end), xv_l + v1 // 2 + v1end]
+    left_pad[0] = min(left_pad[0], left_pad[1] - need)
+    right_pad = [xv_r - v1 // 2 - v1end, max(xa2 + hc + m1end, xv_r - v1 // 2 - v1end)]
+    right_pad[1] = max(right_pad[1], right_pad[0] + need)
+    canvas.box(m1, left_pad[0], y_wl - hv1pad, left_pad[1], y_wl + hv1pad)
+    canvas.box(m1, right_pad[0], y_wl - hv1pad, right_pad[1], y_wl + hv1pad)
     canvas.via1(xv_l, y_wl)
     canvas.via1(xv_r, y_wl)
     bar = canvas.box("Metal2.drawing", xv_l - v1 // 2 - m2end, y_wl - m2w // 2, xv_r + v1 // 2 + m2end, y_wl + m2w // 2)
@@ -198,6 +203,6 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
     canvas.pin("Metal3", "WL", wl)
     canvas.pin("Metal1", "VSS", ties["vss_rail"])
     canvas.pin("Metal1", "VDD", ties["vdd_rail"])
-    canvas.text("Metal1.text", "Q", xq, (y_cnt_n + a) // 2)
-    canvas.text("Metal1.text", "QB", xqb, (y_cnt_n + a) // 2)
+    canvas.text("Metal1.text", "Q", xq, snap((y_cnt_n + a) // 2, canvas))
+    canvas.text("Metal1.text", "QB", xqb, snap((y_cnt_n + a) // 2, canvas))
     return {"width": width, "height": height}

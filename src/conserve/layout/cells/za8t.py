@@ -23,7 +23,7 @@ from __future__ import annotations
 import math
 
 from ..draw import Canvas
-from ..parts import Strip, gate_offset, ptap_block, snap, snap_up, tie_rows
+from ..parts import Strip, gate_offset, gl, gr, half, ptap_block, snap, snap_up, tie_rows
 
 
 def _um(value: float) -> int:
@@ -59,7 +59,7 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
     # ---- N4: a vertical device at the left edge, its gate poly running to the edge --------
     col_w = max(hcp, w["N4"])
     col_x0 = max(act_s // 2, gat_c)                # its WWL poly reaches the edge: endcap Gat_c
-    col_xc = col_x0 + col_w // 2
+    col_xc = col_x0 + half(col_w)
     col_x1 = col_x0 + col_w
 
     # ---- the NMOS strip: BLB first, under the BLB line that also serves N4 ----------------
@@ -71,7 +71,7 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
                       col_xc + hv1pad + m1s + m1end + hc), grid)
     n2_min_left = xc4 + hpoly + gat_b
     nstrip.place(canvas, col_xc)
-    n2_left = nstrip.centre("N2") - ln["N2"] // 2
+    n2_left = gl(nstrip.centre("N2"), ln["N2"])
     if n2_left < n2_min_left:
         pitch = nstrip.centre("N2") - nstrip.centre("RB") + (n2_min_left - n2_left)
         nstrip.place(canvas, col_xc, {("RB", "N2"): snap_up(pitch, grid)})
@@ -85,7 +85,7 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
                     ("c", "Q")])
     p_left = col_x1 + nw_sep
     pstrip.place(canvas, p_left + cenc + hc)
-    p2_left = pstrip.x[1] - ln["P2"] // 2
+    p2_left = gl(pstrip.x[1], ln["P2"])
     if p2_left < n2_min_left:
         p_left = snap_up(p_left + n2_min_left - p2_left, grid)
         pstrip.place(canvas, p_left + cenc + hc)
@@ -109,17 +109,29 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
     tall_top = a + cnt + m1end
     q_strap_l = xq - hc
     xcqb = q_strap_l - m1s - hc
-    n3_right = x["N3"] + ln["N3"] // 2
+    n3_right = gr(x["N3"], ln["N3"])
     if xcqb - hpoly < n3_right + gat_b:
         raise ValueError("za8t: no room for the gate contact of N1/P1 in the gap")
-    if xcqb + hpoly < x["N1"] - ln["N1"] // 2:
+    if xcqb + hpoly < gl(x["N1"], ln["N1"]):
         raise ValueError("za8t: the gate contact of N1/P1 does not reach its poly")
-    gqb_pad = (xcqb - hpoly, a - penc, max(xcqb + hpoly, xp1 + ln["P1"] // 2, x["N1"] + ln["N1"] // 2), a + cnt + penc)
+    gqb_pad = [xcqb - hpoly, a - penc, max(xcqb + hpoly, gr(x["N1"], ln["N1"])), a + cnt + penc]
+    # P1's poly leaves the pad upward; where it is wider than the pad it starts clear of the
+    # strip's gate endcaps (poly spacing above them), and the pad reaches up to meet it
+    p1_lo, p1_hi = gl(xp1, ln["P1"]), gr(xp1, ln["P1"])
+    p1_y0 = gqb_pad[1]
+    tops = {"RB": nb + w["RB"] + gat_c, "RA": nb + w["RA"] + gat_c, "N3": nt + gat_c}   # as drawn below
+    for name, top in tops.items():
+        if gl(x[name], ln[name]) - gat_b < p1_hi and gr(x[name], ln[name]) + gat_b > p1_lo:
+            p1_y0 = max(p1_y0, top + gat_b)
+    gqb_pad[3] = max(gqb_pad[3], p1_y0 + r("Gat_a"))
+    gqb_left = min(gqb_pad[0], p1_lo)
     # the bridge of N2/P2: above N3's endcap and clear of the N1/P1 pad
-    br_x0 = min(x["N2"] - ln["N2"] // 2, xp2 - ln["P2"] // 2)
-    br_x1 = max(x["N2"] + ln["N2"] // 2, xp2 + ln["P2"] // 2)
+    br_x0 = min(gl(x["N2"], ln["N2"]), gl(xp2, ln["P2"]))
+    br_x1 = max(gr(x["N2"], ln["N2"]), gr(xp2, ln["P2"]))
     gat_a = r("Gat_a")
-    dx = gqb_pad[0] - br_x1
+    dx = gqb_left - br_x1
+    if gl(xp1, ln["P1"]) - br_x1 < gat_b:
+        raise ValueError("za8t: the poly of P1 comes too close to the bridge of N2/P2 for these sizes")
     if dx >= gat_b:
         br_y0 = nt + gat_c + gat_b
     else:
@@ -156,7 +168,7 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
             strip_blb_top = max(strip_blb_top, top)
     rb_top_endcap = nb + w["RB"] + gat_c
     col_y0 = snap_up(max(strip_blb_top + act_s,
-                         rb_top_endcap + gat_d if x["RB"] - ln["RB"] // 2 - col_x1 < gat_d else 0), grid)
+                         rb_top_endcap + gat_d if gl(x["RB"], ln["RB"]) - col_x1 < gat_d else 0), grid)
     col = Strip([("c", "QBn4"), ("g", "N4", w["N4"], ln["N4"]), ("c", "BLBn4")])
     col.place(canvas, col_y0 + cenc + hc)            # positions along y
     y_qb4, y_n4, y_blb4 = col.x[0], col.x[1], col.x[2]
@@ -185,11 +197,11 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
     for yc in (y_qb4, y_blb4):
         canvas.box("Activ.drawing", col_x0, yc - hc - cenc, col_x1, yc + hc + cenc)
         canvas.contact(col_xc, yc)
-    canvas.box("Activ.drawing", col_xc - w["N4"] // 2, y_qb4, col_xc + w["N4"] // 2, y_blb4)
+    canvas.box("Activ.drawing", gl(col_xc, w["N4"]), y_qb4, gr(col_xc, w["N4"]), y_blb4)
 
     # ---- poly -------------------------------------------------------------------------------------------
     def vpoly(xc, length, y0, y1):
-        canvas.box("GatPoly.drawing", xc - length // 2, y0, xc + length // 2, y1)
+        canvas.box("GatPoly.drawing", gl(xc, length), y0, gr(xc, length), y1)
 
     # RB, RA: RWL contacts in the lower band
     for name in ("RB", "RA"):
@@ -197,19 +209,19 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
         canvas.box("GatPoly.drawing", x[name] - hpoly, y_wl - hpoly, x[name] + hpoly, y_wl + hpoly)
         canvas.contact(x[name], y_wl)
     # N3: WS contact in the lower band, between the endcaps of N2 and N1
-    lo = x["N2"] + ln["N2"] // 2 + gat_b + hpoly
-    hi = x["N1"] - ln["N1"] // 2 - gat_b - hpoly
+    lo = gr(x["N2"], ln["N2"]) + gat_b + hpoly
+    hi = gl(x["N1"], ln["N1"]) - gat_b - hpoly
     if lo > hi:
         raise ValueError("za8t: no room for the WS contact of N3")
     xc3 = snap(min(max(x["N3"], lo), hi), canvas)
     vpoly(x["N3"], ln["N3"], y_wl, nt + gat_c)
-    canvas.box("GatPoly.drawing", min(xc3 - hpoly, x["N3"] - ln["N3"] // 2), y_wl - hpoly,
-               max(xc3 + hpoly, x["N3"] + ln["N3"] // 2), y_wl + hpoly)
+    canvas.box("GatPoly.drawing", min(xc3 - hpoly, gl(x["N3"], ln["N3"])), y_wl - hpoly,
+               max(xc3 + hpoly, gr(x["N3"], ln["N3"])), y_wl + hpoly)
     canvas.contact(xc3, y_wl)
     # N1/P1 (gate QB): N1 up to its pad in the gap, P1 from the pad over the PMOS
     vpoly(x["N1"], ln["N1"], nb - gat_c, a)
     canvas.box("GatPoly.drawing", *gqb_pad)
-    vpoly(xp1, ln["P1"], gqb_pad[1], pt + gat_c)
+    vpoly(xp1, ln["P1"], p1_y0, pt + gat_c)
     canvas.contact(xcqb, a + hc)
     # N2/P2 (gate Q): N2 up to the bridge, P2 from the bridge over the PMOS to its contact above
     vpoly(x["N2"], ln["N2"], nb - gat_c, br_y1)
@@ -304,8 +316,8 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
     xv4 = max(xc4, m2_left)
     if xc4 - hc - m1end - b4[2] < m1s:
         raise ValueError("za8t: the WWL contact is too close to N4's BLB landing")
-    canvas.box("GatPoly.drawing", 0, y_n4 - ln["N4"] // 2, xc4 + hpoly, y_n4 + ln["N4"] // 2)
-    canvas.box("GatPoly.drawing", xc4 - hpoly, min(y_n4 - ln["N4"] // 2, y_c4 - hpoly), xc4 + hpoly, y_c4 + hpoly)
+    canvas.box("GatPoly.drawing", 0, gl(y_n4, ln["N4"]), xc4 + hpoly, gr(y_n4, ln["N4"]))
+    canvas.box("GatPoly.drawing", xc4 - hpoly, min(gl(y_n4, ln["N4"]), y_c4 - hpoly), xc4 + hpoly, y_c4 + hpoly)
     canvas.contact(xc4, y_c4)
     y_wwl = y_c4
     lo_x = min(xc4 - hc - m1end, xv4 - v1 // 2 - v1end)
@@ -331,9 +343,9 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
         canvas.pin("Metal3", name, (0, y_line - m3w // 2, width, y_line + m3w // 2))
     canvas.pin("Metal1", "VSS", ties["vss_rail"])
     canvas.pin("Metal1", "VDD", ties["vdd_rail"])
-    canvas.text("Metal1.text", "Q", xq, (y_cnt_n + y_cnt_p) // 2)
+    canvas.text("Metal1.text", "Q", xq, snap((y_cnt_n + y_cnt_p) // 2, canvas))
     canvas.text("Metal1.text", "QB", xqbp, (qb4_y0 + qb4_y1) // 2)
     # T has no metal (uncontacted diffusion between N3 and N2): its label sits on the
     # diffusion drawing layer, which Magic reads as a label of that diffusion
-    canvas.text("Activ.drawing", "T", nstrip.x[4], nb + min(w["N2"], w["N3"]) // 2)
+    canvas.text("Activ.drawing", "T", nstrip.x[4], snap(nb + min(w["N2"], w["N3"]) // 2, canvas))
     return {"width": width, "height": height}

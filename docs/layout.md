@@ -138,8 +138,14 @@ distance where two polys only meet at corners.
   build/: no violation for either.
 - The same deck on six size variants (za8t: P1 l 1.0; every device 0.15/0.13; wide
   N1 1.0, N2 0.8, N3 0.6/0.15, N4 0.5, RA and RB 0.3, P2 0.3/0.2; N4 0.15 with P1 l 0.3;
-  ref6t: every device 0.15/0.13; N 0.6, A 0.3/0.15, P 0.3/0.2): no violation. LVS was run
-  only on the committed sizes.
+  ref6t: every device 0.15/0.13; N 0.6, A 0.3/0.15, P 0.3/0.2) and on six random ones
+  (Python `random.seed(11)`, every w in 0.15..1.0 um, l in 0.13..0.3 um and P1's l up to
+  1.0 um, on the 5 nm grid; four za8t, two ref6t): no violation after the fixes they
+  prompted (gate edges on the grid for odd lengths, dogbone spacing on both sides of a
+  contact, P1's wide poly clear of the strip's endcaps). LVS was run only on the committed
+  sizes. `footprint()` ran without error on 300 random sizes of each cell (same ranges,
+  seed 3); it raises SpecError (one line) where it cannot draw, for example when a long P1
+  would come within the poly spacing of the N2/P2 bridge.
 - Not run: density (signoff runs it only on finished tiles), antenna rules, LVS of the
   size variants.
 - Tests: `tests/test_layout.py` (rule reader, layer names, footprints that follow sizes,
