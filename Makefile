@@ -6,6 +6,7 @@
 #   make accept     copy build/sizes/*.json into sizes/
 #   make signoff    signoff run signoff/za16x16.toml (only SIGNOFF PASS is signed off)
 #   make test       pytest
+PYTHON  ?= python3
 PY      ?= .venv/bin/python
 CONSERVE = PYTHONPATH=src $(PY) -m conserve
 CELLS    = za8t ref6t
@@ -18,8 +19,7 @@ flow: setup sizes all signoff
 
 setup: .venv/.done
 .venv/.done: pyproject.toml
-	python3 -m venv .venv
-	.venv/bin/pip install -q --upgrade pip
+	$(PYTHON) -m venv .venv
 	.venv/bin/pip install -q -e .
 	touch $@
 

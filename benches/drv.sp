@@ -18,6 +18,10 @@
 .csparam vsup={vdd}
 .param s0=1
 .option noinit
+* Gear integration: with the trapezoidal rule one mismatch sample of the extracted
+* cell (tt_m40, sample 5 of signoff's run) stopped with 'Timestep too small' on
+* a bitline piece near the lowest levels; with gear that run completes.
+.option method=gear
 vdd VDD 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vss VSS 0 0
 xdut VDD VDD VSS VSS VDD VDD VSS za8t
