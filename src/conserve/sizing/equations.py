@@ -14,6 +14,8 @@ be compared with ngspice at one point (tests/test_sizing_equations.py):
   supply, WZ low) below trip_a: a static ratio of N4 against P2.
 - read_level: QB of a stored 1 in a read, RB from BLB at the supply against
   N2 and N3 in series (design review DR3).
+- write_6t: ref6t's write trips, the lowest WL at which the stored state's
+  lobe of the butterfly closes with one bitline low (static write margin).
 - butterfly(mode): both transfer curves from the device model, solved node by
   node; their largest squares (conserve.measure.snm.lobes, the post of the
   hold and read benches) are the hold and read SNM estimates.
@@ -97,14 +99,15 @@ class Cell:
         return self.c_drain("N2") + self.c_drain("N3")
 
     # -- inverter A (P1 N1, input QB, output Q), with RA from BL when read --------------------
-    def q_of(self, qb, vsup, read=False, bl=None):
+    def q_of(self, qb, vsup, read=False, bl=None, wl=None):
         bl = self.vdd if bl is None else bl
+        wl = self.vdd if wl is None else wl
         acc = "RA" if self.cell == "za8t" else "A1"
 
         def into_q(q):
             i = self.i_p("P1", qb, vsup, q, vsup) - self.i_n("N1", qb, q, 0.0)
             if read:
-                i = i + self.i_n(acc, self.vdd, bl, q)
+                i = i + self.i_n(acc, wl, bl, q)
             return i
         qb = np.asarray(qb, float)
         return bisect(into_q, np.zeros_like(qb), np.full_like(qb, max(vsup, self.vdd)))
@@ -117,9 +120,10 @@ class Cell:
         return bisect(lambda t: self.i_n("N2", q, qb, t) - self.i_n("N3", ws, t, 0.0),
                       np.zeros_like(np.asarray(qb, float)), np.asarray(qb, float) + 0.0, iters=20)
 
-    def qb_of(self, q, vsup, read=False, blb=None, ws=None):
+    def qb_of(self, q, vsup, read=False, blb=None, ws=None, wl=None):
         blb = self.vdd if blb is None else blb
         ws = self.vdd if ws is None else ws
+        wl = self.vdd if wl is None else wl
         acc = "RB" if self.cell == "za8t" else "A2"
         q = np.asarray(q, float)
 
@@ -131,7 +135,7 @@ class Cell:
                 down = self.i_n("N2", q, qb, 0.0)
             i = self.i_p("P2", q, vsup, qb, vsup) - down
             if read:
-                i = i + self.i_n(acc, self.vdd, blb, qb)
+                i = i + self.i_n(acc, wl, blb, qb)
             return i
         return bisect(into_qb, np.zeros_like(q), np.full_like(q, max(vsup, self.vdd)))
 
@@ -140,6 +144,37 @@ class Cell:
         """Inverter A's switching point: Q = QB (V)."""
         vsup = self.vdd if vsup is None else vsup
         return float(bisect(lambda v: self.q_of(v, vsup) - v, 0.0, vsup))
+
+    def trip_b(self, vsup=None):
+        """Inverter B's switching point (WS high): QB = Q (V)."""
+        vsup = self.vdd if vsup is None else vsup
+        return float(bisect(lambda v: self.qb_of(np.atleast_1d(v), vsup)[0] - v, 0.0, vsup))
+
+    def write_6t(self, points: int = 61, iters: int = 12):
+        """ref6t: (0->1, 1->0) lowest WL levels at which the stored state's lobe of the butterfly closes with
+        one bitline at 0 and the other at the supply (both access devices on at the WL level)."""
+        if self.cell != "ref6t":
+            raise ValueError("write_6t is an equation of ref6t")
+        v = np.linspace(0.0, self.vdd, points)
+        out = []
+        for bl, blb, lobe in ((self.vdd, 0.0, 1), (0.0, self.vdd, 0)):   # write 1 (stored 0 goes), write 0
+            def left(wl):
+                b = list(zip(v, self.qb_of(v, self.vdd, read=True, blb=blb, wl=wl)))
+                a = list(zip(self.q_of(v, self.vdd, read=True, bl=bl, wl=wl), v))
+                one, zero = snmmod.lobes(b, a)
+                return zero if lobe == 1 else one
+            lo, hi = 0.0, self.vdd
+            if left(hi) > 0:
+                out.append(hi)
+                continue
+            for _ in range(iters):
+                mid = 0.5 * (lo + hi)
+                if left(mid) > 0:
+                    lo = mid
+                else:
+                    hi = mid
+            out.append(hi)
+        return tuple(out)
 
     def read_level(self):
         """QB of a stored 1 (Q at the supply) with RB on from BLB at the supply (V)."""
@@ -209,4 +244,6 @@ def predict(cell: str, devices: dict, write: dict, model: DeviceModel) -> dict:
         va = write["assist_vdd"]
         out["w1to0"] = c.write_1to0(write["pulse_ns"] * 1e-9, va)
         out["w0to1"] = c.write_0to1(va)
+    else:
+        out["w0to1"], out["w1to0"] = c.write_6t()
     return out

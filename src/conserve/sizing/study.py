@@ -42,6 +42,11 @@ ATTEMPTS = {
     "a10": ("a2 with assist 0.9 V and a 5 ns pulse", LONG, {"assist_vdd": 0.9, "pulse_ns": 5.0}),
     "a11": ("a2 with assist 1.0 V and a 5 ns pulse", LONG, {"assist_vdd": 1.0, "pulse_ns": 5.0}),
     "a12": ("a3 with a 5 ns pulse, no assist", dict(START, N4=(0.8, 0.5), N1=(1.0, 0.5)), {"pulse_ns": 5.0}),
+    "a13": ("no assist, 10 ns pulse: N4 0.6/0.5, N1 0.6/0.3, P1 0.15/0.3, N2 = N3 0.6",
+            dict(START, N4=(0.6, 0.5), N1=(0.6, 0.3), P1=(0.15, 0.3), N2=(0.6, 0.13), N3=(0.6, 0.13)),
+            {"pulse_ns": 10.0}),
+    "a14": ("no assist, 5 ns pulse: a3 with N2 = N3 1.0 for the read margin",
+            dict(START, N4=(0.8, 0.5), N1=(1.0, 0.5), N2=(1.0, 0.13), N3=(1.0, 0.13)), {"pulse_ns": 5.0}),
 }
 
 ROWS = (("write_trip_1to0", ("w1to0",), "max"), ("write_trip_0to1", ("w0to1",), "max"),

@@ -1,0 +1,391 @@
+"""`conserve size cell`: sizes of za8t and ref6t from margin equations, then a coarse ngspice grid.
+
+    conserve size cell --vdd 1.2 --spec spec/za8t.toml [--out build/sizes]
+
+Steps (each ngspice run one thread, two runs at a time, corners in the spec's order):
+
+1. Device model: one DC run per corner fits the compact model of
+   conserve.sizing.devmodel (15 runs).
+2. ref6t: the candidates of REF6T_GRID in order of drawn area
+   (conserve.layout.cells.footprint); the margin equations
+   (conserve.sizing.equations) screen each at every corner, and the first that
+   they pass is run at every corner on the sizing's ref6t decks; the first
+   that meets every guarded target there is the 6T reference: as small as the
+   grid and the rules allow, at the same hold, write and read targets.
+3. za8t, equations: for each inverter-A choice of ZA_A_CHOICES, scipy's brentq
+   solves the narrowest N2 = N3 that meets the read target and the narrowest
+   N4 (at each length of N4_LENGTHS) that meets both write targets, at the
+   corners where the equations find each row worst; the smallest drawn area
+   that meets every target is the equations' answer (with more corners added
+   when a full pass over all corners finds a new worst one).
+4. za8t, ngspice: the answer at every corner on the sign-off decks (wtrip,
+   hold, read) gives each row's worst corner; a grid around the answer
+   (ZA_STEPS) is screened, in order of drawn area and within the area goal,
+   on those worst corners; screened candidates run at every corner, and the
+   first that meets every guarded target there, then the retention target on
+   drv.sp, is the result.
+5. Writes OUT/za8t.json, OUT/ref6t.json (devices, the figures found with each
+   row's worst corner by conserve.spec.worst) and OUT/za8t.spice,
+   OUT/ref6t.spice, atomically, after everything has run.
+
+Every worst corner is picked by conserve.spec.worst. A candidate that meets no
+target is still written when nothing better exists, and each unmet row is
+printed as such: sizing reports, sign-off judges.
+"""
+
+from __future__ import annotations
+
+import concurrent.futures
+import itertools
+import json
+import math
+import time
+from pathlib import Path
+
+import click
+from scipy.optimize import brentq
+
+from .. import netlist as nl
+from .. import spec as specmod
+from ..spec import SpecError
+from . import devmodel, equations, evaluate
+
+GRID_UM = 0.005
+W_MAX = 1.0
+JOBS = 2
+
+# row: (figures, sense, spec target)
+ROWS = {
+    "hold_snm": (("hold0", "hold1"), "min", "hold_snm_mv"),
+    "read_snm": (("read0", "read1"), "min", "read_snm_mv"),
+    "write_trip_0to1": (("w0to1",), "max", "write_trip_0to1_v"),
+    "write_trip_1to0": (("w1to0",), "max", "write_trip_1to0_v"),
+    "retention": (("drv0", "drv1"), "max", "retention_v"),
+}
+ROW_SCALE = {"hold_snm": 100.0, "read_snm": 100.0, "write_trip_0to1": 0.1, "write_trip_1to0": 0.1, "retention": 0.1}
+BENCH_OF = {"hold_snm": "hold", "read_snm": "read", "write_trip_0to1": "wtrip", "write_trip_1to0": "wtrip",
+            "retention": "drv"}
+
+# ref6t: pMOS P1 = P2, pull-down N1 = N2, access A1 = A2; (w, l) in um.
+REF6T_GRID = {"P": [(0.15, 0.13), (0.15, 0.18), (0.15, 0.25)],
+              "N": [(0.15, 0.13), (0.2, 0.13), (0.25, 0.13), (0.3, 0.13)],
+              "A": [(0.15, 0.13), (0.2, 0.13), (0.25, 0.13)]}
+REF6T_VERIFY = 6                 # at most this many ref6t candidates run on ngspice at every corner
+# za8t: inverter A choices (N1 w, N1 l, P1 l), P1 w 0.15; N4 lengths; fixed minimum P2, RA.
+ZA_A_CHOICES = [(w, l, pl) for w in (0.3, 0.4, 0.5, 0.6) for l in (0.2, 0.3) for pl in (0.2, 0.3)]
+N4_LENGTHS = (0.4, 0.5)
+ZA_FIXED = {"P2": (0.15, 0.13), "RA": (0.15, 0.13)}
+# the ngspice grid around the equations' answer: steps of each variable (um)
+ZA_STEPS = {"N1w": (-0.05, 0.0, 0.05), "N4w": (-0.05, 0.0, 0.05), "N23w": (-0.05, 0.0, 0.05),
+            "P1l": (-0.1, 0.0), "RBw": (0.0, 0.05)}
+
+
+def snap(value: float) -> float:
+    return round(round(value / GRID_UM) * GRID_UM, 3)
+
+
+def snap_up(value: float) -> float:
+    return round(math.ceil(value / GRID_UM - 1e-6) * GRID_UM, 3)
+
+
+def za_devices(n1w, n1l, p1l, n4w, n4l, n23w, rbw) -> dict:
+    table = dict(ZA_FIXED, P1=(0.15, p1l), N1=(n1w, n1l), N2=(n23w, 0.13), N3=(n23w, 0.13), N4=(n4w, n4l),
+                 RB=(rbw, 0.13))
+    return {name: {"w": snap(table[name][0]), "l": snap(table[name][1])} for name in nl.TOPOLOGY["za8t"]}
+
+
+def ref_devices(p, n, a) -> dict:
+    table = {"P1": p, "P2": p, "N1": n, "N2": n, "A1": a, "A2": a}
+    return {name: {"w": snap(table[name][0]), "l": snap(table[name][1])} for name in nl.TOPOLOGY["ref6t"]}
+
+
+def area(cell: str, devices: dict) -> float:
+    from ..layout.cells import footprint
+    w, h = footprint(cell, {"cell": cell, "devices": devices})
+    return round(w * h, 4)
+
+
+def row_values(result: dict, row: str) -> dict:
+    """{corner: the row's worst lobe or state there}, by conserve.spec.worst."""
+    figs, sense, _ = ROWS[row]
+    return {corner: specmod.worst({fig: values[fig] for fig in figs}, sense)[1] for corner, values in result.items()}
+
+
+def row_worst(result: dict, row: str) -> tuple:
+    return specmod.worst(row_values(result, row), ROWS[row][1])
+
+
+def rows_in(result: dict) -> list:
+    return [row for row, (figs, _, _) in ROWS.items() if all(fig in v for v in result.values() for fig in figs)]
+
+
+def by_area(cell: str, candidates: list) -> list:
+    """[(area, devices)] in order of drawn area, ties in the order of their JSON text: whatever the input order."""
+    rows = sorted((area(cell, d), json.dumps(d, sort_keys=True), d) for d in candidates)
+    return [(a, d) for a, _, d in rows]
+
+
+def shortfall(result: dict, targets: dict) -> float:
+    """Sum of the unmet margins (<= 0; 0 when every row is met): the larger, the less short."""
+    return sum(min(0.0, m) for m in margins(result, targets).values())
+
+
+def margins(result: dict, targets: dict) -> dict:
+    """{row: margin of the worst corner inside the guarded target, in units of ROW_SCALE} (negative: unmet)."""
+    return {row: targets[ROWS[row][2]].margin(row_worst(result, row)[1]) / ROW_SCALE[row] for row in rows_in(result)}
+
+
+class Sizer:
+    def __init__(self, spec, out_dir: Path, work: Path | None = None, log=click.echo):
+        self.spec = spec
+        self.out_dir = Path(out_dir)
+        self.work = Path(work) if work else self.out_dir.parent / "sizing"
+        self.corners = list(spec.corners)
+        self.targets = spec.targets
+        self.write = dict(spec.write)
+        self.counter = evaluate.Counter()
+        self.log = log
+        self.models: dict = {}
+        self.notes: list = []
+
+    # -- ngspice -----------------------------------------------------------------------------------
+    def fit_models(self) -> None:
+        def one(corner):
+            return corner.name, devmodel.fit(corner, self.work / "devmodel" / corner.name)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+            self.models = dict(pool.map(one, self.corners))
+        self.counter.runs += len(self.corners)
+
+    def run(self, cell, devices, corners, benches) -> dict:
+        return evaluate.evaluate(cell, devices, self.write, corners, benches, self.work / "runs", jobs=JOBS,
+                                 counter=self.counter)
+
+    # -- equations ---------------------------------------------------------------------------------
+    def predict(self, cell, devices, corner_names) -> dict:
+        return {name: equations.predict(cell, devices, self.write, self.models[name]) for name in corner_names}
+
+    def meets(self, result: dict) -> bool:
+        return all(m >= 0 for m in margins(result, self.targets).values())
+
+    # -- ref6t -------------------------------------------------------------------------------------
+    def size_ref6t(self) -> tuple:
+        names = [c.name for c in self.corners]
+        cands = [ref_devices(p, n, a) for p, n, a in itertools.product(REF6T_GRID["P"], REF6T_GRID["N"],
+                                                                        REF6T_GRID["A"])]
+        fallback = None
+        verified = 0
+        for a, devices in by_area("ref6t", cands):
+            eq = self.predict("ref6t", devices, names)
+            if not self.meets(eq):
+                continue
+            if verified == REF6T_VERIFY:
+                break
+            verified += 1
+            result = self.run("ref6t", devices, self.corners, ("wtrip", "hold", "read"))
+            short = shortfall(result, self.targets)
+            self.log(f"size cell: ref6t {_brief(devices)} area {a:.3f} um2: "
+                     + ", ".join(f"{row} {v:.4g} at {c}" for row, (c, v) in
+                                 ((r, row_worst(result, r)) for r in rows_in(result))))
+            if short >= 0:
+                return devices, a, result
+            if fallback is None or short > fallback[3]:
+                fallback = (devices, a, result, short)
+        if fallback is None:
+            raise SpecError("no ref6t candidate passes the margin equations; the grid REF6T_GRID is too small")
+        self.notes.append("ref6t: no candidate met every guarded target; the least short one is written")
+        return fallback[:3]
+
+    # -- za8t: equations ---------------------------------------------------------------------------
+    def _eq_rows(self, devices, corner_names, rows) -> dict:
+        """{row: margin} of the equations at the given corners (only the rows asked)."""
+        out = {}
+        for name in corner_names:
+            c = equations.Cell("za8t", devices, self.models[name])
+            fig = {}
+            if "read_snm" in rows:
+                fig["read0"], fig["read1"] = c.snm("read")
+            if "hold_snm" in rows:
+                fig["hold0"], fig["hold1"] = c.snm("hold")
+            if "write_trip_1to0" in rows:
+                fig["w1to0"] = c.write_1to0(self.write["pulse_ns"] * 1e-9, self.write["assist_vdd"])
+            if "write_trip_0to1" in rows:
+                fig["w0to1"] = c.write_0to1(self.write["assist_vdd"])
+            out[name] = fig
+        return {row: m for row, m in margins(out, self.targets).items() if row in rows}
+
+    def _narrowest(self, f, lo=0.15, hi=W_MAX) -> tuple:
+        """(the narrowest width in [lo, hi] with f(width) >= 0, met?); f rises with the width."""
+        flo, fhi = f(lo), f(hi)
+        if flo >= 0:
+            return lo, True
+        if fhi < 0:
+            return hi, False
+        return snap_up(brentq(f, lo, hi, xtol=GRID_UM / 2)), True
+
+    def equations_answer(self) -> tuple:
+        start = za_devices(0.4, 0.3, 0.3, 0.3, 0.5, 0.4, 0.15)
+        names = [c.name for c in self.corners]
+        full = self.predict("za8t", start, names)
+        critical = {row: [row_worst(full, row)[0]] for row in ROWS if row != "retention"}
+        for _ in range(3):
+            best = None
+            for n1w, n1l, p1l in ZA_A_CHOICES:
+                base = dict(n1w=n1w, n1l=n1l, p1l=p1l, n4w=0.3, n4l=0.5, n23w=0.3, rbw=0.15)
+                read = lambda w: self._eq_rows(za_devices(**dict(base, n23w=w)), critical["read_snm"],
+                                               ("read_snm",))["read_snm"]
+                n23w, ok_read = self._narrowest(read)
+                for n4l in N4_LENGTHS:
+                    def write(w, row):
+                        d = za_devices(**dict(base, n23w=n23w, n4w=w, n4l=n4l))
+                        return self._eq_rows(d, critical[row], (row,))[row]
+                    w10, ok10 = self._narrowest(lambda w: write(w, "write_trip_1to0"))
+                    w01, ok01 = self._narrowest(lambda w: write(w, "write_trip_0to1"))
+                    devices = za_devices(**dict(base, n23w=n23w, n4w=max(w10, w01), n4l=n4l))
+                    hold = self._eq_rows(devices, critical["hold_snm"], ("hold_snm",))["hold_snm"]
+                    met = ok_read and ok10 and ok01 and hold >= 0
+                    key = (not met, area("za8t", devices), json.dumps(devices, sort_keys=True))
+                    if best is None or key < best[0]:
+                        best = (key, devices)
+            devices = best[1]
+            full = self.predict("za8t", devices, names)
+            grown = False
+            for row in critical:
+                corner, _ = row_worst(full, row)
+                if corner not in critical[row]:
+                    critical[row].append(corner)
+                    grown = True
+            if not grown:
+                break
+        return devices, full
+
+    # -- za8t: ngspice grid ------------------------------------------------------------------------
+    def grid(self, answer: dict) -> list:
+        d = answer
+        vals = {"N1w": d["N1"]["w"], "N4w": d["N4"]["w"], "N23w": d["N2"]["w"], "P1l": d["P1"]["l"],
+                "RBw": d["RB"]["w"]}
+        out = {}
+        for steps in itertools.product(*(ZA_STEPS[k] for k in ZA_STEPS)):
+            v = {k: snap(vals[k] + s) for k, s in zip(ZA_STEPS, steps)}
+            if min(v["N1w"], v["N4w"], v["N23w"], v["RBw"]) < 0.15 or v["P1l"] < 0.13:
+                continue
+            devices = za_devices(v["N1w"], d["N1"]["l"], v["P1l"], v["N4w"], d["N4"]["l"], v["N23w"], v["RBw"])
+            out[json.dumps(devices, sort_keys=True)] = devices
+        return [out[k] for k in sorted(out)]
+
+    def size_za8t(self, ref_area: float) -> tuple:
+        answer, eq_full = self.equations_answer()
+        self.log(f"size cell: za8t equations' answer {_brief(answer)} area {area('za8t', answer):.3f} um2; "
+                 + ", ".join(f"{row} {v:.4g} at {c}" for row, (c, v) in
+                             ((r, row_worst(eq_full, r)) for r in rows_in(eq_full))))
+        full = self.run("za8t", answer, self.corners, ("wtrip", "hold", "read"))
+        self.log("size cell: za8t answer on the benches: " + ", ".join(
+            f"{row} {v:.4g} at {c}" for row, (c, v) in ((r, row_worst(full, r)) for r in rows_in(full))))
+        by_name = {c.name: c for c in self.corners}
+        screen = {}
+        for row in ("write_trip_1to0", "write_trip_0to1", "hold_snm", "read_snm"):
+            corner = row_worst(full, row)[0]
+            screen.setdefault(BENCH_OF[row], [])
+            if corner not in screen[BENCH_OF[row]]:
+                screen[BENCH_OF[row]].append(corner)
+        bound = self.targets["cell_area_ratio"].bound * ref_area
+        tried = {json.dumps(answer, sort_keys=True): (area("za8t", answer), full)}
+        best = None
+        for a, devices in by_area("za8t", self.grid(answer)):
+            key = json.dumps(devices, sort_keys=True)
+            if a > bound + 1e-9:
+                continue
+            if key not in tried:
+                part: dict = {}
+                for bench in sorted(screen):
+                    res = self.run("za8t", devices, [by_name[n] for n in screen[bench]], (bench,))
+                    for name, values in res.items():
+                        part.setdefault(name, {}).update(values)
+                ok = True
+                for row in ("write_trip_1to0", "write_trip_0to1", "hold_snm", "read_snm"):
+                    figs = ROWS[row][0]
+                    corners = screen[BENCH_OF[row]]
+                    sub = {n: part[n] for n in corners}
+                    if all(f in v for v in sub.values() for f in figs):
+                        m = self.targets[ROWS[row][2]].margin(row_worst(sub, row)[1])
+                        ok = ok and m >= 0
+                if not ok:
+                    continue
+                result = self.run("za8t", devices, self.corners, ("wtrip", "hold", "read"))
+                tried[key] = (a, result)
+            a, result = tried[key]
+            if self.meets(result):
+                drv = self.run("za8t", devices, self.corners, ("drv",))
+                for name in result:
+                    result[name].update(drv[name])
+                if self.meets(result):
+                    return devices, a, result
+            score = shortfall(result, self.targets)
+            if best is None or score > best[3]:
+                best = (devices, a, result, score)
+        # nothing met every target within the area goal: the least short candidate that ran everywhere
+        a_ans, full_ans = tried[json.dumps(answer, sort_keys=True)]
+        score_ans = shortfall(full_ans, self.targets)
+        if best is None or score_ans > best[3]:
+            best = (answer, a_ans, full_ans, score_ans)
+        devices, a, result, _ = best
+        if "drv0" not in next(iter(result.values())):
+            drv = self.run("za8t", devices, self.corners, ("drv",))
+            for name in result:
+                result[name].update(drv[name])
+        inside = sum(1 for a, _ in by_area("za8t", self.grid(answer)) if a <= bound + 1e-9)
+        self.notes.append(f"za8t: no candidate of the grid met every guarded target within the area goal "
+                          f"({inside} of the grid's candidates lie within {bound:.3f} um2); the least short one "
+                          "that ran at every corner is written")
+        return devices, a, result
+
+
+def _brief(devices: dict) -> str:
+    return " ".join(f"{n} {d['w']:g}/{d['l']:g}" for n, d in devices.items())
+
+
+def predicted(result: dict) -> dict:
+    return {row: {"figure": round(value, 4), "corner": corner}
+            for row, (corner, value) in ((r, row_worst(result, r)) for r in rows_in(result))}
+
+
+def document(cell: str, devices: dict, area_um2: float, result: dict, spec) -> dict:
+    return {
+        "cell": cell,
+        "generated_by": f"conserve size cell --vdd {spec.vdd:g} --spec {spec.path.as_posix()}",
+        "devices": devices,
+        "area_um2": area_um2,
+        "write": {k: spec.write[k] for k in specmod.WRITE_KEYS},
+        "predicted": predicted(result),
+    }
+
+
+def run(spec, out_dir: Path, work: Path | None = None) -> dict:
+    """Size both cells and write OUT/{za8t,ref6t}.{json,spice}; returns {cell: document}."""
+    start = time.time()
+    sizer = Sizer(spec, Path(out_dir), work)
+    sizer.fit_models()
+    ref, ref_area, ref_result = sizer.size_ref6t()
+    za, za_area, za_result = sizer.size_za8t(ref_area)
+    docs = {"za8t": document("za8t", za, za_area, za_result, spec),
+            "ref6t": document("ref6t", ref, ref_area, ref_result, spec)}
+    texts = {}
+    for cell, doc in docs.items():
+        texts[f"{cell}.json"] = json.dumps(doc, indent=2) + "\n"
+        texts[f"{cell}.spice"] = nl.render({"cell": cell, "devices": doc["devices"]},
+                                           f"{Path(out_dir).as_posix()}/{cell}.json")
+    for name, text in texts.items():       # every output rendered before any is written
+        nl.write_atomic(Path(out_dir) / name, text)
+    ratio = za_area / ref_area
+    goal = spec.targets["cell_area_ratio"]
+    sizer.log(f"size cell: za8t {za_area:.3f} um2, ref6t {ref_area:.3f} um2, cell_area_ratio {ratio:.3f} "
+              f"(goal {goal.bound:g}): {'met' if goal.margin(ratio) >= 0 else 'UNMET'}")
+    for cell, doc in docs.items():
+        for row, p in doc["predicted"].items():
+            target = spec.targets[ROWS[row][2]]
+            met = "met" if target.margin(p["figure"]) >= 0 else "UNMET"
+            sizer.log(f"size cell: {cell} {row} {p['figure']:.4g} at {p['corner']} "
+                      f"(guarded target {target.bound:g}): {met}")
+    for note in sizer.notes:
+        sizer.log(f"size cell: {note}")
+    sizer.log(f"size cell: {sizer.counter.runs} ngspice runs, {time.time() - start:.0f} s on {JOBS} processes")
+    return docs

@@ -1,0 +1,192 @@
+"""`conserve size cell` (src/conserve/sizing/cell.py): worst-corner and lobe picking, margins,
+ordering by area, the 5 nm grid, the output documents, and bad input (one error line,
+non-zero exit, nothing written). No ngspice here; tests/test_sizing_equations.py runs it."""
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from conserve import spec
+from conserve.sizing import cell, evaluate, runner
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "spec/za8t.toml"
+ENV = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+
+
+def _targets():
+    return spec.load(SPEC).targets
+
+
+def _res(**per_corner):
+    return {name: dict(values) for name, values in per_corner.items()}
+
+
+# ---- worst lobe and worst corner -----------------------------------------------------------------
+
+def test_row_worst_takes_the_smaller_lobe_in_both_orders():
+    a = _res(tt_27={"hold0": 300.0, "hold1": 250.0})
+    b = _res(tt_27={"hold0": 250.0, "hold1": 300.0})
+    assert cell.row_worst(a, "hold_snm") == ("tt_27", 250.0)
+    assert cell.row_worst(b, "hold_snm") == ("tt_27", 250.0)
+
+
+def test_row_worst_takes_the_least_snm_corner_in_both_orders():
+    a = _res(tt_27={"read0": 90.0, "read1": 80.0}, ff_125={"read0": 60.0, "read1": 45.0})
+    b = _res(ff_125={"read0": 60.0, "read1": 45.0}, tt_27={"read0": 90.0, "read1": 80.0})
+    assert cell.row_worst(a, "read_snm") == ("ff_125", 45.0)
+    assert cell.row_worst(b, "read_snm") == ("ff_125", 45.0)
+
+
+def test_row_worst_takes_the_highest_write_trip_in_both_orders():
+    a = _res(ss_m40={"w1to0": 0.88, "w0to1": 0.7}, tt_27={"w1to0": 0.75, "w0to1": 0.8})
+    b = _res(tt_27={"w1to0": 0.75, "w0to1": 0.8}, ss_m40={"w1to0": 0.88, "w0to1": 0.7})
+    for r in (a, b):
+        assert cell.row_worst(r, "write_trip_1to0") == ("ss_m40", 0.88)
+        assert cell.row_worst(r, "write_trip_0to1") == ("tt_27", 0.8)
+
+
+def test_row_worst_takes_the_higher_retention_state_in_both_orders():
+    for d0, d1 in ((0.2, 0.3), (0.3, 0.2)):
+        assert cell.row_worst(_res(fs_125={"drv0": d0, "drv1": d1}), "retention") == ("fs_125", 0.3)
+
+
+def test_a_missing_figure_fails_not_skipped():
+    with pytest.raises(spec.SpecError):
+        cell.row_worst(_res(tt_27={"hold0": 300.0, "hold1": float("nan")}), "hold_snm")
+
+
+# ---- margins just past each guarded target ---------------------------------------------------------
+
+@pytest.mark.parametrize("row, fig, inside, outside", [
+    ("hold_snm", ("hold0", "hold1"), 200.5, 199.5),          # 180 mV + 20 mV guard
+    ("read_snm", ("read0", "read1"), 40.5, 39.5),            # 0 mV + 40 mV guard
+    ("write_trip_0to1", ("w0to1",), 0.869, 0.871),           # 0.9 V - 0.03 V guard
+    ("write_trip_1to0", ("w1to0",), 0.869, 0.871),
+    ("retention", ("drv0", "drv1"), 0.499, 0.501),           # 0.55 V - 0.05 V guard
+])
+def test_margin_sign_just_inside_and_just_past_each_target(row, fig, inside, outside):
+    targets = _targets()
+    good = _res(tt_27={f: inside for f in fig})
+    bad = _res(tt_27={f: inside for f in fig})
+    bad["tt_27"][fig[-1]] = outside
+    assert cell.margins(good, targets)[row] > 0
+    assert cell.margins(bad, targets)[row] < 0
+    assert cell.shortfall(good, targets) == 0
+    assert cell.shortfall(bad, targets) < 0
+
+
+def test_shortfall_ranks_the_less_short_candidate_higher():
+    targets = _targets()
+    near = _res(ss_m40={"w1to0": 0.88})
+    far = _res(ss_m40={"w1to0": 1.0})
+    assert cell.shortfall(near, targets) > cell.shortfall(far, targets)
+
+
+# ---- ordering by drawn area, grid ------------------------------------------------------------------
+
+def test_by_area_orders_candidates_whatever_the_input_order():
+    small = cell.ref_devices((0.15, 0.13), (0.15, 0.13), (0.15, 0.13))
+    large = cell.ref_devices((0.15, 0.13), (0.6, 0.13), (0.15, 0.13))
+    a = cell.by_area("ref6t", [large, small])
+    b = cell.by_area("ref6t", [small, large])
+    assert [d for _, d in a] == [d for _, d in b]
+    assert a[0][0] < a[1][0]
+
+
+@pytest.mark.parametrize("value, down, up", [(0.3, 0.3, 0.3), (0.3012, 0.3, 0.305), (0.2649, 0.265, 0.265),
+                                             (0.13, 0.13, 0.13)])
+def test_snap_to_the_5nm_grid(value, down, up):
+    assert cell.snap(value) == down
+    assert cell.snap_up(value) == up
+
+
+def test_za_grid_stays_on_the_grid_and_above_the_minimum():
+    sizer = cell.Sizer(spec.load(SPEC), ROOT / "build/test_sizing_out")
+    answer = cell.za_devices(0.3, 0.2, 0.2, 0.15, 0.5, 0.15, 0.15)
+    grid = sizer.grid(answer)
+    assert grid and answer in grid
+    for devices in grid:
+        assert set(devices) == set(cell.nl.TOPOLOGY["za8t"])
+        for d in devices.values():
+            assert d["w"] >= 0.15 and d["l"] >= 0.13
+            assert abs(d["w"] / 0.005 - round(d["w"] / 0.005)) < 1e-6
+            assert abs(d["l"] / 0.005 - round(d["l"] / 0.005)) < 1e-6
+        assert devices["N2"] == devices["N3"]
+
+
+# ---- the document -----------------------------------------------------------------------------------
+
+def test_document_is_deterministic_and_names_each_rows_worst_corner():
+    s = spec.load(SPEC)
+    devices = cell.za_devices(0.35, 0.2, 0.2, 0.315, 0.4, 0.335, 0.15)
+    result = _res(ss_m40={"w1to0": 0.869, "w0to1": 0.7, "hold0": 500, "hold1": 460, "read0": 300, "read1": 200,
+                          "drv0": 0.1, "drv1": 0.12},
+                  ff_125={"w1to0": 0.4, "w0to1": 0.76, "hold0": 450, "hold1": 340, "read0": 180, "read1": 45.8,
+                          "drv0": 0.2, "drv1": 0.22})
+    one = json.dumps(cell.document("za8t", devices, 10.1, result, s), indent=2)
+    two = json.dumps(cell.document("za8t", devices, 10.1, result, s), indent=2)
+    assert one == two
+    doc = json.loads(one)
+    assert doc["predicted"]["write_trip_1to0"] == {"figure": 0.869, "corner": "ss_m40"}
+    assert doc["predicted"]["read_snm"] == {"figure": 45.8, "corner": "ff_125"}
+    assert doc["predicted"]["retention"] == {"figure": 0.22, "corner": "ff_125"}
+    assert set(doc) == {"cell", "generated_by", "devices", "area_um2", "write", "predicted"}
+
+
+# ---- runner and figures: missing or garbled input ------------------------------------------------
+
+def test_a_figure_with_the_wrong_count_or_a_nan_fails():
+    with pytest.raises(runner.sim.SimError):
+        runner.figure({"snm_mv": [300.0]}, "snm_mv", 2, "hold at tt_27")
+    with pytest.raises(runner.sim.SimError):
+        runner.figure({"snm_mv": [300.0, float("nan")]}, "snm_mv", 2, "hold at tt_27")
+    with pytest.raises(runner.sim.SimError):
+        runner.figure({}, "wwl_1to0_v", 1, "wtrip at tt_27")
+    assert runner.figure({"snm_mv": [1.0, 2.0]}, "snm_mv", 2, "x") == [1.0, 2.0]
+
+
+def test_a_missing_deck_fails(tmp_path):
+    with pytest.raises(runner.sim.SimError, match="missing"):
+        runner.run_bench("x", spec.corner("tt_27"), tmp_path, tmp_path / "run", deck=tmp_path / "none.sp")
+
+
+def test_a_writing_deck_without_write_parameters_fails(tmp_path):
+    with pytest.raises(runner.sim.SimError, match="write.spice"):
+        runner.run_bench("ref6t_wtrip", spec.corner("tt_27"), tmp_path, tmp_path / "run",
+                         deck=evaluate.DECKS / "ref6t_wtrip.sp")
+
+
+def test_unknown_bench_or_cell_fails(tmp_path):
+    with pytest.raises(spec.SpecError):
+        evaluate.evaluate("za8t", {}, {}, [spec.corner("tt_27")], ("nosuch",), tmp_path)
+    with pytest.raises(spec.SpecError):
+        evaluate.evaluate("nocell", {}, {}, [spec.corner("tt_27")], ("hold",), tmp_path)
+
+
+# ---- the command line: bad spec, one error line, nothing written ---------------------------------
+
+def _size(args, out):
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "za8t.json").write_text("keep\n")
+    done = subprocess.run([sys.executable, "-m", "conserve", "size", "cell", *args, "--out", str(out)],
+                          cwd=ROOT, env=ENV, capture_output=True, text=True)
+    return done
+
+
+@pytest.mark.parametrize("args, message", [
+    (["--vdd", "1.2", "--spec", "tests/cases/none_such_spec.toml"], "cannot read spec"),
+    (["--vdd", "1.2", "--spec", "tests/cases/sizing_garbled_spec.toml"], "not valid TOML"),
+    (["--vdd", "1.0", "--spec", "spec/za8t.toml"], "differs from the spec"),
+])
+def test_bad_spec_fails_with_one_line_and_writes_nothing(tmp_path, args, message):
+    done = _size(args, tmp_path / "out")
+    assert done.returncode != 0
+    lines = [line for line in done.stderr.splitlines() if line.strip()]
+    assert len(lines) == 1 and message in lines[0], done.stderr
+    assert (tmp_path / "out/za8t.json").read_text() == "keep\n"
+    assert sorted(p.name for p in (tmp_path / "out").iterdir()) == ["za8t.json"]
