@@ -297,3 +297,55 @@ def test_estimate_command_without_results_fails(tmp_path, monkeypatch, capsys):
     err = capsys.readouterr().err.strip().splitlines()
     assert len(err) == 1 and "no cost_read_tt_27_7ps" in err[0]
     assert not (tmp_path / "results.json").exists()
+
+
+def test_errors_against_groups_the_read_splits_by_check_time():
+    figures = {"20": {"split1_100ps_mv": 100.0, "split0_100ps_mv": 200.0, "split1_200ps_mv": 300.0},
+               "100": {"split1_100ps_mv": 101.0, "split0_100ps_mv": 196.0, "split1_200ps_mv": 300.0}}
+    errors = budget.errors_against(figures, "20")
+    assert errors["100"]["100ps"] == pytest.approx(0.02)     # the worse of 1 % and 2 %
+    assert errors["100"]["200ps"] == pytest.approx(0.0)
+    swapped = {"20": {"split1_100ps_mv": 200.0, "split0_100ps_mv": 100.0, "split1_200ps_mv": 300.0},
+               "100": {"split1_100ps_mv": 196.0, "split0_100ps_mv": 101.0, "split1_200ps_mv": 300.0}}
+    assert budget.errors_against(swapped, "20")["100"]["100ps"] == pytest.approx(0.02)
+
+
+def test_errors_against_missing_reference_fails():
+    with pytest.raises(budget.BudgetError, match="no 5 ps run"):
+        budget.errors_against({"20": {"flip10_ps": 1.0}}, "5")
+
+
+def _row(values, points=61):
+    return {"sim_ns": 3.5, "points": points, "runs": len(values), "load": [1.0] * len(values),
+            **{k: {"all": list(values)} for k in ("tran_s", "setup_s", "cpu_s", "wall_s")}}
+
+
+def test_pool_takes_the_median_of_all_passes_in_both_orders():
+    a = {"cost_x": _row([1.0, 2.0, 3.0]), "estimate_y": {}}
+    b = {"cost_x": _row([10.0, 11.0, 12.0])}
+    for order in ((a, b), (b, a)):
+        row = budget.pool(list(order))["cost_x"]
+        assert row["runs"] == 6
+        assert row["tran_s"]["median"] == pytest.approx(6.5)
+        assert (row["tran_s"]["min"], row["tran_s"]["max"]) == (1.0, 12.0)
+        assert row["tran_s_per_ns"] == pytest.approx(6.5 / 3.5)
+
+
+def test_pool_passes_that_differ_fail():
+    with pytest.raises(budget.BudgetError, match="differ"):
+        budget.pool([{"cost_x": _row([1.0])}, {"cost_x": _row([1.0], points=62)}])
+
+
+def test_pool_nothing_to_pool_fails():
+    with pytest.raises(budget.BudgetError, match="no cost or pair runs"):
+        budget.pool([{"converge_x": {}}])
+
+
+def test_pool_command_garbled_file_fails_and_writes_nothing(tmp_path, capsys):
+    bad = tmp_path / "bad.json"
+    bad.write_text("{not json")
+    out = tmp_path / "pooled.json"
+    assert budget.main(["pool", str(bad), "--out", str(out)]) == 1
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "cannot read results" in err[0]
+    assert not out.exists()

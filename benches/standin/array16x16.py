@@ -5,7 +5,7 @@ columns of the za8t schematic (build/netlist/za8t.spice, `make netlists`),
 ideal sources on every wordline, and per column a pull-up with equaliser and a
 write device of kit transistors whose gates are driven by ideal sources (stand-in
 sizes: the column is sized in step 3). With --rc (the default) every cell net of
-the array is a wire: each bitline (Metal2) and each wordline (Metal1) is split
+the array is a wire: each bitline (Metal2) and each wordline (Metal3) is split
 into one segment per cell, an R and a C per segment. R is the kit's sheet
 resistance (libs.tech/parasitics/itf/sg13g2_typ.itf, RPSQ) times the segment's
 squares. C comes from the kit's Magic extraction rules: benches/standin/wirecap.tcl
@@ -51,12 +51,15 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 ITF = PDK / "libs.tech/parasitics/itf/sg13g2_typ.itf"
 WIRECAP_TCL = Path(__file__).resolve().parent / "wirecap.tcl"
 
-# Stand-in geometry (assumptions of this stand-in, not drawn yet): the za8t pitch
-# and the wires' width and spacing to their neighbours.
-PITCH_X_UM = 3.0       # along a row: one wordline segment
-PITCH_Y_UM = 2.6       # along a column: one bitline segment
+# Stand-in geometry: the za8t pitch and metal plan as drawn by `conserve layout cell za8t`
+# at commit 3bcf2a3 (docs/layout.md: 3.22 um x 3.405 um; BL and BLB on Metal2, 0.2 um wide,
+# vertical; RWL, WS, WWL on Metal3, 0.2 um wide, horizontal). The spacing to the neighbours
+# is a typical value read off that layout (BL to the mirrored cell's BL 0.64 um, to the
+# risers 0.255 um; RWL to WS 0.21 um, to the mirrored RWL 1.05 um), not an extraction.
+PITCH_X_UM = 3.22      # along a row: one wordline segment
+PITCH_Y_UM = 3.405     # along a column: one bitline segment
 BITLINE = {"layer": "Metal2", "magic": "metal2", "width": 0.2, "space": 0.5}
-WORDLINE = {"layer": "Metal1", "magic": "metal1", "width": 0.16, "space": 0.3}
+WORDLINE = {"layer": "Metal3", "magic": "metal3", "width": 0.2, "space": 0.3}
 # Stand-in column devices (um); the column periphery is sized in step 3.
 PULLUP_W, EQ_W, WRITE_W, L_DEV = 1.0, 0.5, 1.0, 0.13
 READ_STOP_NS = 3.5

@@ -13,6 +13,10 @@ report, and the run's own CPU time (user + system, from wait4).
   pair      two runs of the same deck side by side, both pinned to --cores (2 cores).
   estimate  CPU-minutes of the tile benches from the counts of architecture section 9,
             from a cost run's figures (results in build/standin/results.json).
+  pool      FILES: the cost and pair runs of several results files (passes at other
+            times of the shared machine) pooled; median, least and greatest of each.
+  table     the convergence checks (errors against the 20 ps and the finest run) and
+            the cost runs in results.json, as markdown tables.
 
 Run from the project root: PYTHONPATH=src .venv/bin/python benches/standin/budget.py converge
 Errors end with one line on stderr and exit 1; results.json is rewritten only whole.
@@ -296,33 +300,143 @@ def estimate(read: dict, write: dict, benches: dict = BENCHES, periphery: float 
 
 
 def cmd_estimate(ctx, args) -> int:
-    data = json.loads(RESULTS.read_text()) if RESULTS.exists() else {}
+    source = Path(args.results) if args.results else RESULTS
+    try:
+        data = json.loads(source.read_text()) if source.exists() else {}
+    except json.JSONDecodeError as error:
+        raise BudgetError(f"{source} is not valid JSON ({error.msg})") from None
     picks = {}
-    for bench in ("read", "write"):
-        key = f"cost_{name_of(bench, args.corner, args.step, True, solver=args.solver)}"
+    for bench, step in (("read", args.read_step or args.step), ("write", args.write_step or args.step)):
+        key = f"cost_{name_of(bench, args.corner, step, True, solver=args.solver)}"
         if key not in data:
-            raise BudgetError(f"no {key} in {RESULTS}: run `budget.py cost` at {args.step:g} ps first")
+            raise BudgetError(f"no {key} in {source}: run `budget.py cost` at {step:g} ps first")
         row = data[key]
-        picks[bench] = {"sim_ns": row["sim_ns"], "tran_s_per_ns": row["tran_s_per_ns"],
-                        "setup_s": row["setup_s"]["median"]}
+        picks[bench] = {"step_ps": step, "sim_ns": row["sim_ns"], "tran_s_per_ns": row["tran_s_per_ns"],
+                        "setup_s": row["setup_s"]["median"], "from": str(source.name), "runs": row["runs"]}
     result = estimate(picks["read"], picks["write"])
+    print(f"read {picks['read']['step_ps']:g} ps: {picks['read']['tran_s_per_ns']:.3f} s/ns + setup "
+          f"{picks['read']['setup_s']:.2f} s; write {picks['write']['step_ps']:g} ps: "
+          f"{picks['write']['tran_s_per_ns']:.3f} s/ns + setup {picks['write']['setup_s']:.2f} s; solver {args.solver}; "
+          f"periphery x{PERIPHERY:g}")
     for name in BENCHES:
         r = result[name]
         print(f"{name}: {r['runs']} runs x {r['sim_ns']:.3g} ns, {r['run_s']:.1f} s a run, {r['cpu_min']:.1f} CPU-min")
     total = result["total_cpu_min"]
     print(f"tile benches: {total:.1f} CPU-min; on 2 cores {total / 2:.1f} min (ideal sharing)")
-    save_results({f"estimate_{args.solver}_{args.step:g}ps": {"inputs": picks, "result": result,
-                                                              "periphery": PERIPHERY}})
+    key = f"estimate_{args.solver}_read{picks['read']['step_ps']:g}ps_write{picks['write']['step_ps']:g}ps"
+    save_results({key: {"inputs": picks, "result": result, "periphery": PERIPHERY}})
+    return 0
+
+
+def errors_against(figures: dict, reference: str) -> dict:
+    """{step: {check: worst relative error}} of each step's figures against one step's, grouped by
+    the check time of a read split (split1_200ps_mv and split0_200ps_mv -> 200ps) or by figure."""
+    if reference not in figures:
+        raise BudgetError(f"no {reference} ps run to compare with")
+    out = {}
+    for step, values in figures.items():
+        if set(values) != set(figures[reference]):
+            raise BudgetError(f"the {step} ps run has other figures than the {reference} ps run")
+        by = {}
+        for key, value in values.items():
+            match = re.fullmatch(r"split[01]_(\d+ps)_mv", key)
+            group = match[1] if match else key
+            by[group] = max(by.get(group, 0.0), relative_error(value, figures[reference][key]))
+        out[step] = by
+    return out
+
+
+def pool(results: list) -> dict:
+    """The cost and pair rows of several results files, their runs pooled: median, least, greatest."""
+    pooled: dict = {}
+    for data in results:
+        for key, row in data.items():
+            if not key.startswith(("cost_", "pair_")):
+                continue
+            into = pooled.setdefault(key, {"sim_ns": row["sim_ns"], "points": row["points"], "runs": 0,
+                                           "load": [], **{k: {"all": []} for k in ("tran_s", "setup_s", "cpu_s", "wall_s")}})
+            if (into["sim_ns"], into["points"]) != (row["sim_ns"], row["points"]):
+                raise BudgetError(f"{key}: the passes differ in simulated length or timepoints")
+            into["runs"] += row["runs"]
+            into["load"] += row["load"]
+            for k in ("tran_s", "setup_s", "cpu_s", "wall_s"):
+                into[k]["all"] += row[k]["all"]
+    if not pooled:
+        raise BudgetError("no cost or pair runs to pool")
+    for row in pooled.values():
+        for k in ("tran_s", "setup_s", "cpu_s", "wall_s"):
+            row[k].update(median=statistics.median(row[k]["all"]), min=min(row[k]["all"]), max=max(row[k]["all"]))
+        row["tran_s_per_ns"] = row["tran_s"]["median"] / row["sim_ns"]
+    return pooled
+
+
+def cmd_pool(ctx, args) -> int:
+    results = []
+    for name in args.files:
+        try:
+            results.append(json.loads(Path(name).read_text()))
+        except (OSError, json.JSONDecodeError) as error:
+            raise BudgetError(f"cannot read results {name}: {error}") from None
+    pooled = pool(results)
+    out = Path(args.out)
+    standin.write_atomic(out, json.dumps(pooled, indent=1, sort_keys=True) + "\n")
+    print(f"pooled {len(results)} results files into {out}")
+    print("\n| run | runs | sim ns | points | transient s (median; min-max) | s per sim ns | setup s (median) | CPU s (median) |")
+    print("|---|---|---|---|---|---|---|---|")
+    for key in sorted(pooled):
+        r = pooled[key]
+        print(f"| {key} | {r['runs']} | {r['sim_ns']:g} | {r['points']:g} | {r['tran_s']['median']:.2f}; "
+              f"{r['tran_s']['min']:.2f}-{r['tran_s']['max']:.2f} | {r['tran_s_per_ns']:.3f} | "
+              f"{r['setup_s']['median']:.2f} | {r['cpu_s']['median']:.2f} |")
+    return 0
+
+
+def cmd_table(ctx, args) -> int:
+    """Markdown tables of the convergence checks and cost runs in results.json."""
+    if not RESULTS.exists():
+        raise BudgetError(f"no {RESULTS}: run converge or cost first")
+    data = json.loads(RESULTS.read_text())
+    for key in sorted(k for k in data if k.startswith("converge_")):
+        for corner, entry in data[key].items():
+            figures = entry["figures"]
+            steps = sorted(figures, key=float, reverse=True)
+            for reference in [r for r in ("20", min(steps, key=float)) if r in figures]:
+                errors = errors_against(figures, reference)
+                groups = list(next(iter(errors.values())))
+                print(f"\n{key} {corner}, error against {reference} ps (%)\n")
+                print("| step ps | " + " | ".join(groups) + " | worst |")
+                print("|---" * (len(groups) + 2) + "|")
+                for step in steps:
+                    if float(step) <= float(reference):
+                        continue
+                    row = errors[step]
+                    print(f"| {step} | " + " | ".join(f"{100 * row[g]:.2f}" for g in groups)
+                          + f" | {100 * max(row.values()):.2f} |")
+    costs = sorted(k for k in data if k.startswith(("cost_", "pair_")))
+    if costs:
+        print("\n| run | sim ns | points | transient s (median; min-max) | s per sim ns | setup s | CPU s | wall s | load |")
+        print("|---|---|---|---|---|---|---|---|---|")
+    for key in costs:
+        r = data[key]
+        t = r["tran_s"]
+        print(f"| {key} x{r['runs']} | {r['sim_ns']:g} | {r['points']:g} | {t['median']:.2f}; {min(t['all']):.2f}-{max(t['all']):.2f}"
+              f" | {r['tran_s_per_ns']:.3f} | {r['setup_s']['median']:.2f} | {r['cpu_s']['median']:.2f}"
+              f" | {r['wall_s']['median']:.2f} | {' '.join(f'{v:.1f}' for v in r['load'])} |")
     return 0
 
 
 def main(argv: list | None = None) -> int:
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("command", choices=("converge", "cost", "pair", "estimate"))
+    parser.add_argument("command", choices=("converge", "cost", "pair", "estimate", "table", "pool"))
+    parser.add_argument("files", nargs="*", help="pool: the results files whose runs are pooled")
+    parser.add_argument("--out", default=str(RESULTS.parent / "results_pooled.json"), help="pool: the pooled file")
+    parser.add_argument("--results", default=None, help="estimate: the results file (default results.json)")
     parser.add_argument("--corners", default="tt_27,ss_m40")
     parser.add_argument("--corner", default="tt_27")
     parser.add_argument("--steps", default="100,50,20")
     parser.add_argument("--step", type=float, default=100.0)
+    parser.add_argument("--read-step", type=float, default=None, help="estimate: the read's step (default --step)")
+    parser.add_argument("--write-step", type=float, default=None, help="estimate: the write's step (default --step)")
     parser.add_argument("--until-ps", type=int, default=500, help="splits compared up to this long after RWL rises")
     parser.add_argument("--tol", type=float, default=0.01)
     parser.add_argument("--benches", default="read,write")
@@ -343,7 +457,8 @@ def main(argv: list | None = None) -> int:
         if len(args.cores.split(",")) != 2:
             raise BudgetError("--cores names two cores")
         ctx = Context(args)
-        return {"converge": cmd_converge, "cost": cmd_cost, "pair": cmd_pair, "estimate": cmd_estimate}[
+        return {"converge": cmd_converge, "cost": cmd_cost, "pair": cmd_pair, "estimate": cmd_estimate,
+                "table": cmd_table, "pool": cmd_pool}[
             args.command](ctx, args)
     except (SpecError, OSError, subprocess.SubprocessError) as error:
         print(f"budget: {error}", file=sys.stderr)
