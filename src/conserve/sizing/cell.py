@@ -17,12 +17,17 @@ Steps (each ngspice run one thread, two runs at a time, corners in the spec's or
    N4 (at each length of N4_LENGTHS) that meets both write targets, at the
    corners where the equations find each row worst; the smallest drawn area
    that meets every target is the equations' answer (with more corners added
-   when a full pass over all corners finds a new worst one).
-4. za8t, ngspice: the answer at every corner on the sign-off decks (wtrip,
-   hold, read) gives each row's worst corner; a grid around the answer
-   (ZA_STEPS) is screened, in order of drawn area and within the area goal,
-   on those worst corners; screened candidates run at every corner, and the
-   first that meets every guarded target there, then the retention target on
+   when a full pass over all corners finds a new worst one). The answer runs
+   at every corner on the sign-off decks (wtrip, hold, read); where a row
+   misses there, the equations are solved again with each row's figure moved
+   by the offset between the benches' worst and the equations' worst at that
+   answer (up to ROUNDS answers). The offsets steer the solve only; the
+   equations themselves are never fitted to a bench.
+4. za8t, ngspice grid: around the last answer (ZA_STEPS), in order of drawn
+   area and within the area goal (the spec's cell_area_ratio times ref6t's
+   area), each candidate is screened on the worst corner of each row that the
+   answer showed; a screened candidate runs at every corner, and the first
+   that meets every guarded target there, then the retention target on
    drv.sp, is the result.
 5. Writes OUT/za8t.json, OUT/ref6t.json (devices, the figures found with each
    row's worst corner by conserve.spec.worst) and OUT/za8t.spice,
@@ -53,6 +58,7 @@ from . import devmodel, equations, evaluate
 GRID_UM = 0.005
 W_MAX = 1.0
 JOBS = 2
+ROUNDS = 3          # equation answers, each moved by the benches' offsets at the one before
 
 # row: (figures, sense, spec target)
 ROWS = {
@@ -196,8 +202,10 @@ class Sizer:
         return fallback[:3]
 
     # -- za8t: equations ---------------------------------------------------------------------------
-    def _eq_rows(self, devices, corner_names, rows) -> dict:
-        """{row: margin} of the equations at the given corners (only the rows asked)."""
+    def _eq_rows(self, devices, corner_names, rows, offsets=None) -> dict:
+        """{row: margin} of the equations at the given corners (only the rows asked), each row's figures
+        moved by its offset (the benches' worst minus the equations' worst at an earlier answer)."""
+        offsets = offsets or {}
         out = {}
         for name in corner_names:
             c = equations.Cell("za8t", devices, self.models[name])
@@ -210,6 +218,9 @@ class Sizer:
                 fig["w1to0"] = c.write_1to0(self.write["pulse_ns"] * 1e-9, self.write["assist_vdd"])
             if "write_trip_0to1" in rows:
                 fig["w0to1"] = c.write_0to1(self.write["assist_vdd"])
+            for row in rows:
+                for key in ROWS[row][0]:
+                    fig[key] += offsets.get(row, 0.0)
             out[name] = fig
         return {row: m for row, m in margins(out, self.targets).items() if row in rows}
 
@@ -222,7 +233,9 @@ class Sizer:
             return hi, False
         return snap_up(brentq(f, lo, hi, xtol=GRID_UM / 2)), True
 
-    def equations_answer(self) -> tuple:
+    def equations_answer(self, offsets: dict) -> tuple:
+        """(devices, raw equation figures at every corner): the smallest drawn area that the equations, moved
+        by offsets, find meeting every target."""
         start = za_devices(0.4, 0.3, 0.3, 0.3, 0.5, 0.4, 0.15)
         names = [c.name for c in self.corners]
         full = self.predict("za8t", start, names)
@@ -232,16 +245,16 @@ class Sizer:
             for n1w, n1l, p1l in ZA_A_CHOICES:
                 base = dict(n1w=n1w, n1l=n1l, p1l=p1l, n4w=0.3, n4l=0.5, n23w=0.3, rbw=0.15)
                 read = lambda w: self._eq_rows(za_devices(**dict(base, n23w=w)), critical["read_snm"],
-                                               ("read_snm",))["read_snm"]
+                                               ("read_snm",), offsets)["read_snm"]
                 n23w, ok_read = self._narrowest(read)
                 for n4l in N4_LENGTHS:
                     def write(w, row):
                         d = za_devices(**dict(base, n23w=n23w, n4w=w, n4l=n4l))
-                        return self._eq_rows(d, critical[row], (row,))[row]
+                        return self._eq_rows(d, critical[row], (row,), offsets)[row]
                     w10, ok10 = self._narrowest(lambda w: write(w, "write_trip_1to0"))
                     w01, ok01 = self._narrowest(lambda w: write(w, "write_trip_0to1"))
                     devices = za_devices(**dict(base, n23w=n23w, n4w=max(w10, w01), n4l=n4l))
-                    hold = self._eq_rows(devices, critical["hold_snm"], ("hold_snm",))["hold_snm"]
+                    hold = self._eq_rows(devices, critical["hold_snm"], ("hold_snm",), offsets)["hold_snm"]
                     met = ok_read and ok10 and ok01 and hold >= 0
                     key = (not met, area("za8t", devices), json.dumps(devices, sort_keys=True))
                     if best is None or key < best[0]:
@@ -273,13 +286,26 @@ class Sizer:
         return [out[k] for k in sorted(out)]
 
     def size_za8t(self, ref_area: float) -> tuple:
-        answer, eq_full = self.equations_answer()
-        self.log(f"size cell: za8t equations' answer {_brief(answer)} area {area('za8t', answer):.3f} um2; "
-                 + ", ".join(f"{row} {v:.4g} at {c}" for row, (c, v) in
-                             ((r, row_worst(eq_full, r)) for r in rows_in(eq_full))))
-        full = self.run("za8t", answer, self.corners, ("wtrip", "hold", "read"))
-        self.log("size cell: za8t answer on the benches: " + ", ".join(
-            f"{row} {v:.4g} at {c}" for row, (c, v) in ((r, row_worst(full, r)) for r in rows_in(full))))
+        offsets: dict = {}
+        tried: dict = {}
+        for rnd in range(1, ROUNDS + 1):
+            answer, eq_full = self.equations_answer(offsets)
+            self.log(f"size cell: za8t equations' answer {rnd} {_brief(answer)} area {area('za8t', answer):.3f} um2; "
+                     + ", ".join(f"{row} {v:.4g} at {c}" for row, (c, v) in
+                                 ((r, row_worst(eq_full, r)) for r in rows_in(eq_full)))
+                     + (" (offsets " + ", ".join(f"{r} {v:+.4g}" for r, v in offsets.items()) + ")" if offsets else ""))
+            key = json.dumps(answer, sort_keys=True)
+            if key in tried:
+                full = tried[key][1]
+                break
+            full = self.run("za8t", answer, self.corners, ("wtrip", "hold", "read"))
+            tried[key] = (area("za8t", answer), full)
+            self.log("size cell: za8t answer on the benches: " + ", ".join(
+                f"{row} {v:.4g} at {c}" for row, (c, v) in ((r, row_worst(full, r)) for r in rows_in(full))))
+            if self.meets(full):
+                break
+            offsets = {row: row_worst(full, row)[1] - row_worst(eq_full, row)[1]
+                       for row in ("write_trip_1to0", "write_trip_0to1", "hold_snm", "read_snm")}
         by_name = {c.name: c for c in self.corners}
         screen = {}
         for row in ("write_trip_1to0", "write_trip_0to1", "hold_snm", "read_snm"):
@@ -288,7 +314,6 @@ class Sizer:
             if corner not in screen[BENCH_OF[row]]:
                 screen[BENCH_OF[row]].append(corner)
         bound = self.targets["cell_area_ratio"].bound * ref_area
-        tried = {json.dumps(answer, sort_keys=True): (area("za8t", answer), full)}
         best = None
         for a, devices in by_area("za8t", self.grid(answer)):
             key = json.dumps(devices, sort_keys=True)

@@ -7,6 +7,13 @@ hold.sp and read.sp (drv.sp with --benches ...,drv), two ngspice runs at a time,
 and prints the figure at every corner, the worst of each row with its corner
 (conserve.spec.worst), and the drawn area (conserve.layout.cells.footprint).
 Results go to build/study/attempts/NAME.json. `list` prints the attempts.
+
+    PYTHONPATH=src .venv/bin/python -m conserve.sizing.study mc SIZES.json SPEC.toml
+
+runs the spec's mismatch corners (corners.mc_corners, corners.mc_samples
+samples each, seeds 10001, 10002, ... as `conserve bench --samples N --seed 1`)
+on wtrip.sp, hold.sp and read.sp with the spec's write pulse, and prints the
+worst sample of each row with its corner and seed.
 """
 
 from __future__ import annotations
@@ -100,6 +107,32 @@ def format_attempt(rec: dict) -> str:
     return "\n".join(lines)
 
 
+def run_mc(sizes_path: Path, spec_path: Path, work: Path) -> dict:
+    import concurrent.futures
+
+    from . import runner
+    spec = specmod.load(spec_path)
+    sizes = json.loads(Path(sizes_path).read_text())
+    folder = work / f"mc_{ev.key_of('za8t', sizes['devices'], spec.write)}"
+    ev.prepare("za8t", sizes["devices"], spec.write, folder)
+    points = [(bench, corner, 10_000 + i + 1) for corner in spec.mc_corners for i in range(spec.mc_samples)
+              for bench in ("wtrip", "hold", "read")]
+
+    def one(point):
+        bench, corner, seed = point
+        return runner.run_bench(bench, corner, folder / "netlist", folder / "runs" / f"{bench}_{corner.name}_s{seed}",
+                                folder / "write.spice", seed=seed)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        outs = list(pool.map(one, points))
+    result: dict = {}
+    for (bench, corner, seed), values in zip(points, outs):
+        for fig, (key, index) in ev.BENCHES["za8t"][bench][2].items():
+            found = runner.figure(values, key, ev.COUNTS[key], f"{bench} at {corner.name} seed {seed}")
+            result.setdefault(f"{corner.name}_s{seed}", {})[fig] = found[index]
+    return {"sizes": str(sizes_path), "spec": str(spec_path), "samples": spec.mc_samples,
+            "runs": len(points), "worst": {row: list(v) for row, v in worst_rows(result).items()}}
+
+
 def main(argv: list) -> int:
     benches = ("wtrip", "hold", "read")
     names = []
@@ -109,6 +142,15 @@ def main(argv: list) -> int:
             benches = tuple(next(args, "").split(","))
         else:
             names.append(arg)
+    if names and names[0] == "mc":
+        if len(names) != 3:
+            raise specmod.SpecError("usage: study mc SIZES.json SPEC.toml")
+        start = time.time()
+        rec = run_mc(Path(names[1]), Path(names[2]), ROOT / "build/study/work")
+        for row, (where, value) in rec["worst"].items():
+            print(f"mc worst {row}: {value:.4g} at {where}")
+        print(f"mc: {rec['runs']} ngspice runs, {time.time() - start:.0f} s")
+        return 0
     if names == ["list"]:
         for name, (what, _, changes) in ATTEMPTS.items():
             print(f"{name}: {what} {changes or ''}")
