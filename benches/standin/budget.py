@@ -10,7 +10,8 @@ report, and the run's own CPU time (user + system, from wait4).
             largest whose splits all lie within --tol (1 %) of the finest step's.
   cost      --repeats runs of each deck (read and write, with and without wire RC,
             at each --steps), one at a time, pinned to one core (--core).
-  pair      two runs of the same deck side by side, both pinned to --cores (2 cores).
+  pair      two runs of the same deck side by side, both pinned to --cores (2 cores), or
+            with --split each pinned to one of them.
   estimate  CPU-minutes of the tile benches from the counts of architecture section 9,
             from a cost run's figures (results in build/standin/results.json).
   pool      FILES: the cost and pair runs of several results files (passes at other
@@ -188,9 +189,12 @@ def save_results(update: dict) -> dict:
     return data
 
 
+LABEL = ""   # --label: names the runs of another cell netlist (such as an extracted za8t)
+
+
 def name_of(bench, corner, step, rc, seed=None, solver="sparse", tag="", marks=False):
     return (f"{bench}_{corner}_{step:g}ps_{'rc' if rc else 'bare'}_{solver}" + ("_marks" if marks and bench == "read" else "")
-            + (f"_s{seed}" if seed else "") + tag)
+            + (f"_s{seed}" if seed else "") + (f"_{LABEL}" if LABEL else "") + tag)
 
 
 def compared(bench: str, figures: dict, until_ps: int) -> dict:
@@ -223,7 +227,8 @@ def cmd_converge(ctx, args) -> int:
         print(f"{args.bench} {corner}: chosen step {chosen:g} ps (tol {100 * args.tol:g} %)")
         out[corner] = {"figures": {f"{k:g}": v for k, v in splits.items()},
                        "worst_error": {f"{k:g}": v for k, v in worst.items()}, "chosen_ps": chosen}
-    key = f"converge_{args.bench}_{args.solver}{'_marks' if args.marks else ''}_{args.steps.replace(',', '_')}"
+    key = (f"converge_{args.bench}_{args.solver}{'_marks' if args.marks else ''}{'_' + LABEL if LABEL else ''}"
+           f"_{args.steps.replace(',', '_')}")
     save_results({key: out})
     return 0
 
@@ -257,7 +262,23 @@ def summary(runs: list) -> dict:
                         ("setup_s", [r["cpu_s"] - r["usage"]["tran_s"] for r in runs])):
         out[key] = {"median": statistics.median(values), "min": min(values), "all": values}
     out["tran_s_per_ns"] = out["tran_s"]["median"] / sim_ns
-    return out
+    return with_cpu_split(out)
+
+
+def with_cpu_split(row: dict) -> dict:
+    """Each run's CPU time split into transient and setup in the ratio of ngspice's elapsed
+    transient time to the run's wall time (ngspice's own times are elapsed, not CPU, times)."""
+    cpu, tran, wall = row["cpu_s"]["all"], row["tran_s"]["all"], row["wall_s"]["all"]
+    if not (len(cpu) == len(tran) == len(wall)) or not cpu:
+        raise BudgetError("the runs' CPU, transient and wall times don't pair up")
+    if any(w <= 0 or t < 0 or t > w for t, w in zip(tran, wall)):
+        raise BudgetError("a run's transient time lies outside its wall time")
+    tran_cpu = [c * t / w for c, t, w in zip(cpu, tran, wall)]
+    setup_cpu = [c - t for c, t in zip(cpu, tran_cpu)]
+    for key, values in (("tran_cpu_s", tran_cpu), ("setup_cpu_s", setup_cpu)):
+        row[key] = {"all": values, "median": statistics.median(values), "min": min(values), "max": max(values)}
+    row["cpu_s_per_ns"] = row["tran_cpu_s"]["median"] / row["sim_ns"]
+    return row
 
 
 def format_row(key: str, row: dict) -> str:
@@ -271,20 +292,25 @@ def cmd_pair(ctx, args) -> int:
     rows = {}
     for bench in args.benches.split(","):
         for repeat in range(args.repeats):
-            procs = [run_deck(name_of(bench, args.corner, args.step, True, solver=args.solver, tag=f"_pair{repeat}{side}"),
-                              args.cores, **ctx.deck_args(bench, args.corner, args.step, True, solver=args.solver))
-                     for side in "ab"]
+            cores = args.cores.split(",") if args.split else [args.cores, args.cores]
+            procs = [run_deck(name_of(bench, args.corner, args.step, True, solver=args.solver,
+                                      tag=f"_pair{'split' if args.split else ''}{repeat}{side}"),
+                              core, **ctx.deck_args(bench, args.corner, args.step, True, solver=args.solver))
+                     for side, core in zip("ab", cores)]
             results = [finish(p) for p in procs]
             rows.setdefault(bench, []).extend(results)
-        key = name_of(bench, args.corner, args.step, True, solver=args.solver, tag="_pair")
+        key = name_of(bench, args.corner, args.step, True, solver=args.solver, tag="_pairsplit" if args.split else "_pair")
         row = summary(rows[bench])
         save_results({f"pair_{key}": row})
-        print(format_row(key, row) + f" (two at a time on cores {args.cores})", flush=True)
+        where = f"one on core {args.cores.split(',')[0]}, one on core {args.cores.split(',')[1]}" if args.split \
+            else f"both on cores {args.cores}"
+        print(format_row(key, row) + f" (two at a time, {where})", flush=True)
     return 0
 
 
 def estimate(read: dict, write: dict, benches: dict = BENCHES, periphery: float = PERIPHERY) -> dict:
-    """CPU-seconds of each tile bench from the read and write runs' (setup_s, tran_s_per_ns, sim_ns)."""
+    """CPU-seconds of each tile bench from the read and write runs' (setup_s, tran_s_per_ns, sim_ns):
+    the CPU seconds of a run's setup and of a simulated ns of its transient."""
     out = {}
     for name, b in benches.items():
         if b["runs"] < 0 or b["reads"] < 0 or b["writes"] < 0 or b["tiles"] <= 0:
@@ -311,8 +337,10 @@ def cmd_estimate(ctx, args) -> int:
         if key not in data:
             raise BudgetError(f"no {key} in {source}: run `budget.py cost` at {step:g} ps first")
         row = data[key]
-        picks[bench] = {"step_ps": step, "sim_ns": row["sim_ns"], "tran_s_per_ns": row["tran_s_per_ns"],
-                        "setup_s": row["setup_s"]["median"], "from": str(source.name), "runs": row["runs"]}
+        if "cpu_s_per_ns" not in row:
+            with_cpu_split(row)
+        picks[bench] = {"step_ps": step, "sim_ns": row["sim_ns"], "tran_s_per_ns": row["cpu_s_per_ns"],
+                        "setup_s": row["setup_cpu_s"]["median"], "from": str(source.name), "runs": row["runs"]}
     result = estimate(picks["read"], picks["write"])
     print(f"read {picks['read']['step_ps']:g} ps: {picks['read']['tran_s_per_ns']:.3f} s/ns + setup "
           f"{picks['read']['setup_s']:.2f} s; write {picks['write']['step_ps']:g} ps: "
@@ -367,6 +395,7 @@ def pool(results: list) -> dict:
         for k in ("tran_s", "setup_s", "cpu_s", "wall_s"):
             row[k].update(median=statistics.median(row[k]["all"]), min=min(row[k]["all"]), max=max(row[k]["all"]))
         row["tran_s_per_ns"] = row["tran_s"]["median"] / row["sim_ns"]
+        with_cpu_split(row)
     return pooled
 
 
@@ -381,13 +410,14 @@ def cmd_pool(ctx, args) -> int:
     out = Path(args.out)
     standin.write_atomic(out, json.dumps(pooled, indent=1, sort_keys=True) + "\n")
     print(f"pooled {len(results)} results files into {out}")
-    print("\n| run | runs | sim ns | points | transient s (median; min-max) | s per sim ns | setup s (median) | CPU s (median) |")
-    print("|---|---|---|---|---|---|---|---|")
+    print("\n| run | runs | sim ns | points | CPU s a run (median; min-max) | transient CPU s | CPU s per sim ns | setup CPU s | wall s a run (median; max) |")
+    print("|---|---|---|---|---|---|---|---|---|")
     for key in sorted(pooled):
         r = pooled[key]
-        print(f"| {key} | {r['runs']} | {r['sim_ns']:g} | {r['points']:g} | {r['tran_s']['median']:.2f}; "
-              f"{r['tran_s']['min']:.2f}-{r['tran_s']['max']:.2f} | {r['tran_s_per_ns']:.3f} | "
-              f"{r['setup_s']['median']:.2f} | {r['cpu_s']['median']:.2f} |")
+        print(f"| {key} | {r['runs']} | {r['sim_ns']:g} | {r['points']:g} | {r['cpu_s']['median']:.2f}; "
+              f"{r['cpu_s']['min']:.2f}-{r['cpu_s']['max']:.2f} | {r['tran_cpu_s']['median']:.2f} | "
+              f"{r['cpu_s_per_ns']:.3f} | {r['setup_cpu_s']['median']:.2f} | {r['wall_s']['median']:.2f}; "
+              f"{r['wall_s']['max']:.2f} |")
     return 0
 
 
@@ -448,10 +478,16 @@ def main(argv: list | None = None) -> int:
     parser.add_argument("--repeats", type=int, default=3)
     parser.add_argument("--core", default="6", help="the one core of single runs")
     parser.add_argument("--cores", default="6,7", help="the two cores of paired runs")
+    parser.add_argument("--split", action="store_true", help="pair: each run pinned to one of the two cores")
     parser.add_argument("--cell", type=Path, default=ROOT / "build/netlist/za8t.spice")
+    parser.add_argument("--label", default="", help="a name for runs of another --cell netlist (letters, digits)")
     parser.add_argument("--spec", type=Path, default=ROOT / "spec/za8t.toml")
     args = parser.parse_args(argv)
+    global LABEL
+    LABEL = args.label
     try:
+        if LABEL and not re.fullmatch(r"[a-z0-9]+", LABEL):
+            raise BudgetError(f"--label takes lower-case letters and digits, found {LABEL!r}")
         if args.command != "pair" and "," in args.core:
             raise BudgetError("--core names one core")
         if len(args.cores.split(",")) != 2:
