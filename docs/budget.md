@@ -97,23 +97,26 @@ write's two flip times, in %:
 - The DR5 check, 100 ps against 20 ps within 1 %, **fails** for both decks at both
   corners (read 1.32 % at tt_27 and 2.45 % at ss_m40; write 3.02 % and 1.54 %).
 - 20 ps is itself 1.7-2.0 % off a 5 ps run at the first read instant, where the split
-  moves about 3 mV/ps (splits there: 236 mV at tt_27, 196 mV at ss_m40 for the stored
-  1; 100 mV is reached 58 ps (tt_27) and 64 ps (ss_m40) after RWL starts to rise). A
+  moves about 3 mV/ps (splits there in the 5 ps runs: 201 mV at tt_27, 165 mV at ss_m40
+  for the stored 1; 100 mV is reached 64 ps (tt_27) and 72 ps (ss_m40) after RWL starts
+  to rise). A
   comparison against 20 ps alone would have passed 50 ps at tt_27 while 50 ps lies
   2.1 % off the 5 ps run.
 - **Chosen**: read 10 ps (worst 0.52 % against 5 ps, both corners, all three
-  instants); write 20 ps (worst 0.93 % against 5 ps). Tighter tolerances at 100 ps
-  do not help: `.option trtol=1` or `reltol=1e-4` add only 6-7 timepoints and leave
-  the ss_m40 split at 100 ps 3.5-4.4 % off; `method=gear` is worse (7.6 %) (one run
-  each, ss_m40, build/standin/try2/, decks edited by hand from the 100 ps deck).
-  Timepoints at the read instants (`--marks`) left the errors the same (same converge
-  command with `--marks`, steps 100,50,20,10,5): the error is the integration's, not
-  the interpolation's.
+  instants); write 20 ps (worst 0.93 % against 5 ps).
+- Tighter tolerances at 100 ps do not help. One run each at ss_m40, the 100 ps deck
+  with one `.option` line added (build/standin/try2/), split at 100 ps after RWL against
+  the 5 ps run: defaults 4.46 % (61 timepoints), `trtol=1` 3.75 % (67), `reltol=1e-4`
+  2.15 % (66), `method=gear` 8.4 % (61).
+- Timepoints placed at the read instants (`converge --marks --bench read --corners
+  tt_27,ss_m40 --steps 100,20,5`) leave the errors where they were (100 ps: 2.26 % at
+  tt_27, 4.59 % at ss_m40; 20 ps: 1.67 %, 1.96 %): the error is the integration's,
+  not the interpolation's.
 
 ### Cost
 
-Command (run three times, at 04:25, 04:45 and 05:00 UTC, as three passes; each pass
-copied to build/standin/results_pass1.json ... results_pass3.json):
+Command (run three times, as three passes that ended at 04:24, 04:36 and 04:49 UTC;
+each pass's results.json copied to build/standin/results_pass1.json ... results_pass3.json):
 
     B="PYTHONPATH=src .venv/bin/python benches/standin/budget.py"
     $B cost --steps 10  --benches read  --rc both --repeats 3 --core 6
@@ -157,9 +160,9 @@ Against the plan's stand-in (architecture section 9, DR5):
 - +13 % for RC: here +34 % at 100 ps and +85 % at 10 ps with ngspice's default solver
   (SPARSE 1.3 here; the time goes into the matrix factorisation: 6.0 s against 0.7 s
   in one 10 ps read), +11 % at 10 ps with `.options klu` (read, 3.27 against 2.95 s/ns).
-- The write costs 2-3.6 times the read's transient per timepoint (the flip and the
-  restore take more iterations) and does not get cheaper at a larger max step: at 100 ps
-  it still takes 97 timepoints (LTE-limited), 2.18 s/ns.
+- The write does not get much cheaper at a larger max step: at 100 ps it still takes 97
+  timepoints (the truncation error during the flips sets its step), 2.18 s/ns against
+  3.17 s/ns at 20 ps.
 - The setup, 4.3-5.2 s a run, does not depend on the step: it is mostly ngspice's
   subcircuit and parameter expansion of the 2112 PSP instances (3.5-4.2 s; the
   expanded deck has 276 348 lines); a one-cell deck sets up in 0.2 s.
@@ -201,9 +204,10 @@ RC as above: 15 339 circuit equations. Commands:
   32.6 s/ns with the default solver**; write 20 ps 4.31 s/ns with KLU, 20.3 s/ns
   default; setup 7.1-7.9 s a run (KLU), 9.6-10.7 s (sparse). Without KLU one 3.5 ns
   read costs 124 s of CPU.
-- The split is about half the schematic's at the first instant: 120 mV for the stored
-  1 at tt_27 and 98 mV at ss_m40, 100 ps after RWL starts to rise (10 ps step), against
-  236 and 196 mV. Stand-in column and cell sizes, so only a hint for the swing bench.
+- The split is about 60 % of the schematic array's at the first instant: 120 mV for
+  the stored 1 at tt_27 and 98 mV at ss_m40, 100 ps after RWL starts to rise (10 ps
+  step), against 202 and 165 mV. Stand-in column sizes and the Skeleton's cell sizes,
+  so only a hint for the swing bench.
 
 ### Estimate of the tile benches
 
@@ -246,7 +250,7 @@ measured, for the lead to weigh (none applied here):
   with extracted cells (read 10 ps).
 - The read deck's length: the step is forced to 10 ps by the first 100-200 ps after RWL,
   but the deck runs 3.5 ns at that step; a swing deck that ends shortly after the sense
-  instant costs in proportion (swing and access are 38 % of the schematic KLU total).
+  instant costs in proportion (swing and access are 39 % of the schematic KLU total).
 - The setup (4.3-7.9 s a run, 225 runs: 16-30 CPU-minutes) is paid once per parsed
   netlist: the temperatures of one process corner could share one parse.
 - The swing Monte Carlo is 120 of the 135 swing runs.
