@@ -170,8 +170,9 @@ Against the plan's stand-in (architecture section 9, DR5):
 - Two runs side by side: when each had a core, the CPU time of a run was the single
   run's (read 22.40 against 24.15 s, write 16.98 against 16.59 s) and the wall time
   equal to it (medians 23.95 s and 18.32 s), so 2 cores give twice the throughput. In
-  the third pass both reads of a pair took twice their CPU time in wall time (44.6 s):
-  another helper's process held one of the two cores (nobody else's runs are pinned).
+  the third pass both reads of a pair took twice their CPU time in wall time (43-45 s
+  wall for 21-22 s CPU), most likely because another helper's process ran on one of the
+  two cores (the other helpers' ngspice runs seen here were not pinned, affinity 0-7).
   A later check (`$B pair --step 10 --benches read --repeats 2 --cores 6,7` and the
   same with `--split`, one run on each core; `ps` sampled every 5 s showed one run on
   core 6 and one on core 7 in both) gave 27.1 s and 26.3 s CPU a run, about 10 % above
