@@ -53,7 +53,8 @@ three other helpers' runs), ngspice-45, one thread (`set num_threads=1` in the r
   on row 15, WWL at 1.2 V: even columns 1->0 with their pull-up left on (no bitline
   moves), odd columns 0->1 with the pull-up off and the write NMOS pulling BLB low,
   the pull-up restoring after. Printed: the time from WWL's start to Q at half supply
-  in column 14 (1->0) and 15 (0->1), and Q at the end. Both writes flipped in every run.
+  in column 14 (1->0) and 15 (0->1), and Q at the end. Q crossed half supply in both
+  columns in every write run (a missing crossing fails the run).
 - **Saved**: only the nodes read (`save bl14_p blb14_p bl15_p blb15_p` in the read,
   `save xc14r15.q xc15r15.q` in the write); no raw file.
 
