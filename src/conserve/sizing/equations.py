@@ -26,7 +26,6 @@ numpy); no equation is fitted to the bench it predicts.
 
 from __future__ import annotations
 
-import math
 
 import numpy as np
 
@@ -38,11 +37,6 @@ COV = 0.45e-15        # F/um, gate overlap per side (lov 29 nm)
 CJ = 0.39e-15         # F/um, drain junction per um of width (0.34 um diffusion, bottom and sidewall)
 CJ0 = 0.02e-15        # F, drain junction end sidewall
 
-KIND = {"P": "p", "N": "n", "R": "n", "A": "n"}
-
-
-def kind_of(name: str) -> str:
-    return "p" if name.startswith("P") else "n"
 
 
 def bisect(f, lo, hi, iters: int = 26):

@@ -20,7 +20,7 @@ import json
 from pathlib import Path
 
 from .. import netlist as nl
-from ..spec import Corner, SpecError
+from ..spec import SpecError
 from . import runner
 
 DECKS = Path(__file__).resolve().parent / "decks"

@@ -18,7 +18,6 @@ worst sample of each row with its corner and seed.
 
 from __future__ import annotations
 
-import copy
 import json
 import sys
 import time
@@ -54,6 +53,12 @@ ATTEMPTS = {
             {"pulse_ns": 10.0}),
     "a14": ("no assist, 5 ns pulse: a3 with N2 = N3 1.0 for the read margin",
             dict(START, N4=(0.8, 0.5), N1=(1.0, 0.5), N2=(1.0, 0.13), N3=(1.0, 0.13)), {"pulse_ns": 5.0}),
+    "a15": ("the recommended sizes of `conserve size cell` (5 ns, 0.9 V) with RB and RA widened to 0.25/0.13",
+            dict(START, P1=(0.15, 0.2), N1=(0.3, 0.2), N2=(0.305, 0.13), N3=(0.305, 0.13), N4=(0.27, 0.5),
+                 RA=(0.25, 0.13), RB=(0.25, 0.13)), {"pulse_ns": 5.0, "assist_vdd": 0.9}),
+    "a16": ("the recommended sizes with N2 = N3 widened to 0.5/0.13 (against RB 0.15)",
+            dict(START, P1=(0.15, 0.2), N1=(0.3, 0.2), N2=(0.5, 0.13), N3=(0.5, 0.13), N4=(0.27, 0.5)),
+            {"pulse_ns": 5.0, "assist_vdd": 0.9}),
 }
 
 ROWS = (("write_trip_1to0", ("w1to0",), "max"), ("write_trip_0to1", ("w0to1",), "max"),

@@ -139,6 +139,8 @@ Widths/lengths in um.
 | a12 | a3 with a 5 ns pulse, no assist | 5 ns, 1.2 V | 14.96 (1.71) | 0.820 V, ss_m40 | 0.789 V, sf_125 | 227.0 mV, ff_125 | 0.0 mV, ff_125 |
 | a13 | no assist, 10 ns pulse: N4 0.6/0.5, N1 0.6/0.3, P1 0.15/0.3, N2 = N3 0.6 | 10 ns, 1.2 V | 11.92 (1.37) | 0.858 V, ss_m40 | 0.859 V, sf_125 | 289.2 mV, ff_125 | 61.4 mV, ff_125 |
 | a14 | no assist, 5 ns pulse: a3 with N2 = N3 1.0 for the read margin | 5 ns, 1.2 V | 14.84 (1.70) | 0.832 V, ss_m40 | 0.789 V, sf_125 | 241.5 mV, ff_125 | 76.2 mV, ff_125 |
+| a15 | the recommended sizes of `conserve size cell` (5 ns, 0.9 V) with RB and RA widened to 0.25/0.13 | 5 ns, 0.9 V | 9.97 (1.14) | 0.871 V, ss_m40 | 0.861 V, sf_125 | 344.4 mV, ff_125 | 42.7 mV, ff_125 |
+| a16 | the recommended sizes with N2 = N3 widened to 0.5/0.13 (against RB 0.15) | 5 ns, 0.9 V | 10.54 (1.21) | 0.880 V, ss_m40 | 0.861 V, sf_125 | 360.0 mV, ff_125 | 108.9 mV, ff_125 |
 
 Read from the table:
 
@@ -156,6 +158,14 @@ Read from the table:
 - Without assist, both trips are met only by wide long devices; the read
   margin then needs wide N2 = N3 too (a12, a14: 1.7 x); a 10 ns pulse brings
   it to 1.37 x (a13).
+- N2 = N3 against RB (a15, a16, from the recommended sizes): widening
+  N2 = N3 to 0.5 um raises the read margin of the stored 1 from 41.8 to
+  108.9 mV at ff_125 but costs 12 mV of write_trip_1to0 at ss_m40 (their
+  drain and T capacitance on QB) and 6 % of area. Widening RA and RB to
+  0.25 um costs no drawn area in this generator, moves the read margin by
+  +0.9 mV (measured; the narrow 0.15 um device is not the weakest per width
+  in this kit) and write_trip_1to0 by +2.3 mV, past the 0.87 V guarded
+  target. RB's width is left to the bitline split of the column sizing.
 
 ## 5. `conserve size cell` on each write choice
 
@@ -183,6 +193,19 @@ the 5 ns, 1.0 V choice was not re-run with the later form. The first form
 also ran the 2 ns, 0.9 V choice and wrote an unmet cell (read 25.0 mV,
 write_trip_1to0 0.947 V at ss_m40); the later form, which solves the
 equations again moved by the benches' offsets, found the sizes in the table.
+
+Mismatch, recommended sizes: the spec's 40 fixed-seed samples at tt_m40,
+tt_27 and tt_125 (seeds 10001 .. 10040, as `conserve bench --samples 40
+--seed 1`), on wtrip.sp, hold.sp and read.sp with the recommended write:
+worst write_trip_1to0 0.778 V (tt_m40, seed 10009), write_trip_0to1 0.826 V
+(tt_125, seed 10033), hold 372.4 mV (tt_125, seed 10040), read 54.0 mV
+(tt_125, seed 10016): every guarded target met. Command:
+`PYTHONPATH=src .venv/bin/python -m conserve.sizing.study mc build/sizes/za8t.json build/study/spec_recommended.toml`
+(360 runs, 217 s on 2 processes). Retention was not run under mismatch.
+
+The same command run twice into two output folders gave byte-equal
+za8t.json and ref6t.json (the netlists differ only in the line naming the
+sizes file they came from).
 
 The recommended run (5 ns, 0.9 V) found its result at the third equations'
 answer (the benches' offsets at the first answer: write_trip_1to0 +0.074 V,
