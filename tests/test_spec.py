@@ -1,6 +1,7 @@
 """The spec reader and the worst-corner reduction (src/conserve/spec.py)."""
 
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -44,26 +45,27 @@ def test_garbled_spec_fails():
 
 
 def _edited(tmp_path, old, new):
-    text = SPEC.read_text()
-    assert old in text
+    """The default spec with the first line matching the regular expression old replaced."""
+    text, count = re.subn(old, new, SPEC.read_text(), count=1, flags=re.M)
+    assert count == 1, old
     path = tmp_path / "za8t.toml"
-    path.write_text(text.replace(old, new, 1))
+    path.write_text(text)
     return path
 
 
 def test_unknown_corner_in_spec_fails(tmp_path):
     with pytest.raises(spec.SpecError, match="unknown corner 'nokit'"):
-        spec.load(_edited(tmp_path, '"tt_m40", "tt_27"', '"nokit", "tt_27"'))
+        spec.load(_edited(tmp_path, r'"tt_m40", "tt_27"', '"nokit", "tt_27"'))
 
 
 def test_missing_target_fails(tmp_path):
     with pytest.raises(spec.SpecError, match="retention_v"):
-        spec.load(_edited(tmp_path, "retention_v = { max = 0.55, guard = 0.05 }", ""))
+        spec.load(_edited(tmp_path, r"^retention_v = .*$", ""))
 
 
 def test_non_number_fails(tmp_path):
     with pytest.raises(spec.SpecError, match="pulse_ns"):
-        spec.load(_edited(tmp_path, "pulse_ns = 2.0", 'pulse_ns = "two"'))
+        spec.load(_edited(tmp_path, r"^pulse_ns = \S+", 'pulse_ns = "two"'))
 
 
 def test_guarded_bound_and_margin():
