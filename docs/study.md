@@ -23,7 +23,10 @@ unless said):
   1.32 times ref6t's**, just past the goal.
 
 Recommended [write] values: pulse_ns = 5.0 and assist_vdd = 0.9, the rest
-unchanged (section 6). The spec is not changed here; the lead decides.
+unchanged (section 6). spec/za8t.toml took these values in commit ea7f0e0;
+`conserve size cell --vdd 1.2 --spec spec/za8t.toml` re-run on that spec
+(218 ngspice runs, 914 s on 2 processes) wrote build/sizes/za8t.json and
+ref6t.json byte-equal to the committed sizes/za8t.json and sizes/ref6t.json.
 
 ## 1. How the figures were made
 
