@@ -68,14 +68,16 @@ def read_sizes(path: str | Path) -> dict:
     return data
 
 
-def render(sizes: dict, source: str) -> str:
+def render(sizes: dict, source: str, generator: str | None = None) -> str:
+    """The netlist text; generator names the command that writes it (default `conserve netlist CELL`)."""
     cell = sizes["cell"]
     env = jinja2.Environment(loader=jinja2.PackageLoader("conserve.netlist", "templates"),
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     devices = [dict(name=name, drain=d, gate=g, source=s, bulk=b, model=m,
                     w=f"{sizes['devices'][name]['w']:.3f}", l=f"{sizes['devices'][name]['l']:.3f}")
                for name, (d, g, s, b, m) in TOPOLOGY[cell].items()]
-    return env.get_template(f"{cell}.spice.j2").render(devices=devices, source=source)
+    return env.get_template(f"{cell}.spice.j2").render(devices=devices, source=source,
+                                                        generator=generator or f"conserve netlist {cell}")
 
 
 def write_atomic(path: str | Path, text: str) -> None:
@@ -86,6 +88,7 @@ def write_atomic(path: str | Path, text: str) -> None:
     try:
         with os.fdopen(handle, "w") as stream:
             stream.write(text)
+        os.chmod(temporary, 0o644)  # mkstemp makes 0600; outputs are ordinary files
         os.replace(temporary, path)
     except BaseException:
         os.unlink(temporary)

@@ -397,7 +397,7 @@ def run(spec, out_dir: Path, work: Path | None = None) -> dict:
     for cell, doc in docs.items():
         texts[f"{cell}.json"] = json.dumps(doc, indent=2) + "\n"
         texts[f"{cell}.spice"] = nl.render({"cell": cell, "devices": doc["devices"]},
-                                           f"{Path(out_dir).as_posix()}/{cell}.json")
+                                           f"{Path(out_dir).as_posix()}/{cell}.json", doc["generated_by"])
     for name, text in texts.items():       # every output rendered before any is written
         nl.write_atomic(Path(out_dir) / name, text)
     ratio = za_area / ref_area
