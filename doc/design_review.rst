@@ -19,6 +19,12 @@ is exactly the write-0 condition, and the skewed inverter A flips the cell back
 to 0. The 6T tile does not suffer from this edge. The plan orders only WS
 against WWL.
 
+Run at the cell level (``tests/test_review_cases.py``, deck
+``tests/cases/precharge_overlap.sp``, committed za8t sizes, schematic, tt_27,
+cell supply held at vdd): a write of 1 whose BLB rises back to the supply
+500 ps before WWL starts to fall ends with the cell at 0; the same write with
+BLB rising 300 ps after WWL has fallen keeps the 1. The case holds.
+
 Rule for the tile (step 4) and its views (step 7): DIN, WE and PCH_B hold until
 WWL has fallen through half supply. The hold time after WSEL falls is measured
 at all 15 corners, published in the datasheet and the Liberty view, and the
