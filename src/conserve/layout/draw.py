@@ -26,6 +26,7 @@ class Canvas:
     layers: Layers
     boxes: dict = field(default_factory=dict)      # layer name -> list of (x0, y0, x1, y1)
     texts: list = field(default_factory=list)      # (layer name, text, x, y)
+    probes: list = field(default_factory=list)     # (net, layer name, x, y): where a net must be
 
     # ---- raw shapes -----------------------------------------------------------
     def box(self, layer: str, x0: int, y0: int, x1: int, y1: int) -> tuple:
@@ -39,6 +40,11 @@ class Canvas:
     def text(self, layer: str, label: str, x: int, y: int) -> None:
         self.texts.append((layer, label, int(x), int(y)))
 
+    def probe(self, net: str, layer: str, x: int, y: int) -> None:
+        """Mark that the shape of LAYER at (x, y) belongs to NET (read by connect.check;
+        nothing is drawn)."""
+        self.probes.append((net, layer, int(x), int(y)))
+
     # ---- rule-derived lengths -------------------------------------------------
     def r(self, name: str) -> int:
         return self.rules.nm(name)
@@ -51,8 +57,11 @@ class Canvas:
     def via(self) -> int:
         return self.r("V1_a")
 
-    def contact(self, x: int, y: int) -> tuple:
+    def contact(self, x: int, y: int, net: str | None = None) -> tuple:
+        """A contact centred at (x, y); with NET, also the mark that it belongs to NET."""
         h = self.cnt // 2
+        if net is not None:
+            self.probe(net, "Cont.drawing", x, y)
         return self.box("Cont.drawing", x - h, y - h, x + h, y + h)
 
     def via1(self, x: int, y: int) -> tuple:

@@ -118,11 +118,14 @@ class Strip:
                 h = self.contact_h(canvas, index)
                 canvas.box("Activ.drawing", x - cnt // 2 - enc, y0, x + cnt // 2 + enc, y0 + h)
                 yc = y0 + enc + cnt // 2
-                canvas.contact(x, yc)
+                canvas.contact(x, yc, item[1])
                 contacts.setdefault(item[1], []).append((x, yc))
             elif item[0] == "g":
                 a, b = self.x[index - 1], self.x[index + 1]
                 canvas.box("Activ.drawing", a, y0, b, y0 + item[2])
+            elif item[0] == "u":
+                widths = [self.items[j][2] for j in (index - 1, index + 1)]
+                canvas.probe(item[1], "Activ.drawing", x, y0 + min(widths) // 2)
         return contacts
 
 
@@ -183,9 +186,13 @@ def tie_rows(canvas: Canvas, width: int, height: int, nwell_x0: int = 0) -> dict
         count = max(1, (hi - lo - 2 * enc - cnt) // pitch + 1)
         span = (count - 1) * pitch
         start = snap((lo + hi) // 2 - span // 2, canvas)
+        net = "VSS" if y < height // 2 else "VDD"
         for k in range(count):
-            canvas.contact(start + k * pitch, y)
+            canvas.contact(start + k * pitch, y, net)
     # rails: Metal1 from the edge over the tie contacts (they merge with the neighbour's)
+    # the bodies: the substrate under the substrate tie is VSS, the NWell at the well tie VDD
+    canvas.probe("VSS", "substrate", width // 2, (p0 + p1) // 2)
+    canvas.probe("VDD", "NWell.drawing", (nwell_x0 + width) // 2, (n0 + n1) // 2)
     vss = canvas.box("Metal1.drawing", 0, 0, width, p0 + enc + cnt)
     vdd = canvas.box("Metal1.drawing", 0, n0 + enc, width, height)
     return {"ptap_top": p1, "psd_top": p1 + r("pSD_c1"), "vss_rail": vss, "ntap_bottom": n0, "vdd_rail": vdd}
@@ -194,6 +201,18 @@ def tie_rows(canvas: Canvas, width: int, height: int, nwell_x0: int = 0) -> dict
 def height_above_ntap(canvas: Canvas) -> int:
     """From the well tie's diffusion bottom to the cell's top edge."""
     return canvas.cnt + 2 * canvas.r("Cnt_c") + canvas.r("NW_e")
+
+
+def vdd_rail_depth(canvas: Canvas) -> int:
+    """From the VDD rail's bottom (as tie_rows draws it) to the cell's top edge."""
+    return height_above_ntap(canvas) - canvas.r("Cnt_c")
+
+
+def box_distance(a: tuple, b: tuple) -> float:
+    """Euclidean distance between two boxes (x0, y0, x1, y1); 0 where they touch or overlap."""
+    dx = max(0, b[0] - a[2], a[0] - b[2])
+    dy = max(0, b[1] - a[3], a[1] - b[3])
+    return (dx * dx + dy * dy) ** 0.5
 
 
 def ptap_block(canvas: Canvas) -> dict:

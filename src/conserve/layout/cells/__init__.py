@@ -1,5 +1,9 @@
 """Cell generators: build(cell, sizes_path, out_path) writes the GDS; footprint(cell, sizes) gives
-the drawn width and height (um) without writing anything.
+the drawn width and height (um) without writing anything; connectivity(cell, sizes) compares
+the drawn nets with the nets the generator meant (connect.check).
+
+build() writes nothing when the drawn nets differ from the intended ones (a short or an
+open found by connect.check): it fails with one line naming the nets.
 
 The GDS is written to a temporary file beside the target and renamed when complete, so a
 bad sizes file (one error line, conserve.spec.SpecError) or a failed drawing overwrites
@@ -14,6 +18,7 @@ from pathlib import Path
 
 from ...netlist import TOPOLOGY, read_sizes
 from ...spec import SpecError
+from .. import connect
 from .. import rules as rulesmod
 from ..draw import Canvas
 from . import ref6t, za8t
@@ -50,12 +55,22 @@ def footprint(cell: str, sizes: dict) -> tuple:
     return ((x1 - x0) / 1000.0, (y1 - y0) / 1000.0)
 
 
+def connectivity(cell: str, sizes: dict) -> list:
+    """Differences between the drawn and the intended nets of CELL at SIZES (empty: none)."""
+    return connect.check(draw(cell, sizes))
+
+
 def build(cell: str, sizes_path: str | Path, out_path: str | Path) -> Path:
-    """Draw CELL from SIZES_PATH and write OUT_PATH (GDS), atomically."""
+    """Draw CELL from SIZES_PATH and write OUT_PATH (GDS), atomically, if its drawn nets are
+    the intended ones."""
     sizes = read_sizes(sizes_path)
     if sizes["cell"] != cell:
         raise SpecError(f"{sizes_path} holds sizes of {sizes['cell']}, not {cell}")
     canvas = draw(cell, sizes)
+    errors = connect.check(canvas)
+    if errors:
+        more = f" (and {len(errors) - 1} more)" if len(errors) > 1 else ""
+        raise SpecError(f"{cell}: the drawing does not connect as meant: {errors[0]}{more}")
     layout = canvas.to_layout(cell)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)

@@ -125,13 +125,13 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
     for xg, (w, l) in ((xa1, dev["A1"]), (xa2, dev["A2"])):
         vpoly(xg, l, y_wl, nb + w + gat_c)
         canvas.box("GatPoly.drawing", xg - hpoly, y_wl - hpoly, xg + hpoly, y_wl + hpoly)
-        canvas.contact(xg, y_wl)
+        canvas.contact(xg, y_wl, "WL")
     # N1/P1 (gate net QB): up to its contact above the PMOS
     vpoly(xn1, ln1, nb - gat_c, pb - gat_c)
     vpoly(xn1, lp1, pb - gat_c, route - penc)
     y_cqb = route + hc
     canvas.box("GatPoly.drawing", xn1 - hpoly, route - penc, xn1 + hpoly, route + cnt + penc)
-    canvas.contact(xn1, y_cqb)
+    canvas.contact(xn1, y_cqb, "QB")
     # N2/P2 (gate net Q): contact in the gap, left of the QB strap
     # N2 at its own length up to the gap contact's pad, P2's length from there up (no notch
     # between the pad and a widening below the PMOS)
@@ -146,7 +146,12 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
         raise ValueError("ref6t: no room for the gate contact of N2/P2 in the gap")
     canvas.box("GatPoly.drawing", min(xcq - hpoly, gl(xn2, ln2)), a - penc,
                max(xcq + hpoly, gr(xn2, ln2)), a + cnt + penc)
-    canvas.contact(xcq, y_cq)
+    canvas.contact(xcq, y_cq, "Q")
+    # every gate on its net, at the middle of its channel
+    for xg, width_nm, net in ((xa1, wa1, "WL"), (xn1, wn1, "QB"), (xn2, wn2, "Q"), (xa2, wa2, "WL")):
+        canvas.probe(net, "GatPoly.drawing", xg, nb + width_nm // 2)
+    for xg, width_nm, net in ((xn1, wp1, "QB"), (xn2, wp2, "Q")):
+        canvas.probe(net, "GatPoly.drawing", xg, pb + width_nm // 2)
 
     # ---- Metal1 ------------------------------------------------------------------------------
     m1 = "Metal1.drawing"

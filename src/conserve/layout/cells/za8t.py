@@ -23,7 +23,8 @@ from __future__ import annotations
 import math
 
 from ..draw import Canvas
-from ..parts import Strip, gate_offset, gl, gr, half, ptap_block, snap, snap_up, tie_rows
+from ..parts import (Strip, box_distance, gate_offset, gl, gr, half, ptap_block, snap, snap_up, tie_rows,
+                     vdd_rail_depth)
 
 
 def _um(value: float) -> int:
@@ -173,7 +174,46 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
     col.place(canvas, col_y0 + cenc + hc)            # positions along y
     y_qb4, y_n4, y_blb4 = col.x[0], col.x[1], col.x[2]
     col_y1 = y_blb4 + hc + cenc
-    height = na + hcp + r("NW_e")
+    # the WWL contact: right of the column, above N4's QB' track; its Metal1 landing reaches
+    # its Via1 (first Via1 column right of the BLB line, or the contact's own column)
+    qb4_y0, qb4_y1 = y_qb4 - hc, y_qb4 + hc
+    m2_left = xblb + m2w // 2 + m2s + m2end + v1 // 2      # first Via1 column right of the BLB line
+    y_c4 = snap_up(max(y_n4, qb4_y1 + m1s + m1end + hc), grid)
+    xv4 = max(xc4, m2_left)
+    w4_x0 = min(xc4 - hc - m1end, xv4 - v1 // 2 - v1end)
+    w4_x1 = max(xc4 + hc + m1end, xv4 + v1 // 2 + v1end)
+    w4_x1 = max(w4_x1, w4_x0 + snap_up(-(-m1_area // (cnt + 2 * m1end)), grid))
+    w4 = (w4_x0, y_c4 - hc - m1end, w4_x1, y_c4 + hc + m1end)
+    # N4's BLB' landing: Metal1 on the column's top contact with Via1 to the BLB line above it.
+    # It reaches left to half the Metal1 spacing off the edge (where the mirrored neighbour's
+    # landing faces it) and takes its Metal1 area downward from the contact, never upward: the
+    # cell is made tall enough for its top to clear the VDD rail. (It used to grow upward from
+    # the contact for its area; with a long N4 it reached into the rail: BLB shorted to VDD.)
+    # Its right side is the contact's endcap where the WWL landing leaves room, so that its top
+    # can be flush with the contact; else it stops where the WWL contact was placed from (its
+    # old right edge) and the contact and via take their endcaps at the top instead.
+    b4_x0 = snap_up(-(-m1s // 2), grid)
+    if col_xc - hc - b4_x0 < m1end or col_xc - v1 // 2 - b4_x0 < v1end:
+        raise ValueError("za8t: no room for N4's BLB landing left of its contact")
+    b4 = None
+    for b4_x1 in (col_xc + max(hc + m1end, v1 // 2 + v1end), col_xc + hv1pad):
+        side_end_c = b4_x1 - (col_xc + hc) >= m1end       # the contact's endcaps on both sides
+        side_end_v = b4_x1 - (col_xc + v1 // 2) >= v1end  # the via's
+        b4_top = y_blb4 + hc + (r("M1_c") if side_end_c else m1end)
+        y_v4 = min(b4_top - (v1enc if side_end_v else v1end) - v1 // 2, y_blb4)
+        b4_y0 = min(y_v4 - v1 // 2 - (v1enc if side_end_v else v1end),
+                    b4_top - -(-m1_area // (b4_x1 - b4_x0)), y_blb4 - hc - (r("M1_c") if side_end_c else m1end))
+        b4_y0 = b4_y0 // grid * grid
+        candidate = (b4_x0, b4_y0, b4_x1, b4_top)
+        if box_distance(candidate, w4) >= m1s:
+            b4 = candidate
+            break
+    if b4 is None:
+        raise ValueError("za8t: N4's BLB landing does not fit beside the WWL landing")
+    if b4[1] - qb4_y1 < m1s:
+        raise ValueError("za8t: N4's BLB landing comes too close to its QB track")
+    rail_gap = m1wide if b4[2] - b4[0] > r("M1_e_cr") else m1s
+    height = max(na + hcp + r("NW_e"), snap_up(b4[3] + rail_gap + vdd_rail_depth(canvas), grid))
     if col_y1 + act_s // 2 > height:
         raise ValueError("za8t: N4 does not fit below the top edge")
 
@@ -194,9 +234,9 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
     nstrip.draw(canvas, nb)
     pstrip.draw(canvas, pb)
     # N4 column (vertical): diffusion boxes along y
-    for yc in (y_qb4, y_blb4):
+    for yc, net in ((y_qb4, "QB"), (y_blb4, "BLB")):
         canvas.box("Activ.drawing", col_x0, yc - hc - cenc, col_x1, yc + hc + cenc)
-        canvas.contact(col_xc, yc)
+        canvas.contact(col_xc, yc, net)
     canvas.box("Activ.drawing", gl(col_xc, w["N4"]), y_qb4, gr(col_xc, w["N4"]), y_blb4)
 
     # ---- poly -------------------------------------------------------------------------------------------
@@ -207,7 +247,7 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
     for name in ("RB", "RA"):
         vpoly(x[name], ln[name], y_wl, nb + w[name] + gat_c)
         canvas.box("GatPoly.drawing", x[name] - hpoly, y_wl - hpoly, x[name] + hpoly, y_wl + hpoly)
-        canvas.contact(x[name], y_wl)
+        canvas.contact(x[name], y_wl, "RWL")
     # N3: WS contact in the lower band, between the endcaps of N2 and N1
     lo = gr(x["N2"], ln["N2"]) + gat_b + hpoly
     hi = gl(x["N1"], ln["N1"]) - gat_b - hpoly
@@ -217,18 +257,26 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
     vpoly(x["N3"], ln["N3"], y_wl, nt + gat_c)
     canvas.box("GatPoly.drawing", min(xc3 - hpoly, gl(x["N3"], ln["N3"])), y_wl - hpoly,
                max(xc3 + hpoly, gr(x["N3"], ln["N3"])), y_wl + hpoly)
-    canvas.contact(xc3, y_wl)
+    canvas.contact(xc3, y_wl, "WS")
     # N1/P1 (gate QB): N1 up to its pad in the gap, P1 from the pad over the PMOS
-    vpoly(x["N1"], ln["N1"], nb - gat_c, a)
+    # (its full length keeps the endcap Gat_c above its diffusion: a long N1 is wider than the
+    # pad, which covers only its right part)
+    vpoly(x["N1"], ln["N1"], nb - gat_c, max(a, nb + w["N1"] + gat_c))
     canvas.box("GatPoly.drawing", *gqb_pad)
     vpoly(xp1, ln["P1"], p1_y0, pt + gat_c)
-    canvas.contact(xcqb, a + hc)
+    canvas.contact(xcqb, a + hc, "QB")
     # N2/P2 (gate Q): N2 up to the bridge, P2 from the bridge over the PMOS to its contact above
     vpoly(x["N2"], ln["N2"], nb - gat_c, br_y1)
     canvas.box("GatPoly.drawing", br_x0, br_y0, br_x1, br_y1)
     vpoly(xp2, ln["P2"], br_y0, route - penc)
     canvas.box("GatPoly.drawing", xp2 - hpoly, route - penc, xp2 + hpoly, route + cnt + penc)
-    canvas.contact(xp2, route + hc)
+    canvas.contact(xp2, route + hc, "Q")
+    # every gate on its net, at the middle of its channel
+    for name, net in (("RB", "RWL"), ("N2", "Q"), ("N3", "WS"), ("N1", "QB"), ("RA", "RWL")):
+        canvas.probe(net, "GatPoly.drawing", x[name], nb + w[name] // 2)
+    canvas.probe("Q", "GatPoly.drawing", xp2, pb + w["P2"] // 2)
+    canvas.probe("QB", "GatPoly.drawing", xp1, pb + w["P1"] // 2)
+    canvas.probe("WWL", "GatPoly.drawing", col_xc, y_n4)
 
     # ---- Metal1 / Metal2 / Metal3 -----------------------------------------------------------------
     m1, m2, m3 = "Metal1.drawing", "Metal2.drawing", "Metal3.drawing"
@@ -242,13 +290,10 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
         canvas.via1(xb, y_bv)
         canvas.box(m2, xb - m2w // 2, 0, xb + m2w // 2, height)
     blb_pad_top = sq_y0 + sq
-    pad_h = snap_up(max(-(-m1_area // (2 * hv1pad)), 2 * (hc + m1end)), grid)
-    # N4's BLB' (top of the column): landing with Via1 under the BLB line
-    b4 = (col_xc - hv1pad, y_blb4 - hc - m1end, col_xc + hv1pad, y_blb4 - hc - m1end + pad_h)
+    # N4's BLB' (top of the column): the landing placed above, with Via1 under the BLB line
     canvas.box(m1, *b4)
-    canvas.via1(col_xc, b4[1] + v1end + v1 // 2)
+    canvas.via1(col_xc, y_v4)
     # N4's QB' (bottom of the column): Metal1 to the QB strap
-    qb4_y0, qb4_y1 = y_qb4 - hc, y_qb4 + hc
     if qb4_y0 - blb_pad_top < m1s:
         raise ValueError("za8t: N4's QB contact is too close to the BLB landing below it")
     # QB strap: from the strip's QB along the strip to below the PMOS QB, then up to the route level
@@ -301,7 +346,6 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
         canvas.via2(xv, y_line)
         lines[name] = y_line
 
-    m2_left = xblb + m2w // 2 + m2s + m2end + v1 // 2      # first Via1 column right of the BLB line
     m2_right = xbl - m2w // 2 - m2s - m2end - v1 // 2      # last Via1 column left of the BL line
     y_rwl = y_wl
     y_ws = y_rwl + m3w + m3s
@@ -312,20 +356,12 @@ def draw(canvas: Canvas, sizes: dict) -> dict:
         raise ValueError("za8t: no room for the WS stack")
     stack(xc3, y_wl, xv3, y_ws, "WS")
     # WWL: contact right of N4's column, above N4's QB' track, landing and Via1 clear of the BLB line
-    y_c4 = snap_up(max(y_n4, qb4_y1 + m1s + m1end + hc), grid)
-    xv4 = max(xc4, m2_left)
-    if xc4 - hc - m1end - b4[2] < m1s:
-        raise ValueError("za8t: the WWL contact is too close to N4's BLB landing")
     canvas.box("GatPoly.drawing", 0, gl(y_n4, ln["N4"]), xc4 + hpoly, gr(y_n4, ln["N4"]))
     canvas.box("GatPoly.drawing", xc4 - hpoly, min(gl(y_n4, ln["N4"]), y_c4 - hpoly), xc4 + hpoly, y_c4 + hpoly)
-    canvas.contact(xc4, y_c4)
-    y_wwl = y_c4
-    lo_x = min(xc4 - hc - m1end, xv4 - v1 // 2 - v1end)
-    hi_x = max(xc4 + hc + m1end, xv4 + v1 // 2 + v1end)
-    hi_x = max(hi_x, lo_x + snap_up(-(-m1_area // (cnt + 2 * m1end)), grid))
-    if xqbp - hc - hi_x < m1s:
+    canvas.contact(xc4, y_c4, "WWL")
+    if xqbp - hc - w4[2] < m1s:
         raise ValueError("za8t: the WWL landing is too close to the QB strap")
-    canvas.box(m1, lo_x, y_c4 - hc - m1end, hi_x, y_c4 + hc + m1end)
+    canvas.box(m1, *w4)
     canvas.via1(xv4, y_c4)
     canvas.box(m2, xv4 - m2w // 2, y_c4 - v1 // 2 - m2end, xv4 + m2w // 2, y_c4 - v1 // 2 - m2end + max(m2_len, v1 + 2 * m2end))
     canvas.via2(xv4, y_c4 + v1 // 2 + m2end)
