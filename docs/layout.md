@@ -14,38 +14,49 @@ out_path)` writes the GDS through a temporary file, so bad sizes overwrite nothi
 
 ## Pitch and area
 
-Measured on the committed sizes with `footprint()` and confirmed by signoff's lvs figure
-`CELL.area_um2` (bounding box of the cell; every layer lies inside the pitch, so the
-bounding box is the pitch).
+Measured on the committed sizes (sizes/za8t.json: P1 0.15/0.2, N1 0.3/0.2, P2 0.15/0.13,
+N2 = N3 0.305/0.13, N4 0.27/0.5, RA = RB 0.15/0.13; sizes/ref6t.json: P 0.15/0.18,
+N 0.3/0.13, A 0.15/0.13) with `footprint()`, the bounding box of the cell (every layer lies
+inside the pitch, so the bounding box is the pitch):
 
 | cell | pitch, width x height | area | note |
 |---|---|---|---|
-| ref6t | 2.73 um x 3.14 um | 8.572 um2 | kit's ordinary rules, the tie scheme below |
-| za8t | 3.22 um x 3.405 um | 10.964 um2 | same rules, same tie scheme |
-| ratio za8t / ref6t | | **1.279** | goal cell_area_ratio <= 1.3 |
+| ref6t | 2.78 um x 3.14 um | 8.729 um2 | kit's ordinary rules, the tie scheme below |
+| za8t | 3.155 um x 3.22 um | 10.159 um2 | same rules, same tie scheme |
+| ratio za8t / ref6t | | **1.164** | goal cell_area_ratio <= 1.3 |
 | kit 6T bitcell (anchor) | 2.81 um x 1.07 um | 3.01 um2 | drawn under the SRAM rules (SRAM marker layer), ties outside the cell |
+
+za8t is 0.06 um taller than the generator drew these sizes before the fix of issue 2 (3.155 x
+3.16 um, 9.970 um2, a drawing that shorted BLB to VDD, see "N4's BLB landing" below). The
+`area_um2` recorded in sizes/za8t.json (9.9698) is that older drawing's.
 
 The kit's bitcell figure was measured here from its own array, not taken from a document:
 in `libs.ref/sg13g2_sram/gds/RM_IHPSG13_1P_64x64_c2_bm_bist.gds`, cell
 `RM_IHPSG13_1P_BITKIT_16x2_SRAM` places its two bit columns 2.81 um apart and its rows
 1.07 um apart (instances of `RM_IHPSG13_1P_BITKIT_CELL_2x1`). The brief quotes "about
 4.8 um2 a bit"; that figure was not found in the kit and was not reproduced here. Our
-ref6t is 2.85 times the kit's bit under the SRAM rules: the kit relaxes contact enclosure
+ref6t is 2.90 times the kit's bit under the SRAM rules: the kit relaxes contact enclosure
 inside its SRAM marker (Cnt_c_sram = 0.006 um against Cnt_c = 0.07 um) and keeps ties out
 of the bit, where ours carries both ties (design review DR4) and the ordinary rules.
 
-How the footprint follows sizes (committed sizes with one change, `footprint()`):
+How the footprint follows sizes (committed sizes with one change, `footprint()`; ratio to
+ref6t as committed):
 
-| za8t change | width x height | area | ratio to ref6t as committed |
+| za8t change | width x height | area | ratio |
 |---|---|---|---|
-| as committed (P1 0.15/0.5) | 3.22 x 3.405 | 10.96 | 1.279 |
-| P1 l = 1.0 um | 3.72 x 3.405 | 12.67 | 1.478 |
-| P1 l = 0.3 um, N4 w = 0.15 um | 3.055 x 3.405 | 10.40 | 1.213 |
-| every device 0.15/0.13 | 3.175 x 3.16 | 10.03 | 1.170 |
+| as committed | 3.155 x 3.22 | 10.16 | 1.164 |
+| P1 l = 0.5 um | 3.22 x 3.22 | 10.37 | 1.188 |
+| P1 l = 0.8 um | 3.52 x 3.22 | 11.33 | 1.298 |
+| P1 l = 1.0 um | 3.72 x 3.22 | 11.98 | 1.372 |
+| N4 0.27/0.13 or 0.27/0.4 | 3.155 x 3.16 | 9.97 | 1.142 |
+| N4 0.6/0.5 | 3.395 x 3.165 | 10.75 | 1.231 |
+| every device 0.15/0.13 | 3.175 x 3.16 | 10.03 | 1.149 |
 
-P1's length adds to the width one for one: with the other sizes as committed, the goal
-holds up to P1 l of about 0.55 um. A longer P1 would have to be drawn folded (its channel
-vertical, in the upper band); that variant is not drawn yet.
+P1's length adds to the width one for one (the PMOS strip sets the width): with the other
+sizes as committed, the goal holds up to P1 l of about 0.8 um. A longer P1 would have to be
+drawn folded (its channel vertical, in the upper band); that variant is not drawn yet. A
+long, narrow N4 sets the height: its column's top contact comes near the VDD rail, and the
+cell grows until that contact's Metal1 landing clears the rail (N4 0.27/0.5: 0.06 um).
 
 ## Pictures
 
@@ -55,6 +66,9 @@ vertical, in the upper band); that variant is not drawn yet.
         -rd lyp=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r src/conserve/layout/picture.py
 
 (and the same for ref6t). Shown: Activ, GatPoly, Cont, Metal1-3, Via1-2, NWell, pSD.
+The committed pictures were rendered from the sizes of commit 39395b4 (za8t P1 0.15/0.5,
+N1 = N2 = N3 0.5/0.13, N4 0.3/0.13) by the generator of commit 70b1a1e; they show the
+floorplan, not the committed sizes, and have not been re-rendered since.
 
 ![za8t](img/za8t.png)
 
@@ -87,11 +101,48 @@ coupling; the PMOS strip in the NWell; an upper band; the well tie with the VDD 
   above the PMOS (route from the Q strap); the N2/P2 poly bridges over to P2 in the gap. RB,
   RA (RWL) and N3 (WS) have their contacts in the lower band, each with its own Via1, Metal2
   riser and Via2 to its Metal3 line; VSS crosses that band on Metal2.
+- N4's BLB landing (issue 2). The column's top contact (BLB) carries a Metal1 landing with
+  the Via1 up to the BLB line. The landing reaches left to half the Metal1 spacing off the
+  cell's edge (the mirrored neighbour's landing faces it there) and takes its Metal1 area
+  (M1_d) downward from the contact; its top is flush with the contact where its right side
+  can be the contact's endcap (M1_c1, V1_c1 allow the plain enclosure on the other sides),
+  else 0.05 um above it. The cell is made tall enough that this top clears the VDD rail by
+  the Metal1 spacing. Before the fix the landing was 0.21 um wide and grew upward from the
+  contact for its area, and nothing held it clear of the rail: with the committed sizes
+  (N4 0.27/0.5) it overlapped the rail by 0.10 um, a plain Metal1 short of BLB to VDD. The
+  kit's DRC deck cannot see it (the two shapes merge into one); Magic's extraction and
+  netgen reported "the ports BLB and VDD are shorted", and the generator's connectivity
+  check below reports it as "nets BLB and VDD are joined".
+- N1's gate poly runs at its full length to Gat_c above its diffusion. Before, it ended at the
+  gap pad's bottom edge, which covers only the right part of a long N1 (the pad sits at the
+  contact left of the Q strap): the kit's deck gave Gat.c for N1 0.52/0.37 and 0.44/0.355
+  (two of the sweep's random sizes; it did so with the generator before these fixes too).
 - Ports are labelled in the top cell on the kit's pin and text layers that Magic reads as
   ports (`Metal1.pin`/`Metal1.text` 8/2, 8/25; Metal2 10/2, 10/25; Metal3 30/2, 30/25), the
   way the kit's standard cells mark theirs. Q and QB carry text labels on Metal1. T has no
   metal (its diffusion is not contacted); its text label sits on the diffusion drawing layer
   (Activ 1/0), which Magic's cifin reads as a diffusion label. drc and lvs pass with it.
+
+## The generators' connectivity check
+
+`conserve.layout.connect.check(canvas)` compares the drawn nets with the nets the generator
+meant. While it draws, a generator marks where each net must be: every contact it places
+(on diffusion: the strip's and N4's terminals, the ties; on poly: the gate contacts), the
+middle of every gate, the uncontacted diffusion T, the substrate (VSS) and the NWell (VDD),
+and the port and inner-net labels. The check traces the drawing with klayout.db
+(LayoutToNetlist): diffusion outside the gates is source and drain; n+ diffusion in the
+NWell is a well tie joined to the NWell, p+ diffusion outside it a substrate tie joined to the
+substrate; Cont, Metal1, Via1, Metal2, Via2, Metal3 in that order. A name found on two
+traced nets is an open, two names on one traced net a short, a mark on no shape an error.
+`conserve.layout.cells.build()` runs it and writes no GDS when it finds anything (one line,
+for example `za8t: the drawing does not connect as meant: nets BLB and VDD are joined (...)`);
+`make layouts` therefore fails on such sizes. `footprint()`, which the sizing tool calls,
+does not run it. It is not an LVS: it knows no devices and does not compare with the
+schematic; sign-off's lvs (Magic and netgen) stays the judge. Tests:
+`tests/test_layout_connect.py` (committed sizes, 60 seeded random za8t sizes, all of which
+the generator draws, planted shorts and opens, a bar touching the rail against one 5 nm
+short of it, a short through a well tie, marks in either order, bad marks, build refusing to
+write).
 
 ## Tie scheme (design review DR4)
 
@@ -128,25 +179,37 @@ distance where two polys only meet at corners.
 
 ## What was run, and what was not
 
-- `signoff run signoff/za16x16.toml --only drc,lvs,pex -j 2` on the committed sizes: drc,
-  lvs and pex pass for both cells (lines in the closing report).
-- `signoff extract signoff/za16x16.toml za8t ref6t`: wrote build/extracted/*.spice; the
-  port order is the schematic's; inner nets are `q`, `qb`, `t`.
-- The kit's deck (`$PDK_ROOT/.../drc/run_drc.py --no_density`, which includes the extra
-  rule set `sg13g2_maximal`) on a 2x2 array of each cell (instances r0, mirrored in X,
-  mirrored in Y, rotated 180, at the cell's pitch), drawn by a throwaway script under
-  build/: no violation for either.
-- The same deck on six size variants (za8t: P1 l 1.0; every device 0.15/0.13; wide
-  N1 1.0, N2 0.8, N3 0.6/0.15, N4 0.5, RA and RB 0.3, P2 0.3/0.2; N4 0.15 with P1 l 0.3;
-  ref6t: every device 0.15/0.13; N 0.6, A 0.3/0.15, P 0.3/0.2) and on six random ones
-  (Python `random.seed(11)`, every w in 0.15..1.0 um, l in 0.13..0.3 um and P1's l up to
-  1.0 um, on the 5 nm grid; four za8t, two ref6t): no violation after the fixes they
-  prompted (gate edges on the grid for odd lengths, dogbone spacing on both sides of a
-  contact, P1's wide poly clear of the strip's endcaps). LVS was run only on the committed
-  sizes. `footprint()` ran without error on 300 random sizes of each cell (same ranges,
-  seed 3); it raises SpecError (one line) where it cannot draw, for example when a long P1
-  would come within the poly spacing of the N2/P2 bridge.
-- Not run: density (signoff runs it only on finished tiles), antenna rules, LVS of the
-  size variants.
+- `signoff run signoff/za16x16.toml --only drc,lvs,pex -j 3 --out build/signoff-fix` on the
+  committed sizes, after the fix of issue 2: drc, lvs and pex pass for both cells (`PASS lvs
+  4 of 4 items`, `PASS pex 2 of 2`, `PASS drc 2 of 2`; figures `ref6t.area_um2=8.7292
+  za8t.area_um2=10.159`). Before the fix the same command's lvs failed on za8t: "the ports
+  BLB and VDD are shorted".
+- Sweep after the fix (a throwaway script under build/, not committed): 28 za8t size sets
+  (the committed sizes; the older sizes of commit 39395b4; 24 random ones, Python
+  `random.Random(20261224)`, N1, N4, P1 with W 0.15-0.6 um and L 0.13-0.5 um, N2 = N3 and RB
+  with W 0.15-1.0 um at L 0.13, P2 and RA 0.15/0.13, all on the 5 nm grid; the sizing tool's
+  candidate extremes, N1 0.6/0.3, P1 0.15/0.3, N4 1.0/0.5, N2 = N3 = RB 1.0 and N1 0.3/0.2,
+  P1 0.15/0.2, N4 0.15/0.4, N2 = N3 = RB 0.15) and 10 ref6t size sets (committed, older, the
+  eight corners of the sizing tool's REF6T_GRID). Each was built by `cells.build()` (with the
+  connectivity check), then checked with the kit's deck (`run_drc.py --no_density
+  --density_thr=1`, which includes `sg13g2_maximal`) on the lone cell and on a 2x2 array
+  (r0, mirrored in X, mirrored in Y, rotated 180, at the cell's pitch), and with `signoff
+  extract signoff/za16x16.toml CELL` (Magic extraction and netgen against the schematic of
+  the same sizes). All 38 built; DRC of the cell and of the array and the extraction passed
+  for all 38. za8t heights 3.16-4.025 um, widths 3.14-3.895 um.
+- The same sizes through the generator before the fix: its labels traced by the connectivity
+  check put BLB and VDD on one net for 6 of the 28 za8t sets (the committed sizes, the tool's
+  two extremes, and three random ones, each with N4 L 0.4-0.5 um); the kit's deck gave Gat.c
+  (N1's endcap) for two random sets (N1 0.52/0.37 and 0.44/0.355), one of them with an M1.b
+  too. Controls of the sweep's own readers: a planted 0.1 um Metal1 sliver gave 5 DRC items
+  (M1.a, M1.b, M1.d); `signoff extract` on the generator's drawing before the fix exited 1
+  with the BLB/VDD short.
+- Earlier, with the generator of commit 70b1a1e: the kit's deck on a 2x2 array of each cell
+  and on twelve size variants (P1 l up to 1.0, wide devices, every device at its minimum),
+  and `footprint()` on 300 random sizes of each cell; that LVS was run only on the committed
+  sizes of the time.
+- Not run: density (signoff runs it only on finished tiles), antenna rules, the
+  re-rendering of docs/img/*.png.
 - Tests: `tests/test_layout.py` (rule reader, layer names, footprints that follow sizes,
-  port labels, garbled and out-of-range sizes).
+  port labels, garbled and out-of-range sizes) and `tests/test_layout_connect.py` (the
+  connectivity check).
