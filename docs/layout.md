@@ -66,9 +66,8 @@ cell grows until that contact's Metal1 landing clears the rail (N4 0.27/0.5: 0.0
         -rd lyp=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r src/conserve/layout/picture.py
 
 (and the same for ref6t). Shown: Activ, GatPoly, Cont, Metal1-3, Via1-2, NWell, pSD.
-The committed pictures were rendered from the sizes of commit 39395b4 (za8t P1 0.15/0.5,
-N1 = N2 = N3 0.5/0.13, N4 0.3/0.13) by the generator of commit 70b1a1e; they show the
-floorplan, not the committed sizes, and have not been re-rendered since.
+The committed pictures were rendered with that command from the committed sizes by the
+generator after the BLB pad fix (commit 8a239d3).
 
 ![za8t](img/za8t.png)
 
@@ -208,8 +207,7 @@ distance where two polys only meet at corners.
   and on twelve size variants (P1 l up to 1.0, wide devices, every device at its minimum),
   and `footprint()` on 300 random sizes of each cell; that LVS was run only on the committed
   sizes of the time.
-- Not run: density (signoff runs it only on finished tiles), antenna rules, the
-  re-rendering of docs/img/*.png.
+- Not run: density (signoff runs it only on finished tiles), antenna rules.
 - Tests: `tests/test_layout.py` (rule reader, layer names, footprints that follow sizes,
   port labels, garbled and out-of-range sizes) and `tests/test_layout_connect.py` (the
   connectivity check).
