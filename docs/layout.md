@@ -15,20 +15,22 @@ out_path)` writes the GDS through a temporary file, so bad sizes overwrite nothi
 ## Pitch and area
 
 Measured on the committed sizes (sizes/za8t.json: P1 0.15/0.2, N1 0.3/0.2, P2 0.15/0.13,
-N2 = N3 0.305/0.13, N4 0.27/0.5, RA = RB 0.15/0.13; sizes/ref6t.json: P 0.15/0.18,
+N2 = N3 0.305/0.13, N4 0.385/0.4, RA = RB 0.15/0.13; sizes/ref6t.json: P 0.15/0.18,
 N 0.3/0.13, A 0.15/0.13) with `footprint()`, the bounding box of the cell (every layer lies
 inside the pitch, so the bounding box is the pitch):
 
 | cell | pitch, width x height | area | note |
 |---|---|---|---|
 | ref6t | 2.78 um x 3.14 um | 8.729 um2 | kit's ordinary rules, the tie scheme below |
-| za8t | 3.155 um x 3.22 um | 10.159 um2 | same rules, same tie scheme |
-| ratio za8t / ref6t | | **1.164** | goal cell_area_ratio <= 1.3 |
+| za8t | 3.2 um x 3.16 um | 10.112 um2 | same rules, same tie scheme |
+| ratio za8t / ref6t | | **1.158** | goal cell_area_ratio <= 1.3 |
 | kit 6T bitcell (anchor) | 2.81 um x 1.07 um | 3.01 um2 | drawn under the SRAM rules (SRAM marker layer), ties outside the cell |
 
-za8t is 0.06 um taller than the generator drew these sizes before the fix of issue 2 (3.155 x
-3.16 um, 9.970 um2, a drawing that shorted BLB to VDD, see "N4's BLB landing" below). The
-`area_um2` recorded in sizes/za8t.json (9.9698) is that older drawing's.
+These are also signoff's figures (`signoff run signoff/za16x16.toml -j 7 --out
+build/signoff-lead`: za8t.area_um2=10.112, ref6t.area_um2=8.7292, cell_area_ratio=1.1584).
+The sizes were made by `conserve size cell` with this generator's footprint; the sizes
+accepted before (N4 0.27/0.5) drew a BLB to VDD short in the generator of that time (see
+"N4's BLB landing" below) and, drawn after the fix, were 3.155 x 3.22 um, 10.159 um2.
 
 The kit's bitcell figure was measured here from its own array, not taken from a document:
 in `libs.ref/sg13g2_sram/gds/RM_IHPSG13_1P_64x64_c2_bm_bist.gds`, cell
@@ -44,16 +46,16 @@ ref6t as committed):
 
 | za8t change | width x height | area | ratio |
 |---|---|---|---|
-| as committed | 3.155 x 3.22 | 10.16 | 1.164 |
-| P1 l = 0.5 um | 3.22 x 3.22 | 10.37 | 1.188 |
-| P1 l = 0.8 um | 3.52 x 3.22 | 11.33 | 1.298 |
-| P1 l = 1.0 um | 3.72 x 3.22 | 11.98 | 1.372 |
-| N4 0.27/0.13 or 0.27/0.4 | 3.155 x 3.16 | 9.97 | 1.142 |
+| as committed | 3.2 x 3.16 | 10.11 | 1.158 |
+| P1 l = 0.5 um | 3.305 x 3.16 | 10.44 | 1.196 |
+| P1 l = 0.8 um | 3.605 x 3.16 | 11.39 | 1.305 |
+| P1 l = 1.0 um | 3.805 x 3.16 | 12.02 | 1.377 |
+| N4 0.27/0.5 (the sizes before the fix) | 3.155 x 3.22 | 10.16 | 1.164 |
 | N4 0.6/0.5 | 3.395 x 3.165 | 10.75 | 1.231 |
 | every device 0.15/0.13 | 3.175 x 3.16 | 10.03 | 1.149 |
 
 P1's length adds to the width one for one (the PMOS strip sets the width): with the other
-sizes as committed, the goal holds up to P1 l of about 0.8 um. A longer P1 would have to be
+sizes as committed, the goal holds up to P1 l of about 0.78 um. A longer P1 would have to be
 drawn folded (its channel vertical, in the upper band); that variant is not drawn yet. A
 long, narrow N4 sets the height: its column's top contact comes near the VDD rail, and the
 cell grows until that contact's Metal1 landing clears the rail (N4 0.27/0.5: 0.06 um).

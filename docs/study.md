@@ -282,39 +282,40 @@ candidate on the benches; the equations only steer.
 
 ## 8. The adopted sizes after extraction (sign-off run)
 
-The adopted write (pulse_ns = 5.0, assist_vdd = 0.9) and the committed sizes
-(za8t P1 0.15/0.2, N1 0.3/0.2, P2 0.15/0.13, N2 = N3 0.305/0.13, N4 0.27/0.5,
-RA = RB 0.15/0.13 um), laid out by the generator after the BLB pad fix (commit
-8a239d3), extracted with R and C by sign-off and simulated on the sign-off decks:
-`signoff run signoff/za16x16.toml -j 5 --out build/signoff-lead` (SIGNOFF OPEN;
+The adopted write (pulse_ns = 5.0, assist_vdd = 0.9) and the committed sizes, made
+by `conserve size cell --vdd 1.2 --spec spec/za8t.toml` with the layout generator
+after the BLB pad fix (commit 8a239d3), whose footprint moved the tool's answer to
+a wider, shorter N4 (za8t P1 0.15/0.2, N1 0.3/0.2, P2 0.15/0.13, N2 0.305/0.13, N3 0.305/0.13, N4 0.385/0.4, RA 0.15/0.13, RB 0.15/0.13 um; area 10.112 um2, ratio 1.158), extracted with
+R and C by sign-off and simulated on the sign-off decks:
+`signoff run signoff/za16x16.toml -j 7 --out build/signoff-lead` (SIGNOFF OPEN;
 every cell row met). Worst of the two lobes or states at each corner:
 
 | corner | hold_snm (mV) | read_snm (mV) | write_trip_0to1 (V) | write_trip_1to0 (V) | retention (V) |
 |---|---|---|---|---|---|
-| tt_m40 | 462.6 | 163 | 0.7418 | 0.7559 | 0.1 |
-| tt_27 | 434.7 | 137 | 0.7441 | 0.675 | 0.13 |
-| tt_125 | 388.5 | 88.91 | 0.7746 | 0.5437 | 0.17 |
-| ff_m40 | 420.5 | 120.2 | 0.7371 | 0.6586 | 0.14 |
-| ff_27 | 392.8 | 92.15 | 0.7582 | 0.5766 | 0.13 |
-| ff_125 | 345.4 | 42.15 | 0.8145 | 0.4266 | 0.18 |
-| ss_m40 | 501.6 | 204.6 | 0.7359 | 0.8895 | 0.12 |
-| ss_27 | 474 | 181.2 | 0.7289 | 0.7898 | 0.14 |
-| ss_125 | 429.4 | 136.3 | 0.7465 | 0.6562 | 0.17 |
-| fs_m40 | 449.9 | 130.5 | 0.6598 | 0.6867 | 0.15 |
-| fs_27 | 420.4 | 102.3 | 0.6609 | 0.607 | 0.18 |
-| fs_125 | 374.3 | 51.6 | 0.6867 | 0.477 | 0.22 |
-| sf_m40 | 466.4 | 196.9 | 0.8145 | 0.8285 | 0.12 |
-| sf_27 | 441.2 | 172.8 | 0.825 | 0.7477 | 0.14 |
-| sf_125 | 396.8 | 127.9 | 0.8613 | 0.6141 | 0.17 |
+| tt_m40 | 462.6 | 163 | 0.6633 | 0.757 | 0.1 |
+| tt_27 | 434.7 | 137 | 0.6516 | 0.6727 | 0.13 |
+| tt_125 | 388.5 | 88.91 | 0.6492 | 0.5344 | 0.18 |
+| ff_m40 | 420.5 | 120.2 | 0.6492 | 0.6656 | 0.1 |
+| ff_27 | 392.8 | 92.15 | 0.6492 | 0.5789 | 0.13 |
+| ff_125 | 345.4 | 42.15 | 0.6609 | 0.423 | 0.18 |
+| ss_m40 | 501.6 | 204.6 | 0.668 | 0.8895 | 0.12 |
+| ss_27 | 474 | 181.2 | 0.6504 | 0.784 | 0.14 |
+| ss_125 | 429.4 | 136.3 | 0.6422 | 0.6422 | 0.18 |
+| fs_m40 | 449.9 | 130.5 | 0.5953 | 0.6914 | 0.15 |
+| fs_27 | 420.4 | 102.3 | 0.5836 | 0.607 | 0.18 |
+| fs_125 | 374.3 | 51.6 | 0.5801 | 0.4699 | 0.22 |
+| sf_m40 | 466.4 | 196.9 | 0.7207 | 0.8273 | 0.12 |
+| sf_27 | 441.2 | 172.8 | 0.716 | 0.743 | 0.14 |
+| sf_125 | 396.8 | 127.9 | 0.7184 | 0.6023 | 0.17 |
 
 Under mismatch (40 samples at each of tt_m40, tt_27, tt_125, same run): hold
-364.8 mV (tt_125, sample 17), read 52.0 mV (tt_125, sample 36), write_trip_0to1
-0.857 V (tt_125, sample 32), write_trip_1to0 0.802 V (tt_m40, sample 35),
-retention 0.24 V (tt_m40, sample 17).
+367.1 mV (tt_125, sample 9), read 44.7 mV (tt_125, sample 6), write_trip_0to1
+0.700 V (tt_m40, sample 9), write_trip_1to0 0.792 V (tt_m40, sample 40),
+retention 0.20 V (tt_125, sample 14).
 
-Extraction moved write_trip_1to0 at ss_m40 from 0.868 V (schematic, section 5)
-to 0.889 V: 21 mV of the 30 mV guard band, 11 mV left to the limit. The read
-margin at ff_125 stayed at 42 mV. These margins are thin; the write assist
+Extraction moved write_trip_1to0 at ss_m40 from 0.866 V (schematic, the tool's
+prediction) to 0.889 V: 23 mV of the 30 mV guard band, 11 mV left to the limit.
+The read margin at ff_125 is 42 mV. These margins are thin; the write assist
 that they rest on is drawn nowhere yet (the bench supplies the 0.9 V cell
 supply from an ideal source) and its circuit and energy belong to the tile
-(pending: todo:cell:row_driver).
+(pending: todo:cell:write_assist).
