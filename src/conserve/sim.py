@@ -76,18 +76,38 @@ def parse_values(text: str) -> dict:
     return found
 
 
-def run_point(name: str, corner: Corner, seed: int | None, netlist_dir: Path, folder: Path) -> dict:
-    """Run one bench at one corner (and sample) in its own folder; return its values."""
-    entry = benches().get(name)
-    if entry is None or "deck" not in entry:
-        raise SimError(f"no bench {name!r} with a deck in signoff/za16x16.toml")
+WRITE_INCLUDE = "build/benches/write.spice"
+
+
+def run_point(name: str, corner: Corner, seed: int | None, netlist_dir: Path, folder: Path, *,
+              deck: Path | None = None, post: str | None = None, write_file: Path | None = None) -> dict:
+    """Run one bench at one corner (and sample) in its own folder; return {figure: [values]}.
+
+    name is a [[bench]] of signoff/za16x16.toml (its deck and post), unless deck is given (a
+    deck of the project's own, with post given or none). write_file, when given, takes the
+    place of build/benches/write.spice in the deck (the sizing's candidate write pulse).
+    """
+    if deck is None:
+        entry = benches().get(name)
+        if entry is None or "deck" not in entry:
+            raise SimError(f"no bench {name!r} with a deck in signoff/za16x16.toml")
+        deck, post = ROOT / entry["deck"], entry.get("post")
+    if not Path(deck).is_file():
+        raise SimError(f"bench deck {deck} is missing")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    deck = folder / "run.sp"
-    deck.write_text(f"* {name} at {corner.name} seed {seed}\n{header(corner, seed)}"
-                    f"{deck_body(ROOT / entry['deck'], netlist_dir)}\n.end\n")
+    body = deck_body(Path(deck), netlist_dir)
+    if write_file is not None:
+        body = body.replace(str(ROOT / WRITE_INCLUDE), str(Path(write_file).resolve()))
+    (folder / "run.sp").write_text(f"* {name} at {corner.name} seed {seed}\n{header(corner, seed)}{body}\n.end\n")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True,
+                              timeout=900)
+    except FileNotFoundError:
+        raise SimError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimError(f"ngspice timed out for {name} at {corner.name}; see {folder}") from None
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     bad = [line for line in log.split("\n") if _ERROR.search(line)]
@@ -95,15 +115,15 @@ def run_point(name: str, corner: Corner, seed: int | None, netlist_dir: Path, fo
         raise SimError(f"ngspice failed for {name} at {corner.name}: {(bad or ['exit ' + str(done.returncode)])[0].strip()}"
                        f"; see {folder}/run.log")
     values = parse_values(done.stdout)
-    if "post" in entry:
+    if post:
         env.update(SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner.name, SIGNOFF_VDD=f"{corner.vdd:g}",
                    SIGNOFF_TEMP=f"{corner.temp:g}", SIGNOFF_PROCESS=corner.process, SIGNOFF_SEED=str(seed or ""))
-        post = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", entry["post"]], cwd=ROOT, env=env,
+        done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", post], cwd=ROOT, env=env,
                               capture_output=True, text=True)
-        (folder / "post.log").write_text(post.stdout + post.stderr)
-        if post.returncode:
-            raise SimError(f"the post of bench {name} failed at {corner.name}: {(post.stderr.strip().splitlines() or ['?'])[-1]}")
-        values.update(parse_values(post.stdout))
+        (folder / "post.log").write_text(done.stdout + done.stderr)
+        if done.returncode:
+            raise SimError(f"the post of bench {name} failed at {corner.name}: {(done.stderr.strip().splitlines() or ['?'])[-1]}")
+        values.update(parse_values(done.stdout))
     return values
 
 
