@@ -17,9 +17,6 @@ from pathlib import Path
 from .. import sim
 from ..spec import Corner, SpecError
 
-WRITE_INCLUDE = sim.WRITE_INCLUDE
-
-
 def write_params_text(write: dict, source: str) -> str:
     """The .param lines of the write pulse, the same names as conserve.benchparams writes."""
     w = write
