@@ -14,15 +14,13 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from .. import sim
+from .. import benchparams, sim
 from ..spec import Corner, SpecError
 
+
 def write_params_text(write: dict, source: str) -> str:
-    """The .param lines of the write pulse, the same names as conserve.benchparams writes."""
-    w = write
-    return (f"* Write pulse for sizing, from {source}.\n"
-            f".param t_edge={w['edge_ps']:g}p t_pulse={w['pulse_ns']:g}n t_lead={w['ws_lead_ps']:g}p\n"
-            f".param t_lag={w['ws_lag_ps']:g}p t_settle={w['settle_ns']:g}n v_assist={w['assist_vdd']:g}\n")
+    """The write pulse of a candidate, in the form that conserve.benchparams writes."""
+    return f"* Write pulse for sizing, from {source}.\n" + benchparams.params(write)
 
 
 def run_bench(name: str, corner: Corner, netlist_dir: Path, folder: Path, write_file: Path | None = None,
