@@ -4,6 +4,42 @@ Architecture section 9 and design review DR5: CI runs in at most 60 minutes, tar
 45 minutes pinned to 2 cores. Each section below is one stage, with the command that
 made each figure.
 
+## The CI run of issue 2, pinned to 2 cores
+
+One run of `.ci/run` on a clean clone with an empty HOME and shared/ beside it, pinned
+to two cores: `taskset -c 0,1 bash .ci/run` (commit 57b429b of main; this machine has 8
+cores, the other six were shared with other work). The stage times are the lines that
+`.ci/run` prints (`ci: stage NAME took N s`).
+
+| stage | what runs | wall time |
+|---|---|---|
+| tools | checks that ngspice, Magic, Netgen, KLayout, signoff and the kit are there | 0 s |
+| setup | `make setup`: the venv and `pip install -e .` (numpy, scipy, optuna, jinja2, spicelib, laygo2, klayout, click, pytest) | 26 s |
+| test | `make test`: pytest, 190 tests | 15 s |
+| build | `make all`: both netlists, both GDS, the write-pulse parameters | 1 s |
+| signoff | `signoff run signoff/za16x16.toml`: lock, DRC, LVS, PEX, spec, goals | 488 s |
+| **total** | | **530 s (8.8 min)** |
+
+Inside the sign-off stage, DRC took 8 s, LVS and PEX 1 s each, and the spec check 488 s.
+The spec check's runs, from the run folders' file times (build/signoff/za16x16/spec/BENCH/*:
+the deck written to the last log written), summed over each bench's runs while two cores
+were shared among signoff's parallel runs:
+
+| bench | runs (15 corners + 120 samples) | run time summed | per run |
+|---|---|---|---|
+| drv | 135 | 460 s | 3.4 s |
+| wtrip | 135 | 348 s | 2.6 s |
+| hold | 135 | 54 s | 0.40 s |
+| read | 135 | 46 s | 0.34 s |
+| leak (stretch) | 15 | 3 s | 0.21 s |
+| hold6t, read6t, wtrip6t (stretch, ref6t) | 15 each | 5 s, 5 s, 24 s | 0.34, 0.34, 1.6 s |
+
+drv and wtrip are 85 % of it: drv's butterfly scan over 66 supply levels and its restore
+transient, wtrip's 24 transient writes of a 5 ns pulse. Not in this CI run yet: the
+sizing rebuild (`make sizes`: 857 s wall on 2 processes, 311 ngspice runs, measured once
+with `time make sizes` on this machine, unpinned, while other work ran), faults, and the
+tile benches (section below).
+
 ## Stand-in tile
 
 The cost of simulating the 16x16 tile, measured before the tile exists, on a stand-in
