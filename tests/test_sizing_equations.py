@@ -4,7 +4,6 @@ figure from the sign-off bench deck (a second, independent simulation), tight en
 catch a factor of 2 or a swapped sense. Runs ngspice (about 10 runs, one at a time)."""
 
 import json
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -20,7 +19,6 @@ REF = {"P1": {"w": 0.15, "l": 0.18}, "N1": {"w": 0.3, "l": 0.13}, "P2": {"w": 0.
 WRITE = dict(spec.load(ROOT / "spec/za8t.toml").write)
 CORNER = spec.corner("tt_27")
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
 
 @pytest.fixture(scope="module")

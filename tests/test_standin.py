@@ -42,7 +42,6 @@ def test_itf_rpsq_garbled_value_fails():
         standin.itf_rpsq((CASES / "standin_min.itf").read_text(), "Metal3")
 
 
-@pytest.mark.skipif(not standin.ITF.exists(), reason="the kit's ITF file is not installed")
 def test_itf_rpsq_of_the_kit():
     text = standin.ITF.read_text()
     assert standin.itf_rpsq(text, "Metal1") == pytest.approx(0.110)
