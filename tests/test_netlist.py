@@ -81,3 +81,15 @@ def test_size_cell_with_a_missing_spec_fails(tmp_path):
     done = run("size", "cell", "--vdd", "1.2", "--spec", str(tmp_path / "none.toml"), "--out", str(tmp_path / "o"))
     assert done.returncode != 0 and "cannot read spec" in done.stderr
     assert not (tmp_path / "o").exists()
+
+
+def test_a_missing_kit_or_simulator_fails_with_one_line(tmp_path):
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"), PDK_ROOT=str(tmp_path / "nokit"))
+    done = subprocess.run([sys.executable, "-m", "conserve", "bench", "leak", "--corner", "tt_27", "--jobs", "1"],
+                          cwd=ROOT, env=env, capture_output=True, text=True)
+    assert done.returncode != 0 and len(done.stderr.strip().splitlines()) == 1, done.stderr
+    assert "the kit ihp-sg13g2 is not under PDK_ROOT" in done.stderr
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"), PATH=str(tmp_path))
+    done = subprocess.run([sys.executable, "-m", "conserve", "bench", "leak", "--corner", "tt_27", "--jobs", "1"],
+                          cwd=ROOT, env=env, capture_output=True, text=True)
+    assert done.returncode != 0 and "ngspice is not on PATH" in done.stderr, done.stderr

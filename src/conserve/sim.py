@@ -94,6 +94,8 @@ def run_point(name: str, corner: Corner, seed: int | None, netlist_dir: Path, fo
         deck, post = ROOT / entry["deck"], entry.get("post")
     if not Path(deck).is_file():
         raise SimError(f"bench deck {deck} is missing")
+    if not MODELS.is_dir():
+        raise SimError(f"the kit ihp-sg13g2 is not under PDK_ROOT: no folder {MODELS}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     body = deck_body(Path(deck), netlist_dir)
