@@ -34,16 +34,17 @@ were shared among signoff's parallel runs:
 | leak (stretch) | 15 | 3 s | 0.21 s |
 | hold6t, read6t, wtrip6t (stretch, ref6t) | 15 each | 5 s, 5 s, 24 s | 0.34, 0.34, 1.6 s |
 
-A second pinned run, on commit af9fc80, which adds the planted fault n4_narrow (signoff copies
-the project, applies tests/faults/n4_narrow.patch, runs `make -B netlists layouts` and
-simulates row write_trip_0to1): setup 35 s, test 21 s, build 0 s, signoff 564 s (the
-faults check 24 s of it), total 621 s (10.4 min), SIGNOFF OPEN.
-
-drv and wtrip are 85 % of it: drv's butterfly scan over 66 supply levels and its restore
+drv and wtrip are 85 % of the spec check's run time: drv's butterfly scan over 66 supply levels and its restore
 transient, wtrip's 24 transient writes of a 5 ns pulse. Not in this CI run yet: the
 sizing rebuild (`make sizes`: 857 s wall on 2 processes, 311 ngspice runs, measured once
 with `time make sizes` on this machine, unpinned, while other work ran), faults, and the
 tile benches (section below).
+
+A second pinned run, on commit af9fc80, which adds the planted fault n4_narrow (signoff copies
+the project, applies tests/faults/n4_narrow.patch, runs `make -B netlists layouts` and
+simulates row write_trip_0to1): setup 35 s, test 21 s, build 0 s, signoff 564 s (the
+faults check 24 s of it), total 621 s (10.4 min), SIGNOFF OPEN.
+The sizing rebuild and the other faults are still not in it.
 
 ## Stand-in tile
 
