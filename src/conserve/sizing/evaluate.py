@@ -23,7 +23,7 @@ from .. import netlist as nl
 from ..spec import SpecError
 from . import runner
 
-DECKS = Path(__file__).resolve().parent / "decks"
+DECKS = runner.sim.ROOT / "benches"  # the ref6t decks, also sign-off's stretch benches hold6t, read6t, wtrip6t
 POST_SNM = "python3 benches/post.py snm"
 
 # bench -> (deck or None for the sign-off deck, post or None for the sign-off post, {figure: (key, count)})

@@ -1,5 +1,5 @@
 * ref6t_wtrip: write trip of ref6t, the lowest WL level that flips the cell in a transient write
-* The sizing's own deck, in the form of benches/wtrip.sp (which tests za8t),
+* The sizing's deck for ref6t, and sign-off's stretch bench of it, in the form of benches/wtrip.sp (which tests za8t),
 * with the same write pulse (write.spice: t_edge, t_pulse, t_settle): from a
 * stored state set by .ic (no uic), WL rises to the level lvl for t_pulse
 * (half-supply crossings, linear ramps of t_edge/0.8), falls, the cell settles
