@@ -3,7 +3,8 @@
 #   make setup      the Python venv (.venv) with the project installed
 #   make all        netlists and layouts from the committed sizes/
 #   make sizes      re-size into build/sizes/ (conserve size cell)
-#   make accept     copy build/sizes/*.json into sizes/
+#   make accept     copy build/sizes/*.json into sizes/, build/docs/*.md into docs/
+#   make margins    margins in mismatch sigma of the last sign-off run (build/docs/margins.md)
 #   make signoff    signoff run signoff/za16x16.toml (only SIGNOFF PASS is signed off)
 #   make test       pytest
 PYTHON  ?= python3
@@ -14,7 +15,7 @@ SPEC     = spec/za8t.toml
 
 flow: setup sizes all signoff
 
-.PHONY: flow setup all netlists layouts benches sizes accept signoff test clean
+.PHONY: flow setup all netlists layouts benches sizes accept margins signoff test clean
 .DEFAULT_GOAL := all
 
 setup: .venv/.done
@@ -41,7 +42,13 @@ sizes:
 	$(CONSERVE) size cell --vdd 1.2 --spec $(SPEC) --out build/sizes
 
 accept:
-	@for f in build/sizes/*.json; do test -f "$$f" || { echo "nothing to accept: run make sizes"; exit 1; }; cp "$$f" sizes/; echo "accepted $$f"; done
+	@found=; for f in build/sizes/*.json build/docs/*.md; do test -f "$$f" || continue; found=1; \
+	  case $$f in *.json) cp "$$f" sizes/;; *) cp "$$f" docs/;; esac; echo "accepted $$f"; done; \
+	  test -n "$$found" || { echo "nothing to accept: run make sizes or make margins"; exit 1; }
+
+margins:
+	$(CONSERVE) margins --values build/signoff/za16x16/spec/values.csv --out build/docs/margins.md \
+	  --run "the values of signoff run signoff/za16x16.toml at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"
 
 signoff: all
 	signoff run signoff/za16x16.toml

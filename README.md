@@ -39,6 +39,7 @@ of `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` means every failing item is on
     conserve layout cell za8t                             # -> build/gds/za8t.gds
     conserve bench hold --corner ss_m40,tt_27 [--samples 40 --seed 1]
     conserve signoff                                      # signoff run signoff/za16x16.toml, passed through
+    conserve margins                                      # each cell row's margin in mismatch sigma, from that run
 
 Bad input (a missing or garbled spec or sizes file, an unknown corner or cell)
 ends with one error line and a non-zero exit, and overwrites nothing.

@@ -313,6 +313,16 @@ Under mismatch (40 samples at each of tt_m40, tt_27, tt_125, same run): hold
 0.700 V (tt_m40, sample 9), write_trip_1to0 0.792 V (tt_m40, sample 40),
 retention 0.20 V (tt_125, sample 14).
 
+At each cell row's own two worst corners of that run (issue 7), 40 samples each
+with signoff's seeds 1 to 40 (rows `*_mc_worst` of signoff/za16x16.toml), the cell
+fails twice. write_trip_1to0 at ss_m40 has a sigma of 19.3 mV and its worst sample
+at 0.932 V (sample 40), with 15 of the 80 samples at ss_m40 and sf_m40 above 0.9 V.
+The read SNM of the stored 1 at ff_125 has a sigma of 21.1 mV and reaches 0 mV in
+sample 6, so that cell flips on read. Every other cell row holds at least 10 sigma.
+docs/margins.md gives each row's margin in sigma, made by `conserve margins` from
+the same run's values. The 6T reference, sampled the same way, misses 0.9 V on its
+write trip at sf_m40 (0.905 V, 2 of 80 samples) and keeps 102 mV of read SNM.
+
 Extraction moved write_trip_1to0 at ss_m40 from 0.866 V (schematic, the tool's
 prediction) to 0.889 V: 23 mV of the 30 mV guard band, 11 mV left to the limit.
 The read margin at ff_125 is 42 mV. These margins are thin; the write assist
