@@ -19,6 +19,13 @@ from pathlib import Path
 from .spec import SpecError
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
+EXPLANATION = """\
+Each row's worst nominal corner is taken from the 15-corner run, and the margin is
+the distance of that figure to the limit over the sample sigma (n - 1) of the same
+lobe or state in the mismatch samples at that corner. A positive margin lies inside
+the limit. The worst sample and the count past the limit cover every sampled row of
+the same figure (the typical-process rows and the worst-corner rows).
+"""
 _WHERE = re.compile(r"^([a-z]{2}_(?:m40|27|125))(?: sample (\d+))?$")
 
 
