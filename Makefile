@@ -3,8 +3,8 @@
 #   make setup      the Python venv (.venv) with the project installed
 #   make all        netlists and layouts from the committed sizes/
 #   make sizes      re-size into build/sizes/ (conserve size cell)
-#   make accept     copy build/sizes/*.json into sizes/, build/docs/*.md into docs/
-#   make margins    margins in mismatch sigma of the last sign-off run (build/docs/margins.md)
+#   make accept     copy build/sizes/*.json into sizes/, build/doc/*.md into doc/
+#   make margins    margins in mismatch sigma of the last sign-off run (build/doc/margins.md)
 #   make signoff    signoff run signoff/za16x16.toml (only SIGNOFF PASS is signed off)
 #   make test       pytest
 PYTHON  ?= python3
@@ -42,12 +42,12 @@ sizes:
 	$(CONSERVE) size cell --vdd 1.2 --spec $(SPEC) --out build/sizes
 
 accept:
-	@found=; for f in build/sizes/*.json build/docs/*.md; do test -f "$$f" || continue; found=1; \
-	  case $$f in *.json) cp "$$f" sizes/;; *) cp "$$f" docs/;; esac; echo "accepted $$f"; done; \
+	@found=; for f in build/sizes/*.json build/doc/*.md; do test -f "$$f" || continue; found=1; \
+	  case $$f in *.json) cp "$$f" sizes/;; *) cp "$$f" doc/;; esac; echo "accepted $$f"; done; \
 	  test -n "$$found" || { echo "nothing to accept: run make sizes or make margins"; exit 1; }
 
 margins:
-	$(CONSERVE) margins --values build/signoff/za16x16/spec/values.csv --out build/docs/margins.md \
+	$(CONSERVE) margins --values build/signoff/za16x16/spec/values.csv --out build/doc/margins.md \
 	  --run "the values of signoff run signoff/za16x16.toml at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"
 
 signoff: all

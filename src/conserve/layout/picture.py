@@ -1,8 +1,8 @@
-"""Render a GDS to a PNG with the kit's layer colours, for docs/layout.md.
+"""Render a GDS to a PNG with the kit's layer colours, for the layout document.
 
 Run inside KLayout (pya.LayoutView needs the application), headless:
 
-    klayout -zz -rd gds=build/gds/za8t.gds -rd png=docs/img/za8t.png \
+    klayout -zz -rd gds=build/gds/za8t.gds -rd png=doc/img/za8t.png \
         -rd lyp=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r src/conserve/layout/picture.py
 
 Only drawn layers that the cells use are shown (fill, pin and boundary layers of the kit's

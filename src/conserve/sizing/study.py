@@ -1,4 +1,4 @@
-"""The sizing study's attempts (docs/study.md): each a za8t size and write pulse, run on the sign-off decks.
+"""The sizing study's attempts: each a za8t size and write pulse, run on the sign-off decks.
 
     PYTHONPATH=src .venv/bin/python -m conserve.sizing.study NAME [NAME ...] [--benches wtrip,hold,read]
 

@@ -51,7 +51,7 @@ ends with one error line and a non-zero exit, and overwrites nothing.
     src/conserve/             the tool (spec, sim, netlist, layout, sizing, measure)
     benches/*.sp              ngspice decks that sign-off and `conserve bench` run
     signoff/za16x16.toml      the sign-off configuration; signoff/pending the open items
-    docs/                     study, layout, budget, review table
+    doc/                      review table, sizing study, margins, layout, budget
     tests/                    pytest; tests/cases (own inputs), tests/fixtures, tests/faults (planted bugs)
 
 ## Dependencies

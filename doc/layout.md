@@ -62,9 +62,9 @@ cell grows until that contact's Metal1 landing clears the rail (N4 0.27/0.5: 0.0
 
 ## Pictures
 
-`docs/img/za8t.png` and `docs/img/ref6t.png`, committed sizes, made by
+`doc/img/za8t.png` and `doc/img/ref6t.png`, committed sizes, made by
 
-    klayout -zz -rd gds=build/gds/za8t.gds -rd png=docs/img/za8t.png \
+    klayout -zz -rd gds=build/gds/za8t.gds -rd png=doc/img/za8t.png \
         -rd lyp=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r src/conserve/layout/picture.py
 
 (and the same for ref6t). Shown: Activ, GatPoly, Cont, Metal1-3, Via1-2, NWell, pSD.
