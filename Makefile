@@ -42,9 +42,10 @@ sizes:
 	$(CONSERVE) size cell --vdd 1.2 --spec $(SPEC) --out build/sizes
 
 accept:
-	@found=; for f in build/sizes/*.json build/doc/*.md; do test -f "$$f" || continue; found=1; \
-	  case $$f in *.json) cp "$$f" sizes/;; *) cp "$$f" doc/;; esac; echo "accepted $$f"; done; \
-	  test -n "$$found" || { echo "nothing to accept: run make sizes or make margins"; exit 1; }
+	@files=$$(ls build/sizes/*.json build/doc/*.md 2>/dev/null); \
+	  test -n "$$files" || { echo "nothing to accept: run make sizes or make margins"; exit 1; }; \
+	  for f in $$files; do if grep -q '"unmet"' "$$f"; then echo "not accepted: $$f is marked unmet"; exit 1; fi; done; \
+	  for f in $$files; do case $$f in *.json) cp "$$f" sizes/;; *) cp "$$f" doc/;; esac; echo "accepted $$f"; done
 
 margins:
 	$(CONSERVE) margins --values build/signoff/za16x16/spec/values.csv --out build/doc/margins.md \

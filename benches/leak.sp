@@ -1,13 +1,9 @@
 * leak: supply power of one za8t in hold, each stored state (WS high, WWL and RWL low, bitlines at the supply)
-* The state is set by .ic (no uic) and held for 1 ns; the power at the end is
-* the sum of V*I over every source that feeds the cell (VDD, BL, BLB and WS at
-* the supply; RWL and WWL at VSS draw no power), so the bitline leakage
-* through RA and RB counts too. Prints cell_pw for the stored 0, then the
-* stored 1; a state not held at the end stops the run with exit status 1.
 .include $ROOT/build/netlist/za8t.spice
 .csparam vsup={vdd}
 .param s0=0
 .option noinit
+
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vbl BL 0 {vdd}
@@ -17,6 +13,7 @@ vwwl WWL 0 0
 vws WS 0 {vdd}
 xdut BL BLB RWL WWL WS VDD VSS za8t
 .ic v(xdut.q)={s0*vdd} v(xdut.qb)={(1-s0)*vdd}
+
 .control
 save v(xdut.q) v(xdut.qb) i(vdd) i(vbl) i(vblb) i(vws)
 set top = $&vsup
@@ -24,10 +21,14 @@ foreach s 0 1
   alterparam s0=$s
   reset
   tran 10p 1n
+
+  * state still held
   let n = length(v(xdut.q)) - 1
   let held = abs((v(xdut.q)[n] - v(xdut.qb)[n]) * (2 * $s - 1)) gt $top / 2
   let held = held * (((v(xdut.q)[n] gt v(xdut.qb)[n]) eq $s))
+
   if held
+    * The bitline sources count in the sum, so leakage through RA and RB is charged to the cell.
     let cell_pw = -1e12 * $top * (i(vdd)[n] + i(vbl)[n] + i(vblb)[n] + i(vws)[n])
     print cell_pw
   else

@@ -1,20 +1,11 @@
 #!/usr/bin/env python3
-"""Figures from the curves that a za8t bench deck wrote into its run folder.
-
-    python3 benches/post.py snm     after benches/hold.sp or benches/read.sp
-    python3 benches/post.py drv     after benches/drv.sp
-
-Runs in the project root with SIGNOFF_DIR set to the run folder (signoff and
-src/conserve/sim.py both set it), with the machine's python3 and the standard
-library only. Prints `name = number` lines: snm_mv once per lobe (the stored 0
-first, then the stored 1), drv_v once per stored state (0 first, then 1). A
-missing or garbled data file ends with one error line and exit status 1; no
-figure is printed then.
-"""
+"""SNM and DRV figures from the curves that a bench deck wrote into its run folder."""
 
 import os
 import sys
 
+# conserve.measure is imported from src and keeps to the standard library, because the
+# benches run this with the machine's python3 and not the project's venv.
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "src"))
 
 from conserve.measure import MeasureError, drv, snm  # noqa: E402

@@ -1,55 +1,149 @@
-Second review of the plan: cases carried into the design
-========================================================
+Review table
+============
 
-Cases filed as issue 5 ("Cases from a second review of the plan"), found by
-reading the plan and the specification. Each case below held for the plan as
-written in the architecture (sections 2, 8 and 9): the plan leaves the gap
-that the case describes. None of the three parts is built yet (issue 2 builds
-the bitcells only), so each rule is written here, as the description the part
-will be built to, and each case stands on ``signoff/pending`` until the part
-and its check exist.
+Every finding of the design reviews is listed below with the failing case,
+its severity, the fix we chose and the test or run that covers it. DR1 to DR10
+come from the design review of the first-release plan, C1 to C3 from the second
+review (issue 5), and WA1 to WA5 from the review of the adopted write. The
+review of the adopted write grades its own findings; the other severities are
+ours. A status names the run that settled it, or the issue that will.
 
-1. Precharge that starts before WWL has fallen
-----------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 25 20 16
 
-A write of 1 leaves WZ (the wire BLB) low with WS low and WWL high. If the
-cycle ends on one clock edge, PCH_B can start raising BLB while WWL, delayed by
-the input buffer and the row driver, is still high; WZ high, WS low and WWL high
-is exactly the write-0 condition, and the skewed inverter A flips the cell back
-to 0. The 6T tile does not suffer from this edge. The plan orders only WS
-against WWL.
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - DR1
+     - With WS low nothing but leakage holds QB of a stored 1, so a DC sweep of WWL reads a trip of 0 V.
+     - high
+     - wtrip is a transient copy of the tile's write, with the WWL level found by bisection inside one run.
+     - ``benches/wtrip.sp``; ``tests/test_wtrip.py`` (written at 0.89 V, at 0.91 V, never written, lost at 0 V)
+     - done (issue 2)
+   * - DR2
+     - write_trip_1to0 at 0.9 V is out of reach at ss_m40 within the area goal.
+     - high
+     - Sizing study of the write. Adopted a 5 ns pulse with the cell supply at 0.9 V during the pulse, driven by an ideal source in the bench.
+     - Sizing study, attempts a0 to a16; rows write_trip_1to0 and write_trip_1to0_mc_worst
+     - open: 0.889 V at ss_m40 after extraction, but 15 of 80 worst-corner samples above 0.9 V (0.932 V, ss_m40 sample 40); the switch is not drawn (issue 9)
+   * - DR3
+     - Reading a stored 1, RB lifts QB against N2 and N3 past the low trip point of inverter A.
+     - high
+     - Read bench with the bitlines clamped at the supply, and the project row read_snm.
+     - ``benches/read.sp``; rows read_snm, read_snm_mc, read_snm_mc_worst
+     - open: 42.1 mV at ff_125, but sample 6 at ff_125 reads 0 mV and flips (issue 9)
+   * - DR4
+     - A lone cell without ties fails the latch-up rule and LVS.
+     - high
+     - za8t and ref6t carry their own ptap and ntap, with rails, pSD and NWell merging in the array.
+     - signoff drc, lvs and pex on both cells; the kit's deck on 2x2 mirrored arrays (layout document)
+     - done (issue 2)
+   * - DR5
+     - Tile decks as planned need about 145 CPU-minutes, past the 60-minute CI.
+     - high
+     - Short tile decks with a convergence-checked step, and the cost of each stage measured.
+     - Simulation budget: stand-in tile, CI stages pinned to 2 cores
+     - open: the tile benches measured at 60 to 118 minutes on 2 cores before any shortening (step 4)
+   * - DR6
+     - Sizes rebuilt in place make the rebuilt check compare a file with itself, and parallel optuna is not reproducible.
+     - medium
+     - Generators write under ``build/``, ``make accept`` copies, optuna runs serially with a fixed seed.
+     - ``conserve size cell`` run twice into two folders gives byte-equal sizes (sizing study)
+     - open: optuna and ``[[rebuilt]]`` (issue 10)
+   * - DR7
+     - Control edges from ideal sources leave their energy out, and the table's order mislabels 1->1.
+     - high
+     - Control ports buffered inside both tiles from the measured supply; writes ordered 0->1, 1->1, 1->0, 0->0.
+     - energy and energy_table benches
+     - open (issue 9, then step 5)
+   * - DR8
+     - On a 16-row tile the 6T saves little bitline energy, so zero_ratio is tight.
+     - high
+     - Energy in the sizing objective; pull-up and write driver act only where a bitline must move.
+     - energy stand-in bench at 15 corners
+     - open (issue 9)
+   * - DR9
+     - An out-of-reach project row had no route to a release.
+     - medium
+     - Three recorded attempts in the sizing study; the closing note asks for out_of_reach on the locked row.
+     - sizing study; goal cell_area_ratio in every sign-off run
+     - cell_area_ratio 1.158 (signoff run, issue 7); split_over_offset open (step 3)
+   * - DR10
+     - worst_swap was planted where the specification does not ask.
+     - medium
+     - Planted fault worst_swap with a re-size, and the pytest case on the reduction.
+     - ``tests/test_spec.py`` (both orders); ``[[fault]]`` worst_swap
+     - pytest case done; fault open (issue 10)
+   * - C1
+     - PCH_B raising BLB while WWL is still high writes the 1 back to 0.
+     - high
+     - DIN, WE and PCH_B hold until WWL has fallen through half supply; the hold is measured at 15 corners and used by march.
+     - ``tests/test_review_cases.py``: tt_27, BLB up 500 ps early loses the 1, 300 ps late keeps it
+     - case shown at the cell; the tile's rule is open (todo:case:precharge_hold)
+   * - C2
+     - Reading rows 0 and 15 alone misses a write that disturbs rows 1 to 14.
+     - medium
+     - March compares all 256 stored cells at the end and counts every mismatch.
+     - march bench
+     - open (todo:case:march_counts_disturbs)
+   * - C3
+     - Each tile bench could pick its own sense-enable delay.
+     - medium
+     - One RSEL-to-SAE delay in the committed column sizes, used by swing, access and march.
+     - column sizes; swing, access and march benches
+     - open (todo:case:one_sae_delay)
+   * - WA1
+     - A held 0.9 V row draws current through N4 and P2 for the whole pulse: zero_ratio 0.41 at ff_125.
+     - high
+     - Choose the assist's form with the energy at 15 corners and a transistor-level switch.
+     - energy stand-in bench with the switch, 15 corners
+     - open (issue 9)
+   * - WA2
+     - A read soon after a write flips a stored 1 while the row pair recovers.
+     - high
+     - The switch restores the row pair to within 20 mV of VDD before any read.
+     - read-after-write case, 15 corners and the typical Monte Carlo
+     - open (issue 9)
+   * - WA3
+     - Sign-off holds write_trip_1to0 on an ideal 0.9 V; a real switch reaches 0.978 V at ss_m40.
+     - high
+     - A row-pair bench prints the collapsed level per corner; wtrip uses that level.
+     - switch bench; wtrip at the switch's level
+     - open (issue 9)
+   * - WA4
+     - The 5 ns pulse adds about 100 CPU-minutes to the tile benches.
+     - high
+     - Each tile bench's step set by its own figure; a shorter pulse is a lever of the write study.
+     - Simulation budget, tile benches
+     - open (issue 9, step 4)
+   * - WA5
+     - The collapse drives two rows and their shared NWell, whose junction extraction leaves out.
+     - medium
+     - Switch sized for the row pair; energy and recovery benches add the well junction as a kit diode.
+     - energy stand-in and switch benches
+     - open (issue 9)
 
-Run at the cell level (``tests/test_review_cases.py``, deck
-``tests/cases/precharge_overlap.sp``, committed za8t sizes, schematic, tt_27,
-cell supply held at vdd): a write of 1 whose BLB rises back to the supply
-500 ps before WWL starts to fall ends with the cell at 0; the same write with
-BLB rising 300 ps after WWL has fallen keeps the 1. The case holds.
+Rules carried into the tile
+---------------------------
 
-Rule for the tile (step 4) and its views (step 7): DIN, WE and PCH_B hold until
-WWL has fallen through half supply. The hold time after WSEL falls is measured
-at all 15 corners, published in the datasheet and the Liberty view, and the
-march bench runs with exactly that hold. Pending row: ``todo:case:precharge_hold``.
+The three cases of the second review leave rules for parts not built yet. Each
+rule stands on ``signoff/pending`` until its part and check exist.
 
-2. The march bench must count disturbed stored bits
----------------------------------------------------
+C1, precharge hold. DIN, WE and PCH_B hold until WWL has fallen through half
+supply. The hold after WSEL falls is measured at the 15 corners, published in
+the datasheet and the Liberty view, and the march bench runs with exactly that
+hold. The 6T tile is immune, because its write leaves no cell in the write-0
+condition. The cell-level run uses ``tests/cases/precharge_overlap.sp`` with the
+committed sizes, on the schematic at tt_27 with the cell supply held at VDD.
 
-The locked row pattern_test says the bench counts wrong bits read and stored
-bits disturbed. Reading rows 0 and 15 alone would miss a write that corrupts
-rows 1 to 14 (for example through a supply assist on a row whose well strip is
-shared with its neighbour).
+C2, disturbed bits. At the end of the march run the stored state of all 256
+cells is compared with the expected contents, and every mismatch is added to
+``errors`` with the read errors.
 
-Rule for the march bench (step 6): at the end of the run, the stored state of
-all 256 cells is compared with the expected contents, and every mismatch is
-added to ``errors`` with the read errors. Pending row: ``todo:case:march_counts_disturbs``.
-
-3. One sense-enable delay for every bench
------------------------------------------
-
-SAE is an external port and no RSEL-to-SAE delay is fixed, so the swing bench,
-the access bench and the march bench could each choose their own, and the split
-of at least 100 mV might not hold at the sense enable a user applies.
-
-Rule for the column sizes (step 3) and the tile benches (steps 4 to 6): one
-minimum RSEL-to-SAE delay is fixed in the committed column sizes; swing, access
-and march all use exactly that delay, and the datasheet and Liberty publish it.
-Pending row: ``todo:case:one_sae_delay``.
+C3, sense enable. One minimum RSEL-to-SAE delay is fixed in the committed column
+sizes. The swing, access and march benches use exactly that delay, and the
+datasheet and Liberty view publish it.

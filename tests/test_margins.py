@@ -127,7 +127,7 @@ def test_garbled_values_file_fails(tmp_path, text, message):
 
 
 def test_sigma_agrees_with_numpy_on_a_signoff_run():
-    """The fixture is spec/values.csv of the sign-off run of issue 7 (hold and write-trip rows only)."""
+    """The fixture is spec/values.csv of the sign-off run of issue 7, the za8t rows only."""
     found = by_row(margins.margins(ROOT / "signoff/za16x16.toml", SIGNOFF_VALUES, ("za8t",)))
     values = margins.read_values(SIGNOFF_VALUES)
     for m in found.values():

@@ -1,4 +1,4 @@
-"""Second review of the plan (issue 5), case 1, run at the cell level (doc/design_review.rst).
+"""Second review of the plan (issue 5), case C1 of the review table, run at the cell level.
 
 One za8t of the committed sizes at tt_27: a write of 1 whose bitline BLB returns
 to the precharge level while WWL is still high loses the written 1 (the case held

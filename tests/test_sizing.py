@@ -190,3 +190,57 @@ def test_bad_spec_fails_with_one_line_and_writes_nothing(tmp_path, args, message
     assert len(lines) == 1 and message in lines[0], done.stderr
     assert (tmp_path / "out/za8t.json").read_text() == "keep\n"
     assert sorted(p.name for p in (tmp_path / "out").iterdir()) == ["za8t.json"]
+
+
+# ---- a target that no size can meet -------------------------------------------------------------
+
+class _StandinSizer:
+    """Stands in for the ngspice-driven Sizer with the committed cells' worst figures after extraction."""
+
+    def __init__(self, spec, out_dir, work=None, log=print):
+        self.notes, self.log = [], log
+        self.counter = evaluate.Counter()
+
+    def fit_models(self):
+        pass
+
+    def size_ref6t(self):
+        devices = {n: {"w": 0.15, "l": 0.13} for n in ("P1", "N1", "P2", "N2", "A1", "A2")}
+        result = _res(ss_m40={"w1to0": 0.845, "w0to1": 0.845, "hold0": 416, "hold1": 416, "read0": 147, "read1": 147})
+        return devices, 8.729, result
+
+    def size_za8t(self, ref_area):
+        devices = cell.za_devices(0.3, 0.2, 0.2, 0.305, 0.4, 0.385, 0.15)
+        result = _res(ss_m40={"w1to0": 0.866, "w0to1": 0.72, "hold0": 500, "hold1": 345, "read0": 300, "read1": 42,
+                              "drv0": 0.1, "drv1": 0.22})
+        return devices, 10.112, result
+
+
+def _size_in_process(monkeypatch, spec_path, out):
+    from conserve import cli
+    monkeypatch.setattr(cell, "Sizer", _StandinSizer)
+    monkeypatch.setattr(sys, "argv", ["conserve", "size", "cell", "--vdd", "1.2", "--spec", str(spec_path),
+                                      "--out", str(out)])
+    try:
+        cli.main()
+    except SystemExit as exit_:
+        return exit_.code
+    return 0
+
+
+def test_sizes_that_meet_every_target_exit_zero_unmarked(tmp_path, monkeypatch):
+    assert _size_in_process(monkeypatch, SPEC, tmp_path / "sizes") == 0
+    assert "unmet" not in json.loads((tmp_path / "sizes/za8t.json").read_text())
+
+
+def test_a_target_no_size_meets_writes_the_best_marked_unmet_and_exits_non_zero(tmp_path, monkeypatch, capsys):
+    impossible = tmp_path / "za8t.toml"
+    impossible.write_text(SPEC.read_text().replace("read_snm_mv = { min = 0, guard = 40 }",
+                                                   "read_snm_mv = { min = 1000, guard = 40 }"))
+    assert "min = 1000" in impossible.read_text()
+    out = tmp_path / "sizes"
+    assert _size_in_process(monkeypatch, impossible, out) != 0
+    errors = [line for line in capsys.readouterr().err.splitlines() if line.strip()]
+    assert len(errors) == 1 and "misses za8t read_snm, ref6t read_snm" in errors[0], errors
+    assert json.loads((out / "za8t.json").read_text())["unmet"] == ["read_snm"]
+    assert json.loads((out / "ref6t.json").read_text())["unmet"] == ["read_snm"]

@@ -98,3 +98,20 @@ def test_worst_refuses_missing_values(values):
 def test_worst_refuses_an_unknown_sense():
     with pytest.raises(spec.SpecError):
         spec.worst({"tt_27": 1.0}, "best")
+
+
+def test_process_names_stand_for_their_three_temperatures():
+    names = [c.name for c in spec.corners("ff,tt")]
+    assert names == ["ff_m40", "ff_27", "ff_125", "tt_m40", "tt_27", "tt_125"]
+    assert len(spec.corners("ff,ss,fs,sf,tt")) == 15
+
+
+def test_corner_names_still_work_and_mix_with_process_names():
+    assert [c.name for c in spec.corners("ss_m40,sf_125")] == ["ss_m40", "sf_125"]
+    assert [c.name for c in spec.corners("ss_m40,ff,ff_27")] == ["ss_m40", "ff_m40", "ff_27", "ff_125"]
+
+
+@pytest.mark.parametrize("text", ["nokit", "ff,nokit", "xx_27", ",", ""])
+def test_a_wrong_corner_word_fails(text):
+    with pytest.raises(spec.SpecError):
+        spec.corners(text)

@@ -1,4 +1,4 @@
-"""The write-trip search of benches/wtrip.sp, run with ngspice on a stand-in cell whose trip is known.
+"""The write-trip search (benches/writetrip.ctl, through benches/wtrip.sp), run with ngspice on a stand-in cell whose trip is known.
 
 tests/cases/za8t_standin.spice is an ideal latch: its write path opens when WWL passes lth, in
 both directions, so the lowest level that flips is lth (less about 1 mV: the 0.2 mV wide step

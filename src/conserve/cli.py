@@ -1,6 +1,4 @@
-"""The conserve command line. Every generating command writes under build/; `make accept`
-copies accepted outputs into the committed tree. Bad input ends with one error line
-and a non-zero exit, and overwrites nothing."""
+"""The conserve command line."""
 
 from __future__ import annotations
 
@@ -90,9 +88,10 @@ def bench_params(spec_path: str, out_path: str) -> None:
 
 @cli.command("bench")
 @click.argument("name")
-@click.option("--corner", "corners", default="tt_27", show_default=True, help="corner names, comma separated")
+@click.option("--corner", "corners", default="tt_27", show_default=True, help="corners or processes, comma separated (ss_m40,tt or ff,ss,fs,sf,tt)")
 @click.option("--samples", type=int, default=0, help="mismatch samples at each corner (0: none)")
-@click.option("--seed", type=int, default=1, show_default=True)
+@click.option("--seed", type=int, default=1, show_default=True,
+              help="sample k runs at seed*10000+k; 0 repeats sign-off's samples")
 @click.option("--netlist", "netlist_dir", default="build/netlist", show_default=True,
               help="folder of the cell netlists simulated (schematic by default)")
 @click.option("--jobs", type=int, default=0, help="parallel ngspice runs (0: the cores)")
@@ -100,9 +99,7 @@ def bench_cmd(name: str, corners: str, samples: int, seed: int, netlist_dir: str
     """Run benches/NAME.sp at corners (and samples) and print a table."""
     from . import sim, spec as specmod
 
-    chosen = [specmod.corner(word) for word in corners.split(",") if word]
-    if not chosen:
-        raise SpecError("--corner names no corner")
+    chosen = specmod.corners(corners)
     if samples < 0:
         raise SpecError("--samples must be 0 or more")
     table = sim.sweep(name, chosen, samples=samples, seed=seed, netlist_dir=Path(netlist_dir), jobs=jobs or None)

@@ -1,10 +1,4 @@
-"""ngspice runs of the project's bench decks, for characterisation and sizing.
-
-Each run has a folder of its own, one ngspice thread, and a fixed seed. The decks
-are the ones that signoff/za16x16.toml names, so a figure printed here comes from
-the same deck that sign-off runs (on the schematic, or on another netlist folder).
-This is the project's characterisation runner; sign-off itself is `signoff run`.
-"""
+"""ngspice runs of the sign-off decks for characterisation and sizing, one folder and one thread a run."""
 
 from __future__ import annotations
 
@@ -32,7 +26,7 @@ class SimError(SpecError):
 
 
 def benches(config: Path | None = None) -> dict:
-    """{name: [[bench]] entry} from the sign-off configuration, so both run the same decks."""
+    """{name: [[bench]] entry} of the sign-off configuration, so that both run the same decks."""
     config = config or ROOT / "signoff/za16x16.toml"
     try:
         data = tomllib.loads(config.read_text())
@@ -81,11 +75,10 @@ WRITE_INCLUDE = "build/benches/write.spice"
 
 def run_point(name: str, corner: Corner, seed: int | None, netlist_dir: Path, folder: Path, *,
               deck: Path | None = None, post: str | None = None, write_file: Path | None = None) -> dict:
-    """Run one bench at one corner (and sample) in its own folder; return {figure: [values]}.
+    """{figure: [values]} of one bench at one corner and sample, run in its own folder.
 
-    name is a [[bench]] of signoff/za16x16.toml (its deck and post), unless deck is given (a
-    deck of the project's own, with post given or none). write_file, when given, takes the
-    place of build/benches/write.spice in the deck (the sizing's candidate write pulse).
+    A deck given here replaces the [[bench]] entry's; write_file replaces the write pulse that the
+    deck includes (the sizing's candidates).
     """
     if deck is None:
         entry = benches().get(name)
@@ -131,7 +124,10 @@ def run_point(name: str, corner: Corner, seed: int | None, netlist_dir: Path, fo
 
 def sweep(name: str, corners: list, samples: int = 0, seed: int = 1, netlist_dir: Path = ROOT / "build/netlist",
           jobs: int | None = None, runs: Path = ROOT / "build/runs") -> list:
-    """[(corner, sample seed or None, values)] in a fixed order, whatever the number of workers."""
+    """[(corner, sample seed or None, values)] in a fixed order, whatever the number of workers.
+
+    Sample k at seed s runs with ngspice seed s * 10000 + k, the same draw at every corner.
+    """
     points = [(corner, None) for corner in corners] if not samples else \
         [(corner, seed * 10_000 + index + 1) for corner in corners for index in range(samples)]
     jobs = jobs or os.cpu_count() or 1

@@ -32,8 +32,25 @@ def corner(name: str, vdd: float = 1.2) -> Corner:
     """A corner from its name, such as ss_m40 (process ss at -40 C)."""
     match = re.fullmatch(r"([a-z]{2})_(m40|27|125)", str(name))
     if not match or match[1] not in PROCESSES:
-        raise SpecError(f"unknown corner {name!r}: a corner is one of {', '.join(PROCESSES)} with _m40, _27 or _125")
+        raise SpecError(f"unknown corner {name!r}: a corner is one of {', '.join(PROCESSES)} with _m40, _27 or _125, "
+                        "or a process name alone for its three temperatures")
     return Corner(name, match[1], TEMPERATURES[match[2]], vdd)
+
+
+def corners(text: str, vdd: float = 1.2) -> list[Corner]:
+    """Corners from a comma-separated list of corner names and process names (ff is ff_m40, ff_27, ff_125)."""
+    found: dict = {}
+    for word in (part.strip() for part in str(text).split(",")):
+        if not word:
+            continue
+        if word in PROCESSES:
+            for temperature in TEMPERATURES:
+                found.setdefault(f"{word}_{temperature}", None)
+        else:
+            found.setdefault(corner(word, vdd).name, None)
+    if not found:
+        raise SpecError("no corner named: give corner names (ss_m40) or process names (ss)")
+    return [corner(name, vdd) for name in found]
 
 
 @dataclasses.dataclass(frozen=True)

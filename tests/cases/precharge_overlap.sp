@@ -1,4 +1,4 @@
-* precharge_overlap: second review, case 1 (doc/design_review.rst), one za8t at one corner
+* precharge_overlap: second review, case C1 of the review table, one za8t at one corner
 * A write of 1 into a stored 0 (BLB = WZ low, WS low, WWL high at the supply),
 * then BLB rises back to the precharge level either while WWL is still high
 * (overlap > 0: the order of the case) or after WWL has fallen (overlap < 0).

@@ -33,9 +33,9 @@ Steps (each ngspice run one thread, two runs at a time, corners in the spec's or
    row's worst corner by conserve.spec.worst) and OUT/za8t.spice,
    OUT/ref6t.spice, atomically, after everything has run.
 
-Every worst corner is picked by conserve.spec.worst. A candidate that meets no
-target is still written when nothing better exists, and each unmet row is
-printed as such: sizing reports, sign-off judges.
+Every worst corner is picked by conserve.spec.worst. When no candidate meets
+every target, the least short one is still written, with the rows it misses
+under "unmet", and the command exits non-zero naming them.
 """
 
 from __future__ import annotations
@@ -54,6 +54,10 @@ from .. import netlist as nl
 from .. import spec as specmod
 from ..spec import SpecError
 from . import devmodel, equations, evaluate
+
+class SizingUnmet(SpecError):
+    """Sizes were written, but they miss a guarded target; the command exits non-zero."""
+
 
 GRID_UM = 0.005
 W_MAX = 1.0
@@ -393,6 +397,14 @@ def run(spec, out_dir: Path, work: Path | None = None) -> dict:
     za, za_area, za_result = sizer.size_za8t(ref_area)
     docs = {"za8t": document("za8t", za, za_area, za_result, spec),
             "ref6t": document("ref6t", ref, ref_area, ref_result, spec)}
+    ratio = za_area / ref_area
+    goal = spec.targets["cell_area_ratio"]
+    misses = misses_of(docs, spec)
+    if goal.margin(ratio) < 0:
+        misses["za8t"].append("cell_area_ratio")
+    for cell, doc in docs.items():
+        if misses[cell]:
+            doc["unmet"] = misses[cell]
     texts = {}
     for cell, doc in docs.items():
         texts[f"{cell}.json"] = json.dumps(doc, indent=2) + "\n"
@@ -400,8 +412,6 @@ def run(spec, out_dir: Path, work: Path | None = None) -> dict:
                                            f"{Path(out_dir).as_posix()}/{cell}.json", doc["generated_by"])
     for name, text in texts.items():       # every output rendered before any is written
         nl.write_atomic(Path(out_dir) / name, text)
-    ratio = za_area / ref_area
-    goal = spec.targets["cell_area_ratio"]
     sizer.log(f"size cell: za8t {za_area:.3f} um2, ref6t {ref_area:.3f} um2, cell_area_ratio {ratio:.3f} "
               f"(goal {goal.bound:g}): {'met' if goal.margin(ratio) >= 0 else 'UNMET'}")
     for cell, doc in docs.items():
@@ -413,4 +423,14 @@ def run(spec, out_dir: Path, work: Path | None = None) -> dict:
     for note in sizer.notes:
         sizer.log(f"size cell: {note}")
     sizer.log(f"size cell: {sizer.counter.runs} ngspice runs, {time.time() - start:.0f} s on {JOBS} processes")
+    missed = [f"{cell} {row}" for cell, rows in misses.items() for row in rows]
+    if missed:
+        raise SizingUnmet(f"size cell: no size met every guarded target; the best candidate is written to "
+                          f"{Path(out_dir).as_posix()} marked unmet; it misses {', '.join(missed)}")
     return docs
+
+
+def misses_of(docs: dict, spec) -> dict:
+    """{cell: [rows whose predicted figure lies outside the guarded target]}, in the rows' order."""
+    return {cell: [row for row, p in doc["predicted"].items() if spec.targets[ROWS[row][2]].margin(p["figure"]) < 0]
+            for cell, doc in docs.items()}

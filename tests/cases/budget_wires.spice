@@ -1,4 +1,4 @@
-* Test input for tests/test_standin.py: Magic's ext2spice form of three parallel wires a b c.
+* Test input for tests/test_budget.py: Magic's ext2spice form of three parallel wires a b c.
 .option scale=10n
 
 C0 b a 8.71936f

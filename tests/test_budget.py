@@ -1,7 +1,4 @@
-"""Tests of the stand-in budget code: benches/standin/array16x16.py and benches/standin/budget.py.
-
-Inputs written for these tests are in tests/cases/standin_*. No test here runs ngspice or Magic.
-"""
+"""Stand-in array and budget scripts; no test here runs ngspice or Magic."""
 
 from __future__ import annotations
 
@@ -15,7 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
-sys.path.insert(0, str(ROOT / "benches/standin"))
+sys.path.insert(0, str(ROOT / "tools/budget"))
 
 import array16x16 as standin  # noqa: E402
 import budget  # noqa: E402
@@ -24,22 +21,22 @@ WRITE = {"pulse_ns": 2.0, "edge_ps": 50.0, "ws_lead_ps": 100.0, "ws_lag_ps": 100
          "assist_vdd": 1.2}
 
 
-# ---- kit values --------------------------------------------------------------
+# kit values
 
 def test_itf_rpsq_reads_each_conductor():
-    text = (CASES / "standin_min.itf").read_text()
+    text = (CASES / "budget_min.itf").read_text()
     assert standin.itf_rpsq(text, "Metal1") == pytest.approx(0.110)
     assert standin.itf_rpsq(text, "Metal2") == pytest.approx(0.088)
 
 
 def test_itf_rpsq_missing_layer_fails():
     with pytest.raises(standin.StandinError, match="no CONDUCTOR Metal5"):
-        standin.itf_rpsq((CASES / "standin_min.itf").read_text(), "Metal5")
+        standin.itf_rpsq((CASES / "budget_min.itf").read_text(), "Metal5")
 
 
 def test_itf_rpsq_garbled_value_fails():
     with pytest.raises(standin.StandinError, match="no usable RPSQ for Metal3"):
-        standin.itf_rpsq((CASES / "standin_min.itf").read_text(), "Metal3")
+        standin.itf_rpsq((CASES / "budget_min.itf").read_text(), "Metal3")
 
 
 def test_itf_rpsq_of_the_kit():
@@ -49,14 +46,14 @@ def test_itf_rpsq_of_the_kit():
 
 
 def test_victim_cap_sums_the_middle_wire():
-    cap = standin.victim_cap((CASES / "standin_wires.spice").read_text(), 100.0)
+    cap = standin.victim_cap((CASES / "budget_wires.spice").read_text(), 100.0)
     assert cap["couple"] == pytest.approx(2 * 8.71936 / 100)
     assert cap["ground"] == pytest.approx(1.17428 / 100)
     assert cap["total"] == pytest.approx((2 * 8.71936 + 1.17428) / 100)
 
 
 def test_victim_cap_terminal_order_does_not_matter():
-    text = (CASES / "standin_wires.spice").read_text()
+    text = (CASES / "budget_wires.spice").read_text()
     swapped = text.replace("C0 b a", "C0 a b").replace("C1 c b", "C1 b c").replace("C3 b SUB", "C3 SUB b")
     assert standin.victim_cap(swapped, 100.0) == standin.victim_cap(text, 100.0)
 
@@ -87,7 +84,7 @@ def test_segment_values():
     assert c == pytest.approx(0.52)
 
 
-# ---- the deck ----------------------------------------------------------------
+# the deck
 
 def _deck(bench="read", rc=True, **kw):
     args = dict(bench=bench, corner_name="tt_27", step_ps=100, rc=rc, seed=None,
@@ -155,7 +152,7 @@ def test_deck_bad_input_fails(kw, message):
 def test_generator_missing_cell_fails_and_overwrites_nothing(tmp_path):
     out = tmp_path / "array16x16.sp"
     out.write_text("old\n")
-    done = subprocess.run([sys.executable, str(ROOT / "benches/standin/array16x16.py"), "--cell",
+    done = subprocess.run([sys.executable, str(ROOT / "tools/budget/array16x16.py"), "--cell",
                            str(tmp_path / "none.spice"), "--out", str(out), "--no-rc"],
                           capture_output=True, text=True, env={"PYTHONPATH": str(ROOT / "src"), "PATH": "/usr/bin:/bin"})
     assert done.returncode == 1
@@ -168,49 +165,49 @@ def test_generator_garbled_spec_fails_and_overwrites_nothing(tmp_path):
     out.write_text("old\n")
     cell = tmp_path / "za8t.spice"
     cell.write_text(".subckt za8t BL BLB RWL WWL WS VDD VSS\n.ends za8t\n")
-    done = subprocess.run([sys.executable, str(ROOT / "benches/standin/array16x16.py"), "--cell", str(cell),
-                           "--spec", str(CASES / "standin_garbled_spec.toml"), "--out", str(out), "--no-rc"],
+    done = subprocess.run([sys.executable, str(ROOT / "tools/budget/array16x16.py"), "--cell", str(cell),
+                           "--spec", str(CASES / "budget_garbled_spec.toml"), "--out", str(out), "--no-rc"],
                           capture_output=True, text=True, env={"PYTHONPATH": str(ROOT / "src"), "PATH": "/usr/bin:/bin"})
     assert done.returncode == 1
     assert len(done.stderr.strip().splitlines()) == 1
     assert out.read_text() == "old\n"
 
 
-# ---- reading a run -----------------------------------------------------------
+# reading a run
 
 def test_parse_log_reads_figures_and_usage():
-    result = budget.parse_log((CASES / "standin_read_log.txt").read_text())
+    result = budget.parse_log((CASES / "budget_read_log.txt").read_text())
     assert result["figures"]["split1_100ps_mv"] == pytest.approx(238.427)
     assert result["usage"]["tran_s"] == pytest.approx(3.48205)
     assert result["usage"]["points"] == 61
 
 
 def test_parse_log_error_line_fails():
-    text = (CASES / "standin_read_log.txt").read_text() + "Error: measure  t100_1  when(WHEN) : no such vector\n"
+    text = (CASES / "budget_read_log.txt").read_text() + "Error: measure  t100_1  when(WHEN) : no such vector\n"
     with pytest.raises(budget.BudgetError, match="ngspice reported"):
         budget.parse_log(text)
 
 
 def test_parse_log_missing_usage_fails():
-    text = (CASES / "standin_read_log.txt").read_text().replace("Transient analysis time", "Transient time")
+    text = (CASES / "budget_read_log.txt").read_text().replace("Transient analysis time", "Transient time")
     with pytest.raises(budget.BudgetError, match="Transient analysis time"):
         budget.parse_log(text)
 
 
 def test_parse_log_empty_figure_fails():
-    text = (CASES / "standin_read_log.txt").read_text() + "t100_1_ps = \n"
+    text = (CASES / "budget_read_log.txt").read_text() + "t100_1_ps = \n"
     with pytest.raises(budget.BudgetError, match="without a value"):
         budget.parse_log(text)
 
 
 def test_parse_log_twice_printed_figure_fails():
-    text = (CASES / "standin_read_log.txt").read_text() + "split1_100ps_mv = 240\n"
+    text = (CASES / "budget_read_log.txt").read_text() + "split1_100ps_mv = 240\n"
     with pytest.raises(budget.BudgetError, match="printed twice"):
         budget.parse_log(text)
 
 
 def test_parse_log_without_length_fails():
-    text = (CASES / "standin_read_log.txt").read_text().replace("sim_ns = 3.5\n", "")
+    text = (CASES / "budget_read_log.txt").read_text().replace("sim_ns = 3.5\n", "")
     with pytest.raises(budget.BudgetError, match="sim_ns"):
         budget.parse_log(text)
 
@@ -220,7 +217,7 @@ def test_parse_log_garbled_fails():
         budget.parse_log("\x00garbage\n")
 
 
-# ---- the convergence check ---------------------------------------------------
+# the convergence check
 
 def test_choose_step_just_inside_and_just_past_the_limit():
     inside = {20.0: {"s": 100.0}, 100.0: {"s": 100.99}}
@@ -270,7 +267,7 @@ def test_compared_missing_figures_fails():
         budget.compared("write", {"sim_ns": 3.75}, 500)
 
 
-# ---- the estimate ------------------------------------------------------------
+# the estimate
 
 def test_estimate_sums_setup_and_transient():
     read = {"sim_ns": 3.5, "tran_s_per_ns": 2.0, "setup_s": 5.0}
@@ -296,6 +293,24 @@ def test_estimate_command_without_results_fails(tmp_path, monkeypatch, capsys):
     err = capsys.readouterr().err.strip().splitlines()
     assert len(err) == 1 and "no cost_read_tt_27_7ps" in err[0]
     assert not (tmp_path / "results.json").exists()
+
+
+
+def test_table_command_without_results_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(budget, "RESULTS", tmp_path / "results.json")
+    assert budget.main(["table"]) == 1
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "run converge or cost first" in err[0]
+
+
+def test_table_command_garbled_results_fails(tmp_path, monkeypatch, capsys):
+    results = tmp_path / "results.json"
+    results.write_text("{not json")
+    monkeypatch.setattr(budget, "RESULTS", results)
+    assert budget.main(["table"]) == 1
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "is not valid JSON" in err[0]
+    assert results.read_text() == "{not json"
 
 
 def test_errors_against_groups_the_read_splits_by_check_time():

@@ -1,27 +1,4 @@
-"""The stand-in tile's simulation budget: step-size convergence, cost per simulated ns, CI estimate.
-
-Runs the decks of benches/standin/array16x16.py, each in its own folder under
-build/standin/runs/, one ngspice thread, pinned with `taskset -c CORES`, at most
-two processes at a time; reads each run's printed figures and ngspice's rusage
-report, and the run's own CPU time (user + system, from wait4).
-
-  converge  read at each --corners and --steps; the split at each fixed time after
-            RWL rises is compared with the finest step's; the chosen step is the
-            largest whose splits all lie within --tol (1 %) of the finest step's.
-  cost      --repeats runs of each deck (read and write, with and without wire RC,
-            at each --steps), one at a time, pinned to one core (--core).
-  pair      two runs of the same deck side by side, both pinned to --cores (2 cores), or
-            with --split each pinned to one of them.
-  estimate  CPU-minutes of the tile benches from the counts of architecture section 9,
-            from a cost run's figures (results in build/standin/results.json).
-  pool      FILES: the cost and pair runs of several results files (passes at other
-            times of the shared machine) pooled; median, least and greatest of each.
-  table     the convergence checks (errors against the 20 ps and the finest run) and
-            the cost runs in results.json, as markdown tables.
-
-Run from the project root: PYTHONPATH=src .venv/bin/python benches/standin/budget.py converge
-Errors end with one line on stderr and exit 1; results.json is rewritten only whole.
-"""
+"""Simulation budget of the tile benches, measured on the stand-in array."""
 
 from __future__ import annotations
 
@@ -33,7 +10,6 @@ import re
 import statistics
 import subprocess
 import sys
-import tempfile
 import time
 from pathlib import Path
 
@@ -55,11 +31,8 @@ _RUSAGE = {"elapsed_s": "Total elapsed time (seconds)", "expand_s": "Subckt and 
            "analysis_s": "Total analysis time (seconds)", "tran_s": "Transient analysis time",
            "points": "Transient timepoints", "rejected": "Rejected timepoints", "equations": "Circuit Equations"}
 
-# Tile benches of architecture section 9 (DR5): runs implied by the lock, and the
-# short deck of each, in simulated ns, as multiples of this stand-in's read and
-# write (plan, not measured): swing one read; energy two writes on each of two
-# tiles (the 6T tile counted as 6/8 of the za8t array); sequence one write on
-# each of rows 0 and 15; access one read; march 32 cycles of one write each.
+# Tile benches: runs implied by the lock, and each short deck as a count of the stand-in's
+# reads and writes. These lengths are the plan's, not measured.
 BENCHES = {
     "swing": {"runs": 135, "reads": 1, "writes": 0, "tiles": 1.0},
     "energy": {"runs": 55, "reads": 0, "writes": 2, "tiles": 1.75},
@@ -67,7 +40,7 @@ BENCHES = {
     "access": {"runs": 15, "reads": 1, "writes": 0, "tiles": 1.0},
     "march": {"runs": 5, "reads": 0, "writes": 32, "tiles": 1.0},
 }
-PERIPHERY = 1.2   # the tile's periphery (sense amplifiers, drivers, buffers) over the bare array: an assumption
+PERIPHERY = 1.2   # assumed cost of the tile's periphery over the bare array
 
 
 class BudgetError(SpecError):
@@ -109,11 +82,7 @@ def relative_error(coarse: float, fine: float) -> float:
 
 
 def choose_step(splits: dict, tol: float = 0.01) -> tuple:
-    """(chosen step, {step: worst relative error}) from {step_ps: {figure: value}}.
-
-    The finest step is the reference; the chosen step is the largest whose figures
-    all lie within tol of the reference's (the reference itself if none does).
-    """
+    """The largest step whose figures all lie within tol of the finest step's, and each step's worst error."""
     if len(splits) < 2:
         raise BudgetError("a convergence check needs at least two steps")
     fine = min(splits)
@@ -189,7 +158,7 @@ def save_results(update: dict) -> dict:
     return data
 
 
-LABEL = ""   # --label: names the runs of another cell netlist (such as an extracted za8t)
+LABEL = ""   # --label, names the runs of another --cell netlist
 
 
 def name_of(bench, corner, step, rc, seed=None, solver="sparse", tag="", marks=False):
@@ -198,8 +167,7 @@ def name_of(bench, corner, step, rc, seed=None, solver="sparse", tag="", marks=F
 
 
 def compared(bench: str, figures: dict, until_ps: int) -> dict:
-    """The figures that a convergence check compares: the read's splits up to until_ps after
-    RWL rises, or the write's flip times (WWL start to Q at half supply)."""
+    """The read's splits up to until_ps after RWL rises, or the write's two flip times."""
     if bench == "read":
         picked = {k: v for k, v in figures.items() if re.fullmatch(r"split[01]_\d+ps_mv", k)
                   and int(re.search(r"_(\d+)ps", k)[1]) <= until_ps}
@@ -266,8 +234,8 @@ def summary(runs: list) -> dict:
 
 
 def with_cpu_split(row: dict) -> dict:
-    """Each run's CPU time split into transient and setup in the ratio of ngspice's elapsed
-    transient time to the run's wall time (ngspice's own times are elapsed, not CPU, times)."""
+    """ngspice reports elapsed times only, so each run's CPU time is split into transient and
+    setup in the ratio of its transient time to its wall time."""
     cpu, tran, wall = row["cpu_s"]["all"], row["tran_s"]["all"], row["wall_s"]["all"]
     if not (len(cpu) == len(tran) == len(wall)) or not cpu:
         raise BudgetError("the runs' CPU, transient and wall times don't pair up")
@@ -309,8 +277,7 @@ def cmd_pair(ctx, args) -> int:
 
 
 def estimate(read: dict, write: dict, benches: dict = BENCHES, periphery: float = PERIPHERY) -> dict:
-    """CPU-seconds of each tile bench from the read and write runs' (setup_s, tran_s_per_ns, sim_ns):
-    the CPU seconds of a run's setup and of a simulated ns of its transient."""
+    """CPU seconds of each tile bench from the read's and write's setup, CPU s per simulated ns and length."""
     out = {}
     for name, b in benches.items():
         if b["runs"] < 0 or b["reads"] < 0 or b["writes"] < 0 or b["tiles"] <= 0:
@@ -357,8 +324,7 @@ def cmd_estimate(ctx, args) -> int:
 
 
 def errors_against(figures: dict, reference: str) -> dict:
-    """{step: {check: worst relative error}} of each step's figures against one step's, grouped by
-    the check time of a read split (split1_200ps_mv and split0_200ps_mv -> 200ps) or by figure."""
+    """Worst error of each step against one step's run, the read's splits grouped by check time (200ps)."""
     if reference not in figures:
         raise BudgetError(f"no {reference} ps run to compare with")
     out = {}
@@ -425,7 +391,10 @@ def cmd_table(ctx, args) -> int:
     """Markdown tables of the convergence checks and cost runs in results.json."""
     if not RESULTS.exists():
         raise BudgetError(f"no {RESULTS}: run converge or cost first")
-    data = json.loads(RESULTS.read_text())
+    try:
+        data = json.loads(RESULTS.read_text())
+    except json.JSONDecodeError as error:
+        raise BudgetError(f"{RESULTS} is not valid JSON ({error.msg})") from None
     for key in sorted(k for k in data if k.startswith("converge_")):
         for corner, entry in data[key].items():
             figures = entry["figures"]
@@ -455,32 +424,49 @@ def cmd_table(ctx, args) -> int:
     return 0
 
 
+EPILOG = """commands:
+  converge  the --bench deck at each of --corners and --steps; the chosen step is the
+            largest whose figures lie within --tol of the finest step's
+  cost      --repeats runs of each of --benches at each of --steps, one at a time on --core
+  pair      two runs of the same deck at once on --cores, or one on each with --split
+  estimate  CPU-minutes of the tile benches from the cost runs in --results
+  pool      the cost and pair runs of several results files, pooled into --out
+  table     the convergence checks and cost runs of build/standin/results.json as markdown
+
+Runs go to build/standin/runs/NAME/, one ngspice thread each, at most two at a time,
+pinned with taskset.
+Run from the project root with PYTHONPATH=src. An error ends with one line on stderr
+and exit 1, and results.json is only rewritten whole.
+"""
+
+
 def main(argv: list | None = None) -> int:
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0], epilog=EPILOG,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("command", choices=("converge", "cost", "pair", "estimate", "table", "pool"))
     parser.add_argument("files", nargs="*", help="pool: the results files whose runs are pooled")
     parser.add_argument("--out", default=str(RESULTS.parent / "results_pooled.json"), help="pool: the pooled file")
     parser.add_argument("--results", default=None, help="estimate: the results file (default results.json)")
-    parser.add_argument("--corners", default="tt_27,ss_m40")
-    parser.add_argument("--corner", default="tt_27")
-    parser.add_argument("--steps", default="100,50,20")
-    parser.add_argument("--step", type=float, default=100.0)
+    parser.add_argument("--corners", default="tt_27,ss_m40", help="converge: the corners")
+    parser.add_argument("--corner", default="tt_27", help="cost, pair, estimate: the corner")
+    parser.add_argument("--steps", default="100,50,20", help="converge, cost: the steps, ps")
+    parser.add_argument("--step", type=float, default=100.0, help="pair, estimate: the step, ps")
     parser.add_argument("--read-step", type=float, default=None, help="estimate: the read's step (default --step)")
     parser.add_argument("--write-step", type=float, default=None, help="estimate: the write's step (default --step)")
     parser.add_argument("--until-ps", type=int, default=500, help="splits compared up to this long after RWL rises")
-    parser.add_argument("--tol", type=float, default=0.01)
+    parser.add_argument("--tol", type=float, default=0.01, help="converge: relative error allowed (0.01 is 1 %%)")
     parser.add_argument("--benches", default="read,write")
     parser.add_argument("--bench", default="read", choices=("read", "write"), help="the deck of converge")
-    parser.add_argument("--rc", default="both", choices=("both", "rc", "bare"))
-    parser.add_argument("--seed", type=int, default=None)
+    parser.add_argument("--rc", default="both", choices=("both", "rc", "bare"), help="cost: with wire RC, without, or both")
+    parser.add_argument("--seed", type=int, default=None, help="cost: mismatch seed")
     parser.add_argument("--marks", action="store_true", help="read decks with timepoints at the read instants")
-    parser.add_argument("--solver", default="sparse")
+    parser.add_argument("--solver", default="sparse", help="sparse (ngspice's default here) or klu")
     parser.add_argument("--repeats", type=int, default=3)
     parser.add_argument("--core", default="6", help="the one core of single runs")
     parser.add_argument("--cores", default="6,7", help="the two cores of paired runs")
     parser.add_argument("--split", action="store_true", help="pair: each run pinned to one of the two cores")
     parser.add_argument("--cell", type=Path, default=ROOT / "build/netlist/za8t.spice")
-    parser.add_argument("--label", default="", help="a name for runs of another --cell netlist (letters, digits)")
+    parser.add_argument("--label", default="", help="a name for runs of another --cell netlist (lower-case letters, digits)")
     parser.add_argument("--spec", type=Path, default=ROOT / "spec/za8t.toml")
     args = parser.parse_args(argv)
     global LABEL

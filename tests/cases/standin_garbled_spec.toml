@@ -1,3 +1,0 @@
-# Test input for tests/test_standin.py: a spec that is not TOML.
-[supply
-vdd = = 1.2

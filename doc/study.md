@@ -1,75 +1,94 @@
-# Sizing study: write_trip_1to0 against area, read stability and hold (DR2, DR3, DR8)
+# Sizing study: the za8t write against area, read stability and hold
 
-The question (design review DR2, DR3, DR8): can write_trip_1to0, the lowest WWL
-level that flips a stored 1 to 0 in a transient write of the spec's pulse, be
-<= 0.9 V at all 15 corners (ss_m40 and sf_m40 above all), while hold SNM >= 180 mV
-in each lobe, read SNM > 0, write_trip_0to1 <= 0.9 V, retention <= 0.55 V and
-za8t's drawn area within 1.3 times ref6t's?
+za8t writes a 0 into a stored 1 by lifting QB through N4 from WZ (the bitline
+BLB, at the supply) while WS is low, until inverter A trips. The specification
+holds write_trip_1to0, the lowest WWL level that flips a stored 1 in a
+transient write of the spec's pulse, to at most 0.9 V at all 15 corners. The
+same cell must keep hold SNM of at least 180 mV in each lobe, read SNM above 0,
+write_trip_0to1 of at most 0.9 V and retention of at most 0.55 V, and its drawn
+area must stay within 1.3 times ref6t's. Design review DR2 expected the slow
+cold corners (ss_m40 and sf_m40 above all) to put this out of reach, and DR3
+and DR8 tie the answer to the read margin and the write energy.
 
-Answer, by measurement at the schematic level (no extraction, no mismatch
-unless said):
+We adopted a 5 ns write pulse with the written row's cell supply lowered to
+0.9 V while WWL is high (a write assist), and the sizes that `conserve size
+cell` finds for that write. With the spec's original write (`[write]`
+pulse_ns = 2.0, assist_vdd = 1.2, so no assist) no sizing met write_trip_1to0
+inside the area goal. The write choices compare as follows, at the schematic
+level and without mismatch:
 
-- **With the spec's present write ([write] pulse_ns = 2.0, assist_vdd = 1.2,
-  no assist): no.** No sizing found meets write_trip_1to0 inside the area
-  goal. The equations' answer of `conserve size cell` needs 12.64 um2 (ratio
-  1.45) and still measures 0.911 V at ss_m40 on the wtrip bench; widening by
-  hand reaches 0.866 V (attempt a3) only at 1.71 times ref6t's area, and that
-  cell has lost its read margin (read SNM 0 at ff_125).
-- **With a cell-supply assist of 0.9 V during the WWL pulse: yes.** With a
-  5 ns pulse, `conserve size cell` finds sizes that meet every guarded
-  target at all 15 corners at 1.14 times ref6t's area (section 5); with the
-  2 ns pulse kept, it finds sizes that meet them at 1.28 times.
-- **With a 10 ns pulse and no assist: every row is met but the area is
-  1.32 times ref6t's**, just past the goal.
+| write | result at the 15 corners |
+|---|---|
+| 2 ns, no assist | Not met. The answer of the tool's equations needs 12.64 um2 (ratio 1.45) and still measures 0.911 V at ss_m40 on the wtrip bench. Hand-picked wider devices reach 0.866 V (attempt a3) only at 1.71 times ref6t's area, and that cell has lost its read margin (read SNM 0 at ff_125). |
+| 2 ns, 0.9 V assist | `conserve size cell` meets every guarded target at 1.28 times ref6t's area. |
+| 5 ns, 0.9 V assist | `conserve size cell` meets every guarded target at 1.14 times ref6t's area (section 5). |
+| 10 ns, no assist | Every row is met, but the area is 1.32 times ref6t's, just past the goal. |
 
-Recommended [write] values: pulse_ns = 5.0 and assist_vdd = 0.9, the rest
-unchanged (section 6). spec/za8t.toml took these values in commit ea7f0e0;
-`conserve size cell --vdd 1.2 --spec spec/za8t.toml` re-run on that spec
-(218 ngspice runs, 914 s on 2 processes) wrote build/sizes/za8t.json and
-ref6t.json byte-equal to the committed sizes/za8t.json and sizes/ref6t.json.
+spec/za8t.toml took pulse_ns = 5.0 and assist_vdd = 0.9 in commit ea7f0e0
+(section 6). Re-run on that spec, `conserve size cell --vdd 1.2 --spec
+spec/za8t.toml` (218 ngspice runs, 914 s on 2 processes, recorded in commit
+3d7a2a1) wrote build/sizes/za8t.json and ref6t.json byte-equal to the sizes
+committed at that time (N4 0.27/0.5). The layout fix of issue 2 then changed
+the cell's footprint, and the tool moved to N4 0.385/0.4 at 10.112 um2 (ratio
+1.158). Those are the committed sizes. After extraction they meet every cell
+row at the 15 corners, with write_trip_1to0 at 0.889 V at ss_m40, but under
+mismatch at the worst corners both write_trip_1to0 and the read of a stored 1
+fail (section 8). The assist circuit is not drawn yet.
 
 ## 1. How the figures were made
 
-Every figure below is a schematic-level ngspice result on the sign-off bench
-decks benches/wtrip.sp, hold.sp, read.sp and drv.sp (the other helper's decks
-as of commit 77e262a for wtrip, hold and read, 3eb3550 for drv), through
-src/conserve/sizing/runner.py, which runs a deck as src/conserve/sim.py does
-but points its include of build/benches/write.spice at the write pulse of the
-spec or attempt being sized. The kit's models, mos_tt .. mos_sf at -40, 27 and
-125 C, 1.2 V. Areas are the bounding box of the drawn cell,
-`conserve.layout.cells.footprint` (layout generator as of commit 70b1a1e).
-The ratio is against ref6t as sized by `conserve size cell`
-(P1 = P2 0.15/0.18, N1 = N2 0.3/0.13, A1 = A2 0.15/0.13 um: 8.729 um2).
+Sections 2 to 7 are schematic-level ngspice results. They use the sign-off
+bench decks benches/wtrip.sp, hold.sp and read.sp as of commit 77e262a and
+benches/drv.sp as of commit 3eb3550, run through src/conserve/sizing/runner.py.
+The runner runs a deck as src/conserve/sim.py does, except that the deck's
+include of build/benches/write.spice points at the write pulse of the spec or
+attempt being sized. The models are the kit's mos_tt to mos_sf sections at
+-40, 27 and 125 C and 1.2 V.
 
-- Attempts a0 .. a14: `PYTHONPATH=src .venv/bin/python -m conserve.sizing.study aN`
-  (the attempts are defined in src/conserve/sizing/study.py; the spec is
-  spec/za8t.toml with the attempt's changes to [write]). Each prints the figure
-  at every corner and the worst corner of each row (conserve.spec.worst).
-- Tool runs: `PYTHONPATH=src .venv/bin/python -m conserve size cell --vdd 1.2 --spec SPEC --out OUT`
-  with SPEC spec/za8t.toml or a copy whose [write] differs as the table of
-  section 5 says (the copies were made in build/study/ and are not committed;
-  each differs from spec/za8t.toml only in pulse_ns and assist_vdd).
-- Exploratory decks in build/study/ (not committed) were used before the
-  bench decks landed and for the threshold table of section 2; they are
-  named where used.
+Areas are the bounding box of the drawn cell from
+`conserve.layout.cells.footprint`, with the layout generator of commit 70b1a1e.
+That generator drew the BLB landing of a long N4 over the VDD rail, a BLB to
+VDD short that the layout fix of commit 8a239d3 removed (Layout of the bitcells,
+section "N4's BLB landing"). The areas in sections 2 to 6 are that generator's,
+and section 8 gives the sizes and area after the fix. Ratios are against ref6t
+as sized by `conserve size cell` (P1 = P2 0.15/0.18, N1 = N2 0.3/0.13,
+A1 = A2 0.15/0.13 um, 8.729 um2).
 
-What was not run: extraction (every figure is schematic), the energy of the
-assist (section 6 gives an estimate, not a measurement), the assist circuit
-itself (the benches drive the cell supply from an ideal source), and
-mismatch except where section 5 says so.
+The runs are of three kinds:
 
-## 2. Why the write of a stored 1 is hard, and the lever that this kit gives
+- Attempts a0 to a16 are run with
+  `PYTHONPATH=src .venv/bin/python -m conserve.sizing.study aN`. The attempts
+  are defined in src/conserve/sizing/study.py, and each uses spec/za8t.toml
+  with the attempt's own changes to `[write]`. Each prints the figure at every
+  corner and the worst corner of each row (conserve.spec.worst). Attempts a0
+  to a14 were recorded in commit 7cab67e and a15 and a16 in commit 6b294b2.
+- Tool runs are
+  `PYTHONPATH=src .venv/bin/python -m conserve size cell --vdd 1.2 --spec SPEC --out OUT`,
+  with SPEC either spec/za8t.toml or a copy in build/study/ (not committed)
+  that differs from it only in pulse_ns and assist_vdd, as the table of
+  section 5 gives.
+- Exploratory decks in build/study/ (not committed) were used before the bench
+  decks landed and for the threshold table of section 2. Each is named where
+  it is used.
 
-With WS low, N4 lifts QB from WZ (at the supply) as a source follower: QB
-rises to about WWL - Vt(N4) and then crawls. Inverter A cannot trip below
-about the threshold of N1. So WWL must exceed roughly Vt(N4) + Vt(N1), less
+Not run in the study: the energy of the assist (section 6 gives an estimate,
+not a measurement), the assist circuit itself (the benches drive the cell
+supply from an ideal source), and retention under mismatch. Mismatch was run
+only where sections 5 and 8 say so, and extraction only in section 8.
+
+## 2. Why the write of a stored 1 is hard
+
+With WS low, N4 lifts QB from WZ (at the supply) as a source follower, so QB
+rises to about WWL - Vt(N4) and then crawls. Inverter A cannot trip below about
+the threshold of N1. WWL must therefore exceed roughly Vt(N4) + Vt(N1), less
 what the pulse and the skew of inverter A buy. At ss_m40 the minimum-length
-nMOS threshold is 0.55 V: two of them are 1.1 V, and that is what attempts a0
+nMOS threshold is 0.55 V, so two of them are 1.1 V. That is what attempts a0
 and a1 measure (1.168 V and 1.061 V at ss_m40).
 
-This kit's nMOS threshold falls steeply with drawn length (halo implants:
-reverse short-channel effect). Constant-current threshold (100 nA x W/L,
-|Vds| = 50 mV, W = 1 um), exploratory deck build/study/vt2.py, ss_m40:
+In this kit the nMOS threshold falls steeply with drawn length, because of the
+halo implants (reverse short-channel effect). The table gives the
+constant-current threshold (100 nA x W/L, |Vds| = 50 mV, W = 1 um) at ss_m40,
+from the exploratory deck build/study/vt2.py.
 
 | L (um) | 0.13 | 0.18 | 0.25 | 0.35 | 0.5 | 1.0 |
 |---|---|---|---|---|---|---|
@@ -77,23 +96,25 @@ reverse short-channel effect). Constant-current threshold (100 nA x W/L,
 | nMOS Vt (V), Vsb = 0.4 V | 0.594 | 0.536 | 0.486 | 0.447 | 0.417 | 0.376 |
 | pMOS Vt (V) | 0.568 | 0.522 | 0.494 | 0.475 | 0.461 | 0.446 |
 
-So N4 and N1 are drawn long (0.2 to 0.5 um), not wide. In the za8t layout N4
-is a vertical device at the cell's edge and its length up to 0.5 um costs no
-area (footprint at minimum widths: 10.033 um2 with N4 L 0.13 and with 0.5),
-while N1's length widens the NMOS strip (L 0.3: 10.570 um2).
+We therefore draw N4 and N1 long (0.2 to 0.5 um) rather than wide. In the za8t
+layout N4 is a vertical device at the cell's edge, and a length of up to 0.5 um
+costs it no area (the footprint at minimum widths is 10.033 um2 with N4 at
+L 0.13 and at L 0.5). N1's length widens the NMOS strip (10.570 um2 at L 0.3).
 
-The cell-supply assist lowers inverter A's trip (the margin equations give
-0.488 V at 1.2 V and 0.392 V at 0.9 V for the sizes of attempt a2 at ss_m40)
-and weakens P2 for the 0->1 write, so both trips fall. Below 0.9 V it buys
-little for 1->0 at ss_m40 (0.888 V at 0.9 V, 0.881 V at 0.8 V, attempts a8,
-a9): N1 is then in weak inversion and Q falls too slowly within the pulse.
+The cell-supply assist lowers the trip point of inverter A and weakens P2 for
+the 0->1 write, so both write trips fall. For the sizes of attempt a2 at
+ss_m40, the margin equations put inverter A's trip at 0.488 V on a 1.2 V supply
+and at 0.392 V on 0.9 V. Below 0.9 V the assist buys little for 1->0 at ss_m40
+(0.888 V at 0.9 V and 0.881 V at 0.8 V, attempts a8 and a9), because N1 is
+then in weak inversion and Q falls too slowly within the pulse.
 
-## 3. The first attempt: the starting sizes, the spec's write (a0)
+## 3. The starting sizes with the spec's first write (a0)
 
-Sizes: P1 0.15/0.5, N1 0.5/0.13, P2 0.15/0.13, N2 0.5/0.13, N3 0.5/0.13,
-N4 0.3/0.13, RA 0.15/0.13, RB 0.15/0.13 um (sizes/za8t.json of the skeleton);
-pulse 2 ns, edges 50 ps, no assist. Area 10.96 um2 (1.26 x ref6t).
-Command: `PYTHONPATH=src .venv/bin/python -m conserve.sizing.study a0`.
+The starting sizes are those of the skeleton's sizes/za8t.json (P1 0.15/0.5,
+N1 0.5/0.13, P2 0.15/0.13, N2 0.5/0.13, N3 0.5/0.13, N4 0.3/0.13,
+RA 0.15/0.13, RB 0.15/0.13 um), written with a 2 ns pulse, 50 ps edges and no
+assist. The drawn area is 10.96 um2 (1.26 times ref6t's). Command:
+`PYTHONPATH=src .venv/bin/python -m conserve.sizing.study a0`.
 
 | corner | write_trip_1to0 (V) | write_trip_0to1 (V) | hold, stored 0 (mV) | hold, stored 1 (mV) | read, stored 0 (mV) | read, stored 1 (mV) |
 |---|---|---|---|---|---|---|
@@ -113,17 +134,18 @@ Command: `PYTHONPATH=src .venv/bin/python -m conserve.sizing.study a0`.
 | sf_27 | 1.035 | 0.960 | 518.5 | 441.4 | 289.8 | 214.8 |
 | sf_125 | 0.889 | 0.939 | 496.1 | 382.8 | 266.2 | 159.2 |
 
-write_trip_1to0 misses the 0.9 V limit at 10 of 15 corners, worst 1.168 V at
-ss_m40; write_trip_0to1 misses at 6, worst 0.976 V at sf_m40. Hold (worst
-319.7 mV, ff_125) and read (worst 69.3 mV, ff_125, the stored 1) are met.
+write_trip_1to0 misses the 0.9 V limit at 10 of the 15 corners, with the worst
+at 1.168 V at ss_m40. write_trip_0to1 misses at 6 corners, worst 0.976 V at
+sf_m40. Hold (worst 319.7 mV at ff_125) and read (worst 69.3 mV for the stored
+1 at ff_125) are met.
 
 ## 4. Attempts
 
-Each row: what was changed from a0 (or from the attempt named), the write
-pulse and the cell supply during it, the drawn area (and its ratio to
-ref6t's 8.729 um2), and the worst figure of each row with its corner over the
-15 corners. Command: `PYTHONPATH=src .venv/bin/python -m conserve.sizing.study aN`.
-Widths/lengths in um.
+Each row gives what was changed from a0 (or from the attempt named), the write
+pulse and the cell supply during it, the drawn area with its ratio to ref6t's
+8.729 um2, and the worst figure of each row over the 15 corners with its
+corner. Widths and lengths are in um. Command:
+`PYTHONPATH=src .venv/bin/python -m conserve.sizing.study aN`.
 
 | attempt | what was changed | pulse, cell supply | area um2 (ratio) | write_trip_1to0 | write_trip_0to1 | hold_snm | read_snm |
 |---|---|---|---|---|---|---|---|
@@ -145,81 +167,94 @@ Widths/lengths in um.
 | a15 | the recommended sizes of `conserve size cell` (5 ns, 0.9 V) with RB and RA widened to 0.25/0.13 | 5 ns, 0.9 V | 9.97 (1.14) | 0.871 V, ss_m40 | 0.861 V, sf_125 | 344.4 mV, ff_125 | 42.7 mV, ff_125 |
 | a16 | the recommended sizes with N2 = N3 widened to 0.5/0.13 (against RB 0.15) | 5 ns, 0.9 V | 10.54 (1.21) | 0.880 V, ss_m40 | 0.861 V, sf_125 | 360.0 mV, ff_125 | 108.9 mV, ff_125 |
 
-Read from the table:
+What the table shows:
 
-- Skewing inverter A by width (a1) barely moves the 1->0 trip (1.168 to
-  1.061 V) at over twice the area and loses the read margin of the stored 1:
-  the trip of inverter A cannot go below N1's threshold, and the read disturb
-  (RB lifting QB against N2 + N3) then crosses it.
-- Long N4 and N1 (a2) buy 0.2 V at no area, but a long N4 is too weak against
-  P2 for the 0->1 write without assist (1.19 V at ff_125).
-- The pulse width buys 50 mV from 2 to 5 ns and another 27 mV to 10 ns (a4,
-  a5); WS lead and lag buy nothing (a6): once WWL has fallen QB floats and no
-  longer rises.
-- The assist at 0.9 V buys 80 mV on 1->0 and 0.33 V on 0->1 (a8 against a2);
-  with a 5 ns pulse (a10) both trips meet the 0.87 V target at 1.23 x.
-- Without assist, both trips are met only by wide long devices; the read
-  margin then needs wide N2 = N3 too (a12, a14: 1.7 x); a 10 ns pulse brings
-  it to 1.37 x (a13).
-- N2 = N3 against RB (a15, a16, from the recommended sizes): widening
-  N2 = N3 to 0.5 um raises the read margin of the stored 1 from 41.8 to
-  108.9 mV at ff_125 but costs 12 mV of write_trip_1to0 at ss_m40 (their
-  drain and T capacitance on QB) and 6 % of area. Widening RA and RB to
-  0.25 um costs no drawn area in this generator, moves the read margin by
-  +0.9 mV (measured; the narrow 0.15 um device is not the weakest per width
-  in this kit) and write_trip_1to0 by +2.3 mV, past the 0.87 V guarded
+- Skewing inverter A by width (a1) barely moves the 1->0 trip (from 1.168 to
+  1.061 V) at over twice the area, and it loses the read margin of the stored
+  1. The trip of inverter A cannot go below N1's threshold, and the read
+  disturb (RB lifting QB against N2 and N3) then crosses it.
+- Long N4 and N1 (a2) buy 0.2 V at no area. A long N4 is, however, too weak
+  against P2 for the 0->1 write without an assist (1.19 V at ff_125).
+- A longer pulse buys 50 mV from 2 to 5 ns and another 27 mV from 5 to 10 ns
+  (a4, a5). WS lead and lag buy nothing (a6), because QB floats and stops
+  rising once WWL has fallen.
+- The assist at 0.9 V buys 80 mV on 1->0 and 0.33 V on 0->1 (a8 against a2).
+  With a 5 ns pulse (a10) both trips meet the 0.87 V target at 1.23 times
+  ref6t's area.
+- Without an assist, both trips are met only by wide, long devices, and the
+  read margin then needs wide N2 and N3 as well (a12 and a14, 1.7 times). A
+  10 ns pulse brings this to 1.37 times (a13).
+- a15 and a16 trade N2 and N3 against RB, starting from the recommended sizes.
+  Widening N2 and N3 to 0.5 um raises the read margin of the stored 1 from 41.8
+  to 108.9 mV at ff_125, but it costs 12 mV of write_trip_1to0 at ss_m40 (their
+  drain and T capacitance load QB) and 6 % of area. Widening RA and RB to
+  0.25 um costs no drawn area in this generator. It moves the read margin by
+  +0.9 mV, since the narrow 0.15 um device is not the weakest per width in this
+  kit, and write_trip_1to0 by +2.3 mV, which takes it past the 0.87 V guarded
   target. RB's width is left to the bitline split of the column sizing.
 
 ## 5. `conserve size cell` on each write choice
 
-The tool (src/conserve/sizing/cell.py) as of commit bc92102, except where said.
-Each run sized ref6t first: P1 = P2 0.15/0.18, N1 = N2 0.3/0.13,
+The tool is src/conserve/sizing/cell.py at commit bc92102, except for the rows
+marked with commit 4b11eed, an earlier form of the tool. Every run sized ref6t
+first and got the same result each time: P1 = P2 0.15/0.18, N1 = N2 0.3/0.13,
 A1 = A2 0.15/0.13 um, 8.729 um2, hold 415.1 mV at ff_125, read 146.6 mV at
-ff_125, write trips 0.845 V at ss_m40, the same in every run (its write
-needs no assist and is fast enough at 2 ns). The kit's own 6T bitcell, drawn
-under SRAM rules, is about 4.8 um2 (architecture.md); ours is drawn under
-the ordinary rules with its own ties (DR4).
+ff_125 and write trips of 0.845 V at ss_m40. Its write needs no assist and is
+fast enough at 2 ns. The kit's own 6T bitcell, drawn under the SRAM rules
+with its ties outside the cell, takes 3.01 um2 a bit, as measured from the
+kit's array GDS (Layout of the bitcells, section "Pitch and area"). Ours is
+drawn under the ordinary rules with its own ties (design review DR4).
+
+The guarded targets of spec/za8t.toml `[targets]` are trips of at most 0.87 V,
+hold of at least 200 mV, read of at least 40 mV, retention of at most 0.50 V
+and an area ratio of at most 1.3.
 
 | [write] | za8t sizes (w/l um) | area um2 (ratio) | write_trip_1to0 | write_trip_0to1 | hold_snm | read_snm | retention | runs, wall |
 |---|---|---|---|---|---|---|---|---|
-| 2 ns, no assist (spec as it is) | equations' answer: P1 0.15/0.3 N1 0.6/0.3 P2 0.15/0.13 N2 = N3 0.47/0.13 N4 0.78/0.5 RA RB 0.15/0.13; no grid point within the area goal | 12.64 (1.45) UNMET | **0.911 V, ss_m40** UNMET | 0.778 V, sf_125 | 282.8 mV, ff_125 | **25.3 mV, ff_125** UNMET | 0.27 V, fs_125 | 120, 315 s (commit 4b11eed) |
+| 2 ns, no assist (the spec's first write), tool at 4b11eed | equations' answer: P1 0.15/0.3 N1 0.6/0.3 P2 0.15/0.13 N2 = N3 0.47/0.13 N4 0.78/0.5 RA RB 0.15/0.13; no grid point within the area goal | 12.64 (1.45) UNMET | **0.911 V, ss_m40** UNMET | 0.778 V, sf_125 | 282.8 mV, ff_125 | **25.3 mV, ff_125** UNMET | 0.27 V, fs_125 | 120, 315 s (commit 4b11eed) |
 | 2 ns, 0.9 V | P1 0.15/0.2 N1 0.35/0.3 P2 0.15/0.13 N2 = N3 0.315/0.13 N4 0.6/0.5 RA 0.15/0.13 RB 0.2/0.13 | 11.15 (1.28) | 0.863 V, ss_m40 | 0.656 V, sf_m40 | 331.4 mV, ff_125 | 43.3 mV, ff_125 | 0.25 V, fs_125 | 218, 635 s |
 | **5 ns, 0.9 V (recommended)** | P1 0.15/0.2 N1 0.3/0.2 P2 0.15/0.13 N2 = N3 0.305/0.13 N4 0.27/0.5 RA RB 0.15/0.13 | 9.97 (1.14) | 0.868 V, ss_m40 | 0.861 V, sf_125 | 344.4 mV, ff_125 | 41.8 mV, ff_125 | 0.22 V, fs_125 | 218, 908 s |
-| 5 ns, 0.9 V, first form of the tool | P1 0.15/0.2 N1 0.35/0.2 P2 0.15/0.13 N2 = N3 0.335/0.13 N4 0.315/0.4 RA RB 0.15/0.13 | 10.10 (1.16) | 0.870 V, ss_m40 | 0.773 V, sf_125 | 340.3 mV, ff_125 | 45.8 mV, ff_125 | 0.22 V, fs_125 | 293, 473 s (commit 4b11eed) |
-| 5 ns, 1.0 V, first form of the tool | no grid point met; the equations' answer P1 0.15/0.3 N1 0.3/0.2 N2 = N3 0.335 N4 0.355/0.4 is written | 10.11 (1.16) | **0.891 V, ss_m40** UNMET | 0.825 V, sf_125 | 320.4 mV, ff_125 | **25.0 mV, ff_125** UNMET | 0.22 V, fs_125 | 548, 686 s (commit 4b11eed) |
+| 5 ns, 0.9 V, tool at 4b11eed | P1 0.15/0.2 N1 0.35/0.2 P2 0.15/0.13 N2 = N3 0.335/0.13 N4 0.315/0.4 RA RB 0.15/0.13 | 10.10 (1.16) | 0.870 V, ss_m40 | 0.773 V, sf_125 | 340.3 mV, ff_125 | 45.8 mV, ff_125 | 0.22 V, fs_125 | 293, 473 s (commit 4b11eed) |
+| 5 ns, 1.0 V, tool at 4b11eed | no grid point met; the equations' answer P1 0.15/0.3 N1 0.3/0.2 N2 = N3 0.335 N4 0.355/0.4 is written | 10.11 (1.16) | **0.891 V, ss_m40** UNMET | 0.825 V, sf_125 | 320.4 mV, ff_125 | **25.0 mV, ff_125** UNMET | 0.22 V, fs_125 | 548, 686 s (commit 4b11eed) |
 | 10 ns, no assist | P1 0.15/0.2 N1 0.5/0.3 P2 0.15/0.13 N2 = N3 0.4/0.13 N4 0.565/0.5 RA RB 0.15/0.13 | **11.56 (1.32)** UNMET | 0.870 V, ss_m40 | 0.863 V, sf_125 | 318.7 mV, ff_125 | 42.2 mV, ff_125 | 0.26 V, fs_125 | 197, 742 s |
 
-(Guarded targets of spec/za8t.toml [targets]: trips <= 0.87 V, hold >= 200 mV,
-read >= 40 mV, retention <= 0.50 V, ratio <= 1.3.) The first form of the tool
-(commit 4b11eed) put its grid around the equations' first, optimistic answer;
-the 5 ns, 1.0 V choice was not re-run with the later form. The first form
-also ran the 2 ns, 0.9 V choice and wrote an unmet cell (read 25.0 mV,
-write_trip_1to0 0.947 V at ss_m40); the later form, which solves the
-equations again moved by the benches' offsets, found the sizes in the table.
+The tool at commit 4b11eed placed its grid around the equations' first answer,
+which is optimistic. The tool at bc92102 moves the equations by the offsets
+that the benches show at its answer and solves again, up to three rounds. The
+5 ns, 1.0 V choice was not re-run with the later tool. The earlier tool also
+ran the 2 ns, 0.9 V choice and wrote an unmet cell (read 25.0 mV and
+write_trip_1to0 0.947 V at ss_m40), where the later tool found the sizes in
+the table.
 
-Mismatch, recommended sizes: the spec's 40 fixed-seed samples at tt_m40,
-tt_27 and tt_125 (seeds 10001 .. 10040, as `conserve bench --samples 40
---seed 1`), on wtrip.sp, hold.sp and read.sp with the recommended write:
-worst write_trip_1to0 0.778 V (tt_m40, seed 10009), write_trip_0to1 0.826 V
-(tt_125, seed 10033), hold 372.4 mV (tt_125, seed 10040), read 54.0 mV
-(tt_125, seed 10016): every guarded target met. Command:
+The recommended run (5 ns, 0.9 V) reached its result at the third answer of the
+equations. At the first answer the benches' offsets were +0.074 V on
+write_trip_1to0, -0.039 V on write_trip_0to1, +3.2 mV on hold and -17.1 mV on
+read. The grid screen found the third answer to be the smallest candidate that
+meets every target. Its margins over the guarded targets are thin (1.6 mV on
+write_trip_1to0 and 1.8 mV on read), because the tool takes the smallest drawn
+area that meets every guarded target, so the spec's guard bands are the whole
+margin left for extraction. The area goal leaves room (1.14 against 1.3).
+Attempt a10 (N4 0.3/0.5, N1 0.5/0.3, P1 0.15/0.3, N2 = N3 0.5, 1.23 times)
+gives about 50 mV more on write_trip_1to0 with the same write.
+
+The recommended sizes were also run under mismatch with the recommended write,
+on wtrip.sp, hold.sp and read.sp, with the spec's 40 fixed-seed samples at each
+of tt_m40, tt_27 and tt_125 (seeds 10001 to 10040, the same as `conserve bench
+--samples 40 --seed 1`). Every guarded target was met. Retention was not run
+under mismatch. Command (360 runs, 217 s on 2 processes, recorded in commit
+6b294b2):
 `PYTHONPATH=src .venv/bin/python -m conserve.sizing.study mc build/sizes/za8t.json build/study/spec_recommended.toml`
-(360 runs, 217 s on 2 processes). Retention was not run under mismatch.
 
-The same command run twice into two output folders gave byte-equal
-za8t.json and ref6t.json (the netlists differ only in the line naming the
-sizes file they came from).
+| row | worst sample | corner | seed |
+|---|---|---|---|
+| write_trip_1to0 | 0.778 V | tt_m40 | 10009 |
+| write_trip_0to1 | 0.826 V | tt_125 | 10033 |
+| hold_snm | 372.4 mV | tt_125 | 10040 |
+| read_snm | 54.0 mV | tt_125 | 10016 |
 
-The recommended run (5 ns, 0.9 V) found its result at the third equations'
-answer (the benches' offsets at the first answer: write_trip_1to0 +0.074 V,
-write_trip_0to1 -0.039 V, hold +3.2 mV, read -17.1 mV), which the grid
-screen found to be the smallest candidate that meets everything. Its margins
-over the guarded targets are thin (write_trip_1to0 1.6 mV, read 1.8 mV): the
-tool takes the smallest drawn area that meets every guarded target, so the
-spec's guard bands are the whole margin left for extraction. The area goal
-leaves room (1.14 against 1.3): attempt a10 (N4 0.3/0.5, N1 0.5/0.3,
-P1 0.15/0.3, N2 = N3 0.5, 1.23 x) gives 50 mV more on write_trip_1to0 at the
-same write.
+`conserve size cell`, run twice with the same spec into two output folders
+(recorded in commit 6b294b2), gave byte-equal za8t.json and ref6t.json. The
+netlists differ only in the line that names the sizes file they came from.
 
 ## 6. Recommended [write] values
 
@@ -227,68 +262,97 @@ same write.
     assist_vdd = 0.9    # was 1.2 (no assist)
     edge_ps = 50, ws_lead_ps = 100, ws_lag_ps = 100, settle_ns = 1.0   # unchanged
 
-Why:
+We recommend this write for four reasons:
 
 - It meets every guarded target at all 15 corners with the smallest cell of
-  the choices measured (1.14 x ref6t), which leaves area for margin after
-  extraction, where the QB node gains capacitance and write_trip_1to0 rises.
-- It has the smallest N4 (0.27/0.5 um): the gate load on WWL per cell is
-  the smallest of the choices, which matters for write_energy_zero_ratio
-  (DR8: WWL and WS swing on every write). The 2 ns choice needs N4 0.6/0.5
-  and the 10 ns no-assist choice N4 0.565/0.5, about twice the WWL gate
-  width, and more area.
-- A 5 ns write pulse suits the client (small register memories of a sensor
-  node); write speed is no row of the specification.
-- ws_lead and ws_lag bought nothing (a6); they stay at 100 ps.
+  the choices measured (1.14 times ref6t's area). That leaves area for margin
+  after extraction, where QB gains capacitance and write_trip_1to0 rises.
+- It has the smallest N4 (0.27/0.5 um), so the gate load on WWL per cell is the
+  smallest of the choices. This matters for write_energy_zero_ratio, because
+  WWL and WS swing on every write (design review DR8). The 2 ns choice needs
+  N4 0.6/0.5 and the 10 ns choice without assist needs N4 0.565/0.5, about
+  twice the WWL gate width, and more area.
+- A 5 ns write pulse suits the client's small register memories for a sensor
+  node, and write speed is not a row of the specification.
+- ws_lead and ws_lag bought nothing (a6), so they stay at 100 ps.
 
-What the assist costs and needs (not built, not measured):
+The assist was neither built nor measured in this study. Its needs and costs
+are these:
 
 - The cell supply of the written row must fall to 0.9 V for the pulse and
-  return: a row supply switch in the row periphery (for example a pMOS header
-  from VDD and one from a 0.9 V rail, or a clamp) drawn from kit devices; the
-  bench models it as an ideal source (benches/wtrip.sp, v_assist during the
-  WWL pulse). Its energy counts in the ZA tile's write energy (DR2, DR8).
-  Estimate, not measured: a 16-cell row supply of about 25 fF restored by
-  0.3 V from a 1.2 V supply is about 9 fJ a write, plus the switch's gates.
-- In the za8t layout VDD runs as a rail on the cell's top edge, shared with
-  the mirrored neighbour row; if the tile keeps that, the assist lowers two
-  rows at once. The other row is not written (WWL low, WS high) and holds at
-  0.9 V (retention worst 0.22 V), but the switch then drives twice the
+  return. This needs a row supply switch in the row periphery, drawn from kit
+  devices (for example a pMOS header from VDD and one from a 0.9 V rail, or a
+  clamp). The bench models it as an ideal source (v_assist in
+  benches/wtrip.sp, during the WWL pulse). Its energy counts in the ZA tile's
+  write energy (DR2, DR8). As an estimate, not a measurement, restoring a
+  16-cell row supply of about 25 fF by 0.3 V from a 1.2 V supply takes about
+  9 fJ a write, plus the switch's gates.
+- In the za8t layout VDD runs as a rail on the cell's top edge and is shared
+  with the mirrored neighbour row. If the tile keeps that, the assist lowers
+  two rows at once. The other row is not written (WWL low, WS high) and holds
+  at 0.9 V (retention is 0.22 V at worst), but the switch then drives twice the
   capacitance. The tile's floorplan decides.
-- In the 0->1 write the assist helps (P2 weaker), and cells written 0->0 or
-  1->1 keep their state (WZ matches QB).
-- benches/wtrip.sp lowers the supply only while WWL is high (tw1 to tw2+tr);
-  the sequence and march benches and the row driver must do the same.
+- The assist helps the 0->1 write as well (P2 is weaker), and cells written
+  0->0 or 1->1 keep their state because WZ matches QB.
+- benches/wtrip.sp lowers the supply only while WWL is high (from tw1 to
+  tw2+tr). The sequence and march benches and the row driver must do the same.
+
+The review of the adopted write (design review WA1 to WA5) found faults in
+this plan. A held 0.9 V row draws current through N4 and P2 and breaks the
+energy ratio at ff_125 (WA1). A read soon after a write can flip a stored 1
+while the row pair recovers (WA2). A timed pull-down tuned to 0.90 V at tt_27
+reaches only 0.978 V at ss_m40 (WA3). Collapsing the row pair costs 17 to
+23 fJ a write, about twice the estimate above (WA5). The form of the assist
+is therefore still open (todo:cell:write_assist).
 
 ## 7. The margin equations against the benches
 
-src/conserve/sizing/equations.py on the fitted device model
-(src/conserve/sizing/devmodel.py: an alpha-power law with a smooth
-subthreshold tail, DIBL and body effect, fitted per corner on W 0.15, 0.3,
-1 um and L 0.13 .. 1 um, within about 10 % of the kit's currents from
-subthreshold to 1.2 V in the exploratory comparison build/study/dm.py at
-tt_27, ss_m40 and ff_125). At one point (tt_27, the sizes of
-tests/cases/sizing_point_za8t.json), tests/test_sizing_equations.py checks
-each equation against the bench deck that measures the same figure: device
-current within 25 %, inverter A's trip within 15 %, hold SNM within 10 %,
-read SNM and the read disturb level within 30 %, the write trips within 15 %
-(run: `PYTHONPATH=src .venv/bin/python -m pytest tests/test_sizing_equations.py`,
-7 passed). Across the attempts the equations run optimistic on the read
-SNM of the stored 1 (by about 15 mV) and on write_trip_1to0 with an assist
-at ss_m40 (0.80 V against 0.89 V for a8): they leave out the time that Q
-takes to fall. The tool therefore moves the equations by the offsets that
-the benches show at its answer and solves again, then checks every
-candidate on the benches; the equations only steer.
+src/conserve/sizing/equations.py works on the fitted device model of
+src/conserve/sizing/devmodel.py. That model is an alpha-power law with a
+smooth subthreshold tail, DIBL and body effect, fitted per corner on W 0.15,
+0.3 and 1 um and L 0.13 to 1 um. In the exploratory comparison
+build/study/dm.py at tt_27, ss_m40 and ff_125 it stayed within about 10 % of
+the kit's currents from subthreshold to 1.2 V.
+
+tests/test_sizing_equations.py compares each equation with the bench deck that
+measures the same figure at one point (tt_27, the sizes of
+tests/cases/sizing_point_za8t.json). The tolerances are:
+
+| figure | tolerance |
+|---|---|
+| device current | 25 % |
+| trip point of inverter A | 15 % |
+| hold SNM | 10 % |
+| read SNM and the read disturb level | 30 % |
+| write trips | 15 % |
+
+Run: `PYTHONPATH=src .venv/bin/python -m pytest tests/test_sizing_equations.py`,
+7 passed (recorded in commit 7cab67e).
+
+Across the attempts the equations run optimistic on the read SNM of the stored
+1 (by about 15 mV) and on write_trip_1to0 with an assist at ss_m40 (0.80 V
+against 0.89 V for a8), because they leave out the time that Q takes to fall.
+The tool therefore moves the equations by the offsets that the benches show at
+its answer, solves again and then checks every candidate on the benches. The
+equations only steer.
 
 ## 8. The adopted sizes after extraction (sign-off run)
 
-The adopted write (pulse_ns = 5.0, assist_vdd = 0.9) and the committed sizes, made
-by `conserve size cell --vdd 1.2 --spec spec/za8t.toml` with the layout generator
-after the BLB pad fix (commit 8a239d3), whose footprint moved the tool's answer to
-a wider, shorter N4 (za8t P1 0.15/0.2, N1 0.3/0.2, P2 0.15/0.13, N2 0.305/0.13, N3 0.305/0.13, N4 0.385/0.4, RA 0.15/0.13, RB 0.15/0.13 um; area 10.112 um2, ratio 1.158), extracted with
-R and C by sign-off and simulated on the sign-off decks:
-`signoff run signoff/za16x16.toml -j 7 --out build/signoff-lead` (SIGNOFF OPEN;
-every cell row met). Worst of the two lobes or states at each corner:
+The adopted write (pulse_ns = 5.0, assist_vdd = 0.9) and the committed sizes
+were made by `conserve size cell --vdd 1.2 --spec spec/za8t.toml` with the
+layout generator after the BLB pad fix (commit 8a239d3). That generator's
+footprint moved the tool's answer to a wider, shorter N4:
+
+| device | P1 | N1 | P2 | N2 | N3 | N4 | RA | RB |
+|---|---|---|---|---|---|---|---|---|
+| w/l (um) | 0.15/0.2 | 0.3/0.2 | 0.15/0.13 | 0.305/0.13 | 0.305/0.13 | 0.385/0.4 | 0.15/0.13 | 0.15/0.13 |
+
+The area is 10.112 um2, a ratio of 1.158. Sign-off extracted the cell with R
+and C and simulated it on the sign-off decks:
+`signoff run signoff/za16x16.toml -j 7 --out build/signoff-lead`, recorded in
+commit 57b429b. The run ended SIGNOFF OPEN with every cell row of that
+configuration met. The table gives the worst of the two lobes or states at
+each corner.
 
 | corner | hold_snm (mV) | read_snm (mV) | write_trip_0to1 (V) | write_trip_1to0 (V) | retention (V) |
 |---|---|---|---|---|---|
@@ -308,24 +372,38 @@ every cell row met). Worst of the two lobes or states at each corner:
 | sf_27 | 441.2 | 172.8 | 0.716 | 0.743 | 0.14 |
 | sf_125 | 396.8 | 127.9 | 0.7184 | 0.6023 | 0.17 |
 
-Under mismatch (40 samples at each of tt_m40, tt_27, tt_125, same run): hold
-367.1 mV (tt_125, sample 9), read 44.7 mV (tt_125, sample 6), write_trip_0to1
-0.700 V (tt_m40, sample 9), write_trip_1to0 0.792 V (tt_m40, sample 40),
-retention 0.20 V (tt_125, sample 14).
+The same run sampled mismatch with 40 samples at each of tt_m40, tt_27 and
+tt_125:
 
-At each cell row's own two worst corners of that run (issue 7), 40 samples each
-with signoff's seeds 1 to 40 (rows `*_mc_worst` of signoff/za16x16.toml), the cell
-fails twice. write_trip_1to0 at ss_m40 has a sigma of 19.3 mV and its worst sample
-at 0.932 V (sample 40), with 15 of the 80 samples at ss_m40 and sf_m40 above 0.9 V.
-The read SNM of the stored 1 at ff_125 has a sigma of 21.1 mV and reaches 0 mV in
-sample 6, so that cell flips on read. Every other cell row holds at least 10 sigma.
-docs/margins.md gives each row's margin in sigma, made by `conserve margins` from
-the same run's values. The 6T reference, sampled the same way, misses 0.9 V on its
-write trip at sf_m40 (0.905 V, 2 of 80 samples) and keeps 102 mV of read SNM.
+| row | worst sample | corner | sample |
+|---|---|---|---|
+| hold_snm | 367.1 mV | tt_125 | 9 |
+| read_snm | 44.7 mV | tt_125 | 6 |
+| write_trip_0to1 | 0.700 V | tt_m40 | 9 |
+| write_trip_1to0 | 0.792 V | tt_m40 | 40 |
+| retention | 0.20 V | tt_125 | 14 |
+
+Issue 7 added rows that sample mismatch at each cell row's own two worst
+corners, 40 samples each with signoff's seeds 1 to 40 (the rows `*_mc_worst`
+of signoff/za16x16.toml). In the sign-off run of commit 577f82c, whose values
+file (kept as tests/fixtures/signoff_values_issue7.csv) holds the same
+15-corner and typical-process figures as the tables above, the cell fails two
+of these rows:
+
+- write_trip_1to0 at ss_m40 has a sigma of 19.3 mV and its worst sample at
+  0.932 V (sample 40). 15 of the 80 samples at ss_m40 and sf_m40 lie above
+  0.9 V.
+- The read SNM of the stored 1 at ff_125 has a sigma of 21.1 mV and reaches
+  0 mV in sample 6, so that cell flips on read.
+
+Every other cell row holds at least 10 sigma. Margins in mismatch sigma gives
+each row's margin, made by `conserve margins` from the same run's values. The
+6T reference, sampled the same way, misses 0.9 V on its write trip at sf_m40
+(0.905 V, 2 of 80 samples) and keeps 102 mV of read SNM.
 
 Extraction moved write_trip_1to0 at ss_m40 from 0.866 V (schematic, the tool's
-prediction) to 0.889 V: 23 mV of the 30 mV guard band, 11 mV left to the limit.
-The read margin at ff_125 is 42 mV. These margins are thin; the write assist
-that they rest on is drawn nowhere yet (the bench supplies the 0.9 V cell
-supply from an ideal source) and its circuit and energy belong to the tile
-(pending: todo:cell:write_assist).
+prediction in sizes/za8t.json) to 0.889 V. That uses 23 mV of the 30 mV guard
+band and leaves 11 mV to the limit. The read margin at ff_125 is 42 mV. These
+margins are thin, and the write assist that they rest on is not drawn yet (the
+bench supplies the 0.9 V cell supply from an ideal source). Its circuit and
+energy belong to the tile (pending: todo:cell:write_assist).
