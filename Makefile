@@ -7,6 +7,7 @@
 #   make margins    margins in mismatch sigma of the last sign-off run (build/doc/margins.md)
 #   make signoff    signoff run signoff/za16x16.toml (only SIGNOFF PASS is signed off)
 #   make test       pytest
+#   make energy-standin  the write study's energy stand-in of both tiles, 15 corners (ASSIST=none|held|recycle|FILE)
 PYTHON  ?= python3
 PY      ?= .venv/bin/python
 CONSERVE = PYTHONPATH=src $(PY) -m conserve
@@ -15,7 +16,7 @@ SPEC     = spec/za8t.toml
 
 flow: setup sizes all signoff
 
-.PHONY: flow setup all netlists layouts benches sizes accept margins signoff test clean
+.PHONY: flow setup all netlists layouts benches sizes accept margins signoff test clean energy-standin
 .DEFAULT_GOAL := all
 
 setup: .venv/.done
@@ -34,7 +35,9 @@ layouts: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: sizes/%.json $(wildcard src/conserve/layout/*.py src/conserve/layout/cells/*.py)
 	$(CONSERVE) layout cell $* --sizes $< --out $@
 
-benches: build/benches/write.spice
+benches: build/benches/write.spice build/benches/periphery.spice
+build/benches/periphery.spice: sizes/periphery.json src/conserve/netlist/periphery.py $(wildcard src/conserve/netlist/templates/*.spice.j2)
+	$(CONSERVE) netlist periphery --sizes $< --out $@
 build/benches/write.spice: $(SPEC) src/conserve/benchparams.py
 	$(CONSERVE) bench-params --spec $(SPEC) --out $@
 
@@ -53,6 +56,11 @@ margins:
 
 signoff: all
 	signoff run signoff/za16x16.toml
+
+ASSIST ?= none
+energy-standin: all
+	signoff extract signoff/za16x16.toml za8t ref6t
+	$(CONSERVE) bench energy_standin --corner ff,ss,fs,sf,tt --assist $(ASSIST)
 
 test:
 	PYTHONPATH=src $(PY) -m pytest -q

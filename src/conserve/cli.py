@@ -49,9 +49,15 @@ def size_cell(vdd: float, spec_path: str, out_dir: str) -> None:
 @click.option("--sizes", "sizes_path", default=None, help="default sizes/CELL.json")
 @click.option("--out", "out_path", default=None, help="default build/netlist/CELL.spice")
 def netlist_cmd(cell: str, sizes_path: str | None, out_path: str | None) -> None:
-    """Write the LVS schematic of CELL from its sizes."""
+    """Write the LVS schematic of CELL from its sizes (periphery: every periphery cell, for the benches)."""
     from . import netlist
 
+    if cell == "periphery":
+        from .netlist import periphery
+
+        sizes_path = sizes_path or "sizes/periphery.json"
+        periphery.write(sizes_path, out_path or "build/benches/periphery.spice", "conserve netlist periphery")
+        return
     if cell not in netlist.TOPOLOGY:
         raise SpecError(f"unknown cell {cell!r}; cells: {', '.join(netlist.TOPOLOGY)}")
     sizes_path = sizes_path or f"sizes/{cell}.json"
@@ -91,17 +97,40 @@ def bench_params(spec_path: str, out_path: str) -> None:
 @click.option("--corner", "corners", default="tt_27", show_default=True, help="corners or processes, comma separated (ss_m40,tt or ff,ss,fs,sf,tt)")
 @click.option("--samples", type=int, default=0, help="mismatch samples at each corner (0: none)")
 @click.option("--seed", type=int, default=1, show_default=True,
-              help="sample k runs at seed*10000+k; 0 repeats sign-off's samples")
+              help="sample k runs at seed*10000+k; 0 gives sign-off's seeds, its draws only on its extracted netlists")
 @click.option("--netlist", "netlist_dir", default="build/netlist", show_default=True,
               help="folder of the cell netlists simulated (schematic by default)")
-@click.option("--jobs", type=int, default=0, help="parallel ngspice runs (0: the cores)")
-def bench_cmd(name: str, corners: str, samples: int, seed: int, netlist_dir: str, jobs: int) -> None:
-    """Run benches/NAME.sp at corners (and samples) and print a table."""
+@click.option("--jobs", type=int, default=0, help="parallel ngspice runs (0: the cores; energy_standin: 3)")
+@click.option("--assist", default=None, help="energy_standin only: none, held (ideal reference), recycle (the row pair switch) or a SPICE file "
+                                              "that defines .subckt assist VR EN VDD VSS")
+@click.option("--step", "step_ps", type=float, default=None, help="energy_standin only: max time step, ps (default 20)")
+@click.option("--values", "values", is_flag=True, help="energy_standin only: also print every figure as name = number")
+@click.option("--sizes", "sizes_path", default=None, help="energy_standin only: periphery sizes (default sizes/periphery.json)")
+def bench_cmd(name: str, corners: str, samples: int, seed: int, netlist_dir: str, jobs: int, assist: str | None,
+              step_ps: float | None, values: bool, sizes_path: str | None) -> None:
+    """Run benches/NAME.sp at corners (and samples) and print a table.
+
+    energy_standin builds both 16x16 tiles at schematic level around the extracted cells
+    (build/extracted) and prints the write energies (fJ) and zero_ratio at each corner.
+    """
     from . import sim, spec as specmod
 
     chosen = specmod.corners(corners)
     if samples < 0:
         raise SpecError("--samples must be 0 or more")
+    if name == "energy_standin":
+        from .standin import energy
+
+        if samples:
+            raise SpecError("energy_standin runs no mismatch samples")
+        table = energy.sweep(chosen, assist=assist or "none", step_ps=step_ps or 20, jobs=jobs or 3,
+                             sizes_path=Path(sizes_path or energy.SIZES))
+        click.echo(energy.format_table(table))
+        if values:
+            click.echo(energy.format_values(table))
+        return
+    if assist is not None or step_ps is not None or values or sizes_path is not None:
+        raise SpecError("--assist, --step, --values and --sizes apply to energy_standin only")
     table = sim.sweep(name, chosen, samples=samples, seed=seed, netlist_dir=Path(netlist_dir), jobs=jobs or None)
     click.echo(sim.format_table(table))
 

@@ -40,12 +40,27 @@ mismatch sigma at its worst corner, and CI prints the same table.
     conserve netlist za8t                                 # build/netlist/za8t.spice (LVS schematic)
     conserve layout cell za8t                             # build/gds/za8t.gds
     conserve bench hold --corner ff,ss,fs,sf,tt           # a process name runs its three temperatures
-    conserve bench wtrip --corner ss_m40 --samples 40 --seed 0   # seed 0 repeats sign-off's samples
+    conserve bench wtrip --corner ss_m40 --samples 40 --seed 0   # seed 0: sign-off's seeds 1..40
+    conserve bench energy_standin --corner ff,ss,fs,sf,tt --assist none   # write energies of both tiles' stand-ins
     conserve signoff                                      # signoff run signoff/za16x16.toml, passed through
     conserve margins                                      # margins in mismatch sigma of the last sign-off run
 
 `conserve bench --netlist build/signoff/za16x16/netlists` runs the benches on the
-extracted cells of the last sign-off run. Bad input (a missing or garbled spec or
+extracted cells of the last sign-off run, and with `--seed 0` it repeats sign-off's
+samples there (read SNM at ff_125, samples 1 to 6, gave the same figures). On the
+schematic the same seeds give other draws, because the kit hands its mismatch draws
+out in the order of the device lines and takes another branch when diffusion areas
+are given, so a schematic sample k is not sign-off's sample k.
+
+The energy stand-in builds both 16x16 tiles at schematic level (periphery from
+`sizes/periphery.json`) around the extracted cells of `signoff extract
+signoff/za16x16.toml za8t ref6t`. `--assist` picks the row pair's supply:
+`recycle` (the row-pair driver at transistor level, whose word line takes its first charge from
+the floated pair supply), `none` (an always-on header), `held` (an ideal 0.9 V
+source, a bench-only reference) or a SPICE file that defines `.subckt assist VR EN
+VDD VSS`.
+
+Bad input (a missing or garbled spec or
 sizes file, an unknown corner or cell) ends with one error line and a non-zero
 exit, and overwrites nothing. When no size meets every target, `conserve size cell`
 writes its best candidate marked unmet and exits non-zero, naming the rows it misses.
