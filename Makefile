@@ -41,7 +41,7 @@ build/benches/periphery.spice: sizes/periphery.json src/conserve/netlist/periphe
 build/benches/write.spice: $(SPEC) src/conserve/benchparams.py
 	$(CONSERVE) bench-params --spec $(SPEC) --out $@
 
-sizes:
+sizes: benches
 	$(CONSERVE) size cell --vdd 1.2 --spec $(SPEC) --out build/sizes
 
 accept:

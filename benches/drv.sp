@@ -4,9 +4,10 @@
 .param s0=1
 .option noinit
 
-* We integrate with gear because with the trapezoidal rule one mismatch sample of the
-* extracted cell (tt_m40, sample 5) stopped with 'Timestep too small' near the lowest levels.
-.option method=gear
+* We integrate with gear and a tighter reltol because mismatch samples of the extracted
+* cell stopped with 'Timestep too small' in the restore cycles near the lowest levels
+* (tt_m40 sample 5 with the trapezoidal rule, tt_27 sample 10 with gear at reltol 1e-3).
+.option method=gear reltol=1e-4
 
 * supply, bitlines and WS tied
 vdd VDD 0 dc {vdd} pwl(0 {vdd} 1 {vdd})

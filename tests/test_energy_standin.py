@@ -256,7 +256,10 @@ def test_held_reference_pays_its_restore_from_the_supply(tmp_path):
     cells.mkdir()
     for cell, ports in STUBS.items():
         (cells / f"{cell}.spice").write_text(f".subckt {cell} {ports}\n.ends {cell}\n")
-    setup = energy.prepare("held", cells_dir=cells, out=tmp_path / "out")
+    held = tmp_path / "za8t.toml"
+    held.write_text(re.sub(r"^assist_vdd = [0-9.]+", "assist_vdd = 0.9", energy.SPEC.read_text(), count=1, flags=re.M))
+    setup = energy.prepare("held", spec_path=held, cells_dir=cells, out=tmp_path / "out")
+    assert setup.write["assist_vdd"] == 0.9
     assert "IDEAL, BENCH-ONLY" in setup.assist_file.read_text()
     deck = f"""* held assist
 {energy.benchparams.params(setup.write)}

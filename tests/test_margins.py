@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "tests/cases/margins/signoff/config.toml"
 VALUES = ROOT / "tests/cases/margins_values.csv"
 SIGNOFF_VALUES = ROOT / "tests/fixtures/signoff_values_issue7.csv"
+SIGNOFF_CONFIG = ROOT / "tests/fixtures/signoff_issue7/signoff/za16x16.toml"   # the configuration of commit 577f82c
 
 
 def by_row(found):
@@ -127,8 +128,8 @@ def test_garbled_values_file_fails(tmp_path, text, message):
 
 
 def test_sigma_agrees_with_numpy_on_a_signoff_run():
-    """The fixture is spec/values.csv of the sign-off run of issue 7, the za8t rows only."""
-    found = by_row(margins.margins(ROOT / "signoff/za16x16.toml", SIGNOFF_VALUES, ("za8t",)))
+    """The fixture is spec/values.csv of the sign-off run of issue 7 with that run's configuration, the za8t rows only."""
+    found = by_row(margins.margins(SIGNOFF_CONFIG, SIGNOFF_VALUES, ("za8t",)))
     values = margins.read_values(SIGNOFF_VALUES)
     for m in found.values():
         runs = values[m.samples_row][m.corner]

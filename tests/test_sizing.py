@@ -3,6 +3,7 @@ ordering by area, the 5 nm grid, the output documents, and bad input (one error 
 non-zero exit, nothing written). No ngspice here; tests/test_sizing_equations.py runs it."""
 
 import json
+import math
 import os
 import subprocess
 import sys
@@ -11,6 +12,8 @@ from pathlib import Path
 import pytest
 
 from conserve import spec
+from conserve import spec as specmod
+from conserve.spec import SpecError
 from conserve.sizing import cell, evaluate, runner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -213,7 +216,9 @@ class _StandinSizer:
         devices = cell.za_devices(0.3, 0.2, 0.2, 0.305, 0.4, 0.385, 0.15)
         result = _res(ss_m40={"w1to0": 0.866, "w0to1": 0.72, "hold0": 500, "hold1": 345, "read0": 300, "read1": 42,
                               "drv0": 0.1, "drv1": 0.22})
-        return devices, 10.112, result
+        return devices, 10.112, result, self.found
+
+    found: dict = {}
 
 
 def _size_in_process(monkeypatch, spec_path, out):
@@ -244,3 +249,75 @@ def test_a_target_no_size_meets_writes_the_best_marked_unmet_and_exits_non_zero(
     assert len(errors) == 1 and "misses za8t read_snm, ref6t read_snm" in errors[0], errors
     assert json.loads((out / "za8t.json").read_text())["unmet"] == ["read_snm"]
     assert json.loads((out / "ref6t.json").read_text())["unmet"] == ["read_snm"]
+
+
+def test_a_row_unmet_under_mismatch_is_written_unmet(tmp_path, monkeypatch, capsys):
+    found = {"write_trip_1to0": {"worst_corner": "ss_m40", "margin_sigma": 1.2, "met": False,
+                                 "corners": {"ss_m40": {"worst": 0.91, "mean": 0.85, "sigma": 0.02, "misses": 1}}}}
+    monkeypatch.setattr(_StandinSizer, "found", found)
+    out = tmp_path / "sizes"
+    assert _size_in_process(monkeypatch, SPEC, out) != 0
+    errors = [line for line in capsys.readouterr().err.splitlines() if line.strip()]
+    assert len(errors) == 1 and "misses za8t write_trip_1to0_mc_worst" in errors[0], errors
+    doc = json.loads((out / "za8t.json").read_text())
+    assert doc["unmet"] == ["write_trip_1to0_mc_worst"]
+    assert doc["mismatch"]["write_trip_1to0"]["margin_sigma"] == 1.2
+
+
+# ---- the mismatch check at each row's worst corners -----------------------------------------------
+
+def _nominal(**corners):
+    return {name: {"w1to0": value} for name, value in corners.items()}
+
+
+def _targets():
+    return specmod.load(SPEC).targets
+
+
+def test_worst_corners_in_both_orders():
+    assert cell.worst_corners(_nominal(ss_m40=0.84, sf_m40=0.85, tt_27=0.7), "write_trip_1to0", 2) == ["sf_m40", "ss_m40"]
+    assert cell.worst_corners(_nominal(sf_m40=0.84, ss_m40=0.85, tt_27=0.7), "write_trip_1to0", 2) == ["ss_m40", "sf_m40"]
+    read = {"ff_125": {"read0": 90.0, "read1": 40.0}, "fs_125": {"read0": 30.0, "read1": 80.0}, "tt_27": {"read0": 99.0, "read1": 99.0}}
+    assert cell.worst_corners(read, "read_snm", 1) == ["fs_125"]
+
+
+def test_mismatch_sigma_against_numpy_and_the_margin():
+    import numpy
+    values = [0.80, 0.83, 0.86, 0.81, 0.85]
+    nominal = _nominal(ss_m40=0.84, sf_m40=0.83, tt_27=0.7)
+    samples = {("wtrip", "ss_m40"): {"w1to0": values}, ("wtrip", "sf_m40"): {"w1to0": [0.82, 0.83]}}
+    found = cell.mismatch_margins(nominal, samples, _targets(), 2, 3.0)["write_trip_1to0"]
+    sigma = float(numpy.std(values, ddof=1))
+    assert found["worst_corner"] == "ss_m40"
+    assert found["corners"]["ss_m40"]["sigma"] == pytest.approx(sigma, rel=1e-9)
+    assert found["margin_sigma"] == pytest.approx((0.9 - 0.84) / sigma, rel=1e-9)
+    assert found["corners"]["ss_m40"]["worst"] == 0.86 and found["corners"]["ss_m40"]["misses"] == 0
+    assert found["met"] == (found["margin_sigma"] >= 3.0)
+
+
+def test_a_sample_just_past_the_limit_is_a_miss():
+    nominal = _nominal(ss_m40=0.80, sf_m40=0.79)
+    inside = {("wtrip", "ss_m40"): {"w1to0": [0.80, 0.8999]}, ("wtrip", "sf_m40"): {"w1to0": [0.79, 0.8]}}
+    past = {("wtrip", "ss_m40"): {"w1to0": [0.80, 0.9001]}, ("wtrip", "sf_m40"): {"w1to0": [0.79, 0.8]}}
+    assert cell.mismatch_margins(nominal, inside, _targets(), 2, 0.0)["write_trip_1to0"]["corners"]["ss_m40"]["misses"] == 0
+    found = cell.mismatch_margins(nominal, past, _targets(), 2, 0.0)["write_trip_1to0"]
+    assert found["corners"]["ss_m40"]["misses"] == 1 and not found["met"]
+
+
+def test_a_margin_just_under_the_guard_is_unmet():
+    samples = {("wtrip", "ss_m40"): {"w1to0": [0.83, 0.85]}, ("wtrip", "sf_m40"): {"w1to0": [0.8, 0.81]}}
+    sigma = math.sqrt(2 * 0.01 ** 2)
+    under = _nominal(ss_m40=0.9 - 3 * sigma + 1e-6, sf_m40=0.8)
+    over = _nominal(ss_m40=0.9 - 3 * sigma - 1e-6, sf_m40=0.8)
+    assert not cell.mismatch_margins(under, samples, _targets(), 2, 3.0)["write_trip_1to0"]["met"]
+    assert cell.mismatch_margins(over, samples, _targets(), 2, 3.0)["write_trip_1to0"]["met"]
+
+
+@pytest.mark.parametrize("samples, message", [
+    ({("wtrip", "ss_m40"): {"w1to0": [0.8, 0.81]}}, "no samples of bench wtrip at its worst corner sf_m40"),
+    ({("wtrip", "ss_m40"): {"w1to0": [0.8]}, ("wtrip", "sf_m40"): {"w1to0": [0.8]}}, "needs at least two samples"),
+    ({("wtrip", "ss_m40"): {}, ("wtrip", "sf_m40"): {"w1to0": [0.8, 0.8]}}, "missing"),
+])
+def test_missing_samples_fail(samples, message):
+    with pytest.raises(SpecError, match=message):
+        cell.mismatch_margins(_nominal(ss_m40=0.85, sf_m40=0.84), samples, _targets(), 2, 3.0)

@@ -115,3 +115,19 @@ def test_corner_names_still_work_and_mix_with_process_names():
 def test_a_wrong_corner_word_fails(text):
     with pytest.raises(spec.SpecError):
         spec.corners(text)
+
+
+def test_mismatch_check_of_the_default_spec():
+    s = spec.load(SPEC)
+    assert (s.mc_worst, s.mc_guard_sigma, s.mc_seed) == (2, 3.0, 1)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (r"^mc_worst = 2", "mc_worst = 1.5", "whole numbers"),
+    (r"^mc_worst = 2", "mc_worst = 16", "outside"),
+    (r"^mc_guard_sigma = 3.0", 'mc_guard_sigma = "three"', "must be a number"),
+    (r"^mc_samples = 40", "mc_samples = 0", "needs corners.mc_samples above zero"),
+])
+def test_bad_mismatch_check_fails(tmp_path, old, new, message):
+    with pytest.raises(spec.SpecError, match=message):
+        spec.load(_edited(tmp_path, old, new))

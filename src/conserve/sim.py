@@ -38,7 +38,7 @@ def benches(config: Path | None = None) -> dict:
 def header(corner: Corner, seed: int | None) -> str:
     """Model sections of the corner (the mismatch ones with a seed), temperature and supply."""
     end = "_mismatch" if seed else ""
-    lines = [f".lib {MODELS}/cornerMOSlv.lib mos_{corner.process}{end}",
+    lines = [f".lib {MODELS}/cornerMOSlv.lib mos_{corner.process}{end}", f".lib {MODELS}/cornerDIO.lib dio_tt",
              f".option seed={seed or 1}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     return "\n".join(lines) + "\n"
 

@@ -79,6 +79,9 @@ class Spec:
     mc_corners: tuple
     write: dict
     targets: dict
+    mc_worst: int = 0
+    mc_guard_sigma: float = 0.0
+    mc_seed: int = 1
 
 
 WRITE_KEYS = ("pulse_ns", "edge_ps", "ws_lead_ps", "ws_lag_ps", "settle_ns", "assist_vdd")
@@ -122,6 +125,13 @@ def load(path: str | Path) -> Spec:
     if not isinstance(mc, list):
         raise SpecError("corners.mc_corners must be a list of corner names")
     mc_corners = tuple(corner(name, vdd) for name in mc)
+    worst_count = _number(data["corners"], "mc_worst", "corners", 0, 15) if "mc_worst" in data["corners"] else 0
+    guard_sigma = _number(data["corners"], "mc_guard_sigma", "corners", 0, 20) if "mc_guard_sigma" in data["corners"] else 0.0
+    seed = _number(data["corners"], "mc_seed", "corners", 1, 1000) if "mc_seed" in data["corners"] else 1
+    if worst_count != int(worst_count) or seed != int(seed):
+        raise SpecError("corners.mc_worst and corners.mc_seed must be whole numbers")
+    if worst_count and not samples:
+        raise SpecError("corners.mc_worst needs corners.mc_samples above zero")
     write = {key: _number(data["write"], key, "write", 0.0, 1e6) for key in WRITE_KEYS}
     if write["pulse_ns"] <= 0 or write["edge_ps"] <= 0:
         raise SpecError("write.pulse_ns and write.edge_ps must be above zero")
@@ -139,7 +149,7 @@ def load(path: str | Path) -> Spec:
     unknown = set(data["targets"]) - set(TARGET_KEYS)
     if unknown:
         raise SpecError(f"targets has unknown entries: {', '.join(sorted(unknown))}")
-    return Spec(path, vdd, corners, int(samples), mc_corners, write, targets)
+    return Spec(path, vdd, corners, int(samples), mc_corners, write, targets, int(worst_count), guard_sigma, int(seed))
 
 
 def worst(values: dict, sense: str) -> tuple:

@@ -129,12 +129,13 @@ CELLS = {
     }),
     # Two rows and the pair's supply VR. WS and WWL are interlocked: WS = NOR(WSEL, WWL) and
     # WWL's enable EN = NOR(not WSEL, WS), so WWL rises only once WS has fallen and WS rises
-    # only once WWL has fallen, whatever the corner. While the header is off, WWL first rises
-    # from VR (PFD), so that the pair's supply gives its charge to the word line and collapses
-    # to the write-assist level; after the delay of ED, PFD lets go and PTU lifts WWL to VDD
-    # (a 0->1 write draws VR down through P2, and a word line fed from VR would sink with it).
-    # The header restores VR from VDD when WWL falls. The clamp NCL, a source follower from
-    # VDD, is off at the collapsed level and holds VR up while a word of 0->1 writes draws it down.
+    # only once WWL has fallen, whatever the corner. On a write the header lets go of VR, which
+    # then shares its charge with the share capacitor PCS and with the rising word line (PFD)
+    # and settles at the write-assist level. After the delay of ED, PFD lets go and PTU lifts
+    # WWL to VDD, because a 0->1 write draws VR down through P2 and a word line fed from VR
+    # would sink with it. The clamp NCL, a source follower from VDD, is off at the assist level
+    # and holds VR up in a word of 0->1 writes. When WWL falls, the header restores VR and NCS
+    # empties the share capacitor.
     "rowpair_za": ("WSEL0 WSEL1 RSEL0 RSEL1 WWL0 WS0 RWL0 WWL1 WS1 RWL1 VR VDD VSS", {
         **_pair_row(0), **_pair_row(1),
         "NHA": ("HN", "EN0", "VSS", "VSS", NMOS, "nor_n"),
@@ -145,6 +146,9 @@ CELLS = {
         "PHI": ("HOFF", "HN", "VDD", "VDD", PMOS, "inv_p"),
         "PH": ("VR", "HOFF", "VDD", "VDD", PMOS, "header"),
         "NCL": ("VDD", "VDD", "VR", "VSS", NMOS, "clamp"),
+        "PSW": ("CS", "HN", "VR", "VDD", PMOS, "share_p"),
+        "NCS": ("CS", "HN", "VSS", "VSS", NMOS, "share_n"),
+        "PCS": ("VDD", "CS", "VDD", "VDD", PMOS, "share_cap"),
     }),
     "rowdrv_6t": ("WSEL RSEL WL VDD VSS", {
         "NOA": ("WLB", "WSEL", "VSS", "VSS", NMOS, "nor_n"),
@@ -225,4 +229,10 @@ def write(sizes_path: str | Path, out_path: str | Path, generator: str) -> None:
     sizes_path = Path(sizes_path)
     sizes = read_sizes(sizes_path)
     text = "".join(render(cell, sizes, str(sizes_path), generator) for cell in CELLS)
+    for cell in WELL_CELLS:
+        well = sizes["nwell"][cell]
+        text += (f"* nwell_{cell}: the NWell junction of one row pair of {cell}, which extraction leaves out, approximated by the kit diode scaled to the drawn well\n"
+                 f".subckt nwell_{cell} VR VSS\n"
+                 f"XD VR VSS ddnwpsub w={well['w']:g}u l={well['l']:g}u mf={int(well['count'])}\n"
+                 f".ends nwell_{cell}\n")
     write_atomic(Path(out_path), text)

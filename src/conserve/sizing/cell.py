@@ -28,9 +28,11 @@ Steps (each ngspice run one thread, two runs at a time, corners in the spec's or
    area), each candidate is screened on the worst corner of each row that the
    answer showed; a screened candidate runs at every corner, and the first
    that meets every guarded target there, then the retention target on
-   drv.sp, is the result.
+   drv.sp, then every limit on each mismatch sample at each row's worst
+   corners with the spec's guard in sigma (corners.mc_worst, mc_samples,
+   mc_guard_sigma), is the result.
 5. Writes OUT/za8t.json, OUT/ref6t.json (devices, the figures found with each
-   row's worst corner by conserve.spec.worst) and OUT/za8t.spice,
+   row's worst corner by conserve.spec.worst, and za8t's mismatch margins) and OUT/za8t.spice,
    OUT/ref6t.spice, atomically, after everything has run.
 
 Every worst corner is picked by conserve.spec.worst. When no candidate meets
@@ -82,7 +84,8 @@ REF6T_GRID = {"P": [(0.15, 0.13), (0.15, 0.18), (0.15, 0.25)],
               "A": [(0.15, 0.13), (0.2, 0.13), (0.25, 0.13)]}
 REF6T_VERIFY = 6                 # at most this many ref6t candidates run on ngspice at every corner
 # za8t: inverter A choices (N1 w, N1 l, P1 l), P1 w 0.15; N4 lengths; fixed minimum P2, RA.
-ZA_A_CHOICES = [(w, l, pl) for w in (0.3, 0.4, 0.5, 0.6) for l in (0.2, 0.3) for pl in (0.2, 0.3)]
+# A short P1 and a long N1 are the write study's levers for the read margin and the write.
+ZA_A_CHOICES = [(w, l, pl) for w in (0.3, 0.4, 0.5, 0.6) for l in (0.2, 0.3, 0.5) for pl in (0.13, 0.2, 0.3)]
 N4_LENGTHS = (0.4, 0.5)
 ZA_FIXED = {"P2": (0.15, 0.13), "RA": (0.15, 0.13)}
 # the ngspice grid around the equations' answer: steps of each variable (um)
@@ -145,6 +148,57 @@ def margins(result: dict, targets: dict) -> dict:
     return {row: targets[ROWS[row][2]].margin(row_worst(result, row)[1]) / ROW_SCALE[row] for row in rows_in(result)}
 
 
+def worst_corners(result: dict, row: str, count: int) -> list:
+    """The row's count worst corners, worst first; equal figures keep the order of result."""
+    values = row_values(result, row)
+    order = list(values)
+    sign = 1.0 if ROWS[row][1] == "max" else -1.0
+    return sorted(order, key=lambda name: (-sign * values[name], order.index(name)))[:count]
+
+
+def sample_values(samples: dict, row: str) -> list:
+    """Per sample, the row's worst lobe or state."""
+    figs, sense, _ = ROWS[row]
+    columns = [samples.get(fig) or [] for fig in figs]
+    if len({len(c) for c in columns}) != 1 or not columns[0]:
+        raise SpecError(f"{row}: the samples of {', '.join(figs)} are missing or of unequal count")
+    pick = min if sense == "min" else max
+    return [pick(values) for values in zip(*columns)]
+
+
+def mismatch_margins(result: dict, samples: dict, targets: dict, count: int, guard_sigma: float) -> dict:
+    """{row: {"corners": {corner: {"worst", "mean", "sigma", "misses"}}, "worst_corner", "margin_sigma", "met"}}.
+
+    samples: {(bench, corner): {figure: [values]}}, at least each row's count worst corners of
+    result. A sample misses when it lies outside the limit (the specification's, not the guarded
+    target). margin_sigma is the distance of the worst corner's nominal figure inside the limit
+    over the sigma of that corner's samples.
+    """
+    out = {}
+    for row in rows_in(result):
+        target = targets[ROWS[row][2]]
+        limit, sense = (target.min, "min") if target.min is not None else (target.max, "max")
+        inside = (lambda v: v - limit) if sense == "min" else (lambda v: limit - v)
+        corners = {}
+        for corner in worst_corners(result, row, count):
+            if (BENCH_OF[row], corner) not in samples:
+                raise SpecError(f"{row}: no samples of bench {BENCH_OF[row]} at its worst corner {corner}")
+            values = sample_values(samples[(BENCH_OF[row], corner)], row)
+            if len(values) < 2:
+                raise SpecError(f"{row} at {corner}: a sigma needs at least two samples")
+            mean = sum(values) / len(values)
+            sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+            corners[corner] = {"worst": specmod.worst(dict(enumerate(values)), sense)[1], "mean": mean,
+                               "sigma": sigma, "misses": sum(1 for v in values if inside(v) < 0)}
+        worst_corner = next(iter(corners))
+        sigma = corners[worst_corner]["sigma"]
+        distance = inside(row_values(result, row)[worst_corner])
+        margin = distance / sigma if sigma > 0 else (math.inf if distance >= 0 else -math.inf)
+        met = all(c["misses"] == 0 for c in corners.values()) and margin >= guard_sigma
+        out[row] = {"corners": corners, "worst_corner": worst_corner, "margin_sigma": margin, "met": met}
+    return out
+
+
 class Sizer:
     def __init__(self, spec, out_dir: Path, work: Path | None = None, log=click.echo):
         self.spec = spec
@@ -169,6 +223,21 @@ class Sizer:
     def run(self, cell, devices, corners, benches) -> dict:
         return evaluate.evaluate(cell, devices, self.write, corners, benches, self.work / "runs", jobs=JOBS,
                                  counter=self.counter)
+
+    def mismatch(self, cell, devices, result) -> dict:
+        """mismatch_margins of a candidate: the spec's samples at each row's worst corners."""
+        by_name = {c.name: c for c in self.corners}
+        seeds = [self.spec.mc_seed * 10_000 + k for k in range(1, self.spec.mc_samples + 1)]
+        wanted: dict = {}
+        for row in rows_in(result):
+            for corner in worst_corners(result, row, self.spec.mc_worst):
+                wanted.setdefault(BENCH_OF[row], [])
+                if corner not in wanted[BENCH_OF[row]]:
+                    wanted[BENCH_OF[row]].append(corner)
+        points = [(bench, by_name[c], seeds) for bench in sorted(wanted) for c in wanted[bench]]
+        samples = evaluate.evaluate_samples(cell, devices, self.write, points, self.work / "runs", jobs=JOBS,
+                                            counter=self.counter)
+        return mismatch_margins(result, samples, self.targets, self.spec.mc_worst, self.spec.mc_guard_sigma)
 
     # -- equations ---------------------------------------------------------------------------------
     def predict(self, cell, devices, corner_names) -> dict:
@@ -319,6 +388,7 @@ class Sizer:
                 screen[BENCH_OF[row]].append(corner)
         bound = self.targets["cell_area_ratio"].bound * ref_area
         best = None
+        held_nominal = None      # the first candidate that met every target at the corners but not under mismatch
         for a, devices in by_area("za8t", self.grid(answer)):
             key = json.dumps(devices, sort_keys=True)
             if a > bound + 1e-9:
@@ -347,10 +417,24 @@ class Sizer:
                 for name in result:
                     result[name].update(drv[name])
                 if self.meets(result):
-                    return devices, a, result
+                    if not self.spec.mc_worst:
+                        return devices, a, result, {}
+                    found = self.mismatch("za8t", devices, result)
+                    self.log(f"size cell: za8t {_brief(devices)} under mismatch: " + ", ".join(
+                        f"{row} {m['margin_sigma']:+.2f} sigma at {m['worst_corner']}"
+                        + ("" if m["met"] else " (unmet)") for row, m in found.items()))
+                    if all(m["met"] for m in found.values()):
+                        return devices, a, result, found
+                    if held_nominal is None:
+                        held_nominal = (devices, a, result, found)
+                    continue
             score = shortfall(result, self.targets)
             if best is None or score > best[3]:
                 best = (devices, a, result, score)
+        if held_nominal is not None:
+            self.notes.append("za8t: no candidate of the grid met every row under mismatch within the area goal; "
+                              "the first that met every guarded target at the corners is written")
+            return held_nominal
         # nothing met every target within the area goal: the least short candidate that ran everywhere
         a_ans, full_ans = tried[json.dumps(answer, sort_keys=True)]
         score_ans = shortfall(full_ans, self.targets)
@@ -365,7 +449,7 @@ class Sizer:
         self.notes.append(f"za8t: no candidate of the grid met every guarded target within the area goal "
                           f"({inside} of the grid's candidates lie within {bound:.3f} um2); the least short one "
                           "that ran at every corner is written")
-        return devices, a, result
+        return devices, a, result, {}
 
 
 def _brief(devices: dict) -> str:
@@ -377,8 +461,8 @@ def predicted(result: dict) -> dict:
             for row, (corner, value) in ((r, row_worst(result, r)) for r in rows_in(result))}
 
 
-def document(cell: str, devices: dict, area_um2: float, result: dict, spec) -> dict:
-    return {
+def document(cell: str, devices: dict, area_um2: float, result: dict, spec, found: dict | None = None) -> dict:
+    doc = {
         "cell": cell,
         "generated_by": f"conserve size cell --vdd {spec.vdd:g} --spec {spec.path.as_posix()}",
         "devices": devices,
@@ -386,6 +470,11 @@ def document(cell: str, devices: dict, area_um2: float, result: dict, spec) -> d
         "write": {k: spec.write[k] for k in specmod.WRITE_KEYS},
         "predicted": predicted(result),
     }
+    if found:
+        doc["mismatch"] = {row: {"worst_corner": m["worst_corner"], "margin_sigma": round(m["margin_sigma"], 2),
+                                 "corners": {c: {k: round(v, 4) for k, v in f.items()} for c, f in m["corners"].items()}}
+                           for row, m in found.items()}
+    return doc
 
 
 def run(spec, out_dir: Path, work: Path | None = None) -> dict:
@@ -394,12 +483,13 @@ def run(spec, out_dir: Path, work: Path | None = None) -> dict:
     sizer = Sizer(spec, Path(out_dir), work)
     sizer.fit_models()
     ref, ref_area, ref_result = sizer.size_ref6t()
-    za, za_area, za_result = sizer.size_za8t(ref_area)
-    docs = {"za8t": document("za8t", za, za_area, za_result, spec),
+    za, za_area, za_result, za_mismatch = sizer.size_za8t(ref_area)
+    docs = {"za8t": document("za8t", za, za_area, za_result, spec, za_mismatch),
             "ref6t": document("ref6t", ref, ref_area, ref_result, spec)}
     ratio = za_area / ref_area
     goal = spec.targets["cell_area_ratio"]
     misses = misses_of(docs, spec)
+    misses["za8t"] += [f"{row}_mc_worst" for row, m in za_mismatch.items() if not m["met"]]
     if goal.margin(ratio) < 0:
         misses["za8t"].append("cell_area_ratio")
     for cell, doc in docs.items():

@@ -96,3 +96,36 @@ def evaluate(cell: str, devices: dict, write: dict, corners: list, benches: tupl
             found = runner.figure(values, key, COUNTS[key], f"{cell} {bench} at {corner.name}")
             result[corner.name][fig] = found[index]
     return result
+
+
+def evaluate_samples(cell: str, devices: dict, write: dict, points: list, work: Path, jobs: int = 2,
+                     counter: Counter | None = None) -> dict:
+    """{(bench, corner name): {figure: [value of each sample]}} for points [(bench, corner, [seeds])]."""
+    if cell not in BENCHES:
+        raise SpecError(f"no sizing benches for cell {cell!r}")
+    folder = work / f"{cell}_{key_of(cell, devices, write)}"
+    prepare(cell, devices, write, folder)
+    runs = [(bench, corner, seed) for bench, corner, seeds in points for seed in seeds]
+    for bench, corner, _ in runs:
+        runner.check_corner(corner)
+        if bench not in BENCHES[cell]:
+            raise SpecError(f"no bench {bench} for {cell}")
+
+    def one(run):
+        bench, corner, seed = run
+        deck, post, _ = BENCHES[cell][bench]
+        kwargs = {} if deck is None else {"deck": deck, "post": post or None}
+        return runner.run_bench(bench, corner, folder / "netlist", folder / "runs" / f"{bench}_{corner.name}_s{seed}",
+                                folder / "write.spice", seed=seed, **kwargs)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        outputs = list(pool.map(one, runs))
+    if counter is not None:
+        counter.runs += len(runs)
+    result: dict = {}
+    for (bench, corner, seed), values in zip(runs, outputs):
+        table = result.setdefault((bench, corner.name), {})
+        for fig, (key, index) in BENCHES[cell][bench][2].items():
+            found = runner.figure(values, key, COUNTS[key], f"{cell} {bench} at {corner.name} seed {seed}")
+            table.setdefault(fig, []).append(found[index])
+    return result
