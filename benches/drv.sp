@@ -4,10 +4,9 @@
 .param s0=1
 .option noinit
 
-* We integrate with gear and a tighter reltol because mismatch samples of the extracted
-* cell stopped with 'Timestep too small' in the restore cycles near the lowest levels
-* (tt_m40 sample 5 with the trapezoidal rule, tt_27 sample 10 with gear at reltol 1e-3).
-.option method=gear reltol=1e-4
+* We integrate with gear because with the trapezoidal rule one mismatch sample of the
+* extracted cell (tt_m40, sample 5) stopped with 'Timestep too small' near the lowest levels.
+.option method=gear
 
 * supply, bitlines and WS tied
 vdd VDD 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
@@ -81,6 +80,11 @@ set tstop = $&tstop
 foreach s 0 1
   alterparam s0=$s
   reset
+
+  * The restore cycles alone run at reltol 1e-4: at the default, sample 10 of tt_27 (extracted)
+  * stopped with 'Timestep too small' near 0.17 V, and the butterflies above lose their
+  * monotone shape near 0.07 V at 1e-4 (ss_m40).
+  option reltol=1e-4
 
   * Each ramp is drawn as nr straight pieces, so the breakpoints keep the time step short
   * where the supply couples into Q and QB. The list is built as whole vectors after
