@@ -1,0 +1,117 @@
+* rdaw: read after write on the row pair, row 0 written then rows 0 and 1 read while VR recovers
+.include $ROOT/build/netlist/za8t.spice
+.include $ROOT/build/benches/periphery.spice
+.include $ROOT/build/benches/write.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/diodes.lib
+.option noinit
+
+* read timing: WWL0 falls to RWL0 rises, RWL0 high, RWL0 falls to RWL1 rises (half supply)
+.param t_gap=0.5n t_read=1.5n t_next=0.2n
+
+* A word of 0->1 draws VR lowest, so row 0's fresh 1s and row 1's are read nearest the floor.
+.param st_t=0 wr_t=1 st_r=0 wr_r=1 chk=0 wsel_on=1
+
+* t_edge is the 10 to 90 % time, so a linear ramp lasts t_edge/0.8. BLB is restored
+* 0.5 ns after WSEL falls, so both bitlines are at VDD when RWL0 rises.
+.param tr={t_edge/0.8} tb1=200p tw1={tb1+200p} tw2={tw1+t_pulse} tb2={tw2+500p}
+
+* half-supply times of the read selects; the control script aligns them on RWL0 and RWL1
+.param rs0={tw2+200p+t_gap} rf0={rs0+t_read} rs1={rf0+t_next} rf1={rs1+t_read} tend={rf1+1n}
+.csparam vsup={vdd}
+.csparam tend={tend}
+.csparam t_gap={t_gap}
+.csparam t_read={t_read}
+.csparam t_next={t_next}
+.csparam wr_t={wr_t}
+.csparam wr_r={wr_r}
+
+* write select of row 0, then the reads of rows 0 and 1
+vwsel WSEL_IN 0 pwl(0 0 {tw1} 0 {tw1+tr} {vdd} {tw2} {vdd} {tw2+tr} 0)
+vrsel0 RSEL0_IN 0 pwl(0 0 {rs0-tr/2} 0 {rs0+tr/2} {vdd} {rf0-tr/2} {vdd} {rf0+tr/2} 0)
+vrsel1 RSEL1_IN 0 pwl(0 0 {rs1-tr/2} 0 {rs1+tr/2} {vdd} {rf1-tr/2} {vdd} {rf1+tr/2} 0)
+
+.include $ROOT/benches/rowpair_array.inc
+
+.control
+save v(WSEL0) v(WWL0) v(VR) v(RSEL0_IN) v(RSEL1_IN) v(RWL0) v(RWL1)
+
+* ngspice reads $c.q as a variable named c.q, so the node names end in a variable.
+set dq = .q
+set dqb = .qb
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save v(xr0c$c$dq) v(xr0c$c$dqb) v(xr1c$c$dq) v(xr1c$c$dqb)
+end
+let half_v = vsup / 2
+set half = $&half_v
+
+* The read drivers' delays are measured in a first run and taken out of the read
+* selects in the second, so that the word lines keep the timing at every corner.
+* meas prints name = value, which sign-off would take for a figure, so its output
+* goes to /dev/null; a failed meas still reports.
+set tstop = $&tend
+tran 20p $tstop
+meas tran t_fall when v(WWL0)=$half fall=last > /dev/null
+meas tran s0r when v(RSEL0_IN)=$half rise=1 > /dev/null
+meas tran s0f when v(RSEL0_IN)=$half fall=1 > /dev/null
+meas tran s1r when v(RSEL1_IN)=$half rise=1 > /dev/null
+meas tran s1f when v(RSEL1_IN)=$half fall=1 > /dev/null
+meas tran w0r when v(RWL0)=$half rise=1 > /dev/null
+meas tran w0f when v(RWL0)=$half fall=1 > /dev/null
+meas tran w1r when v(RWL1)=$half rise=1 > /dev/null
+meas tran w1f when v(RWL1)=$half fall=1 > /dev/null
+let at_rs0 = t_fall + t_gap - (w0r - s0r)
+let at_rf0 = t_fall + t_gap + t_read - (w0f - s0f)
+let at_rs1 = t_fall + t_gap + t_read + t_next - (w1r - s1r)
+let at_rf1 = t_fall + t_gap + 2 * t_read + t_next - (w1f - s1f)
+alterparam rs0=$&at_rs0
+alterparam rf0=$&at_rf0
+alterparam rs1=$&at_rs1
+alterparam rf1=$&at_rf1
+reset
+set tstop = $&tend
+tran 20p $tstop
+
+* timing reached, within a step
+meas tran t_fall when v(WWL0)=$half fall=last > /dev/null
+meas tran w0r when v(RWL0)=$half rise=1 > /dev/null
+meas tran w0f when v(RWL0)=$half fall=1 > /dev/null
+meas tran w1r when v(RWL1)=$half rise=1 > /dev/null
+let miss = abs(w0r - t_fall - t_gap) + abs(w0f - w0r - t_read) + abs(w1r - w0f - t_next)
+let gap_ps = (w0r - t_fall) * 1e12
+let read_ps = (w0f - w0r) * 1e12
+let next_ps = (w1r - w0f) * 1e12
+echo "rdaw: RWL0 rises $&gap_ps ps after WWL0 falls and is high $&read_ps ps, RWL1 rises $&next_ps ps later"
+if miss gt 20e-12
+  echo "rdaw: error: the read word lines are $&miss s off their timing in all"
+  quit 1
+end
+
+meas tran vr_read find v(VR) at=$&w0r > /dev/null
+let vr_at_read_v = vr_read
+
+* cells other than the written ones that changed state
+let n = length(time) - 1
+let flips = 0
+let d = (v(xr0c0.q)[n] - v(xr0c0.qb)[n]) * (2 * wr_t - 1)
+if d lt half_v
+  let flips = flips + 1
+end
+foreach c 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let d = (v(xr0c$c$dq)[n] - v(xr0c$c$dqb)[n]) * (2 * wr_r - 1)
+  if d lt half_v
+    let flips = flips + 1
+  end
+end
+foreach c 0 2 4 6 8 10 12 14
+  if v(xr1c$c$dq)[n] - v(xr1c$c$dqb)[n] lt half_v
+    let flips = flips + 1
+  end
+end
+foreach c 1 3 5 7 9 11 13 15
+  if v(xr1c$c$dqb)[n] - v(xr1c$c$dq)[n] lt half_v
+    let flips = flips + 1
+  end
+end
+print flips
+print vr_at_read_v
+.endc
