@@ -44,47 +44,51 @@ end
 let half_v = vsup / 2
 set half = $&half_v
 
-* The read drivers' delays are measured in a first run and taken out of the read
-* selects in the second, so that the word lines keep the timing at every corner.
-* meas prints name = value, which sign-off would take for a figure, so its output
-* goes to /dev/null; a failed meas still reports.
-set tstop = $&tend
-tran 20p $tstop
-meas tran t_fall when v(WWL0)=$half fall=last > /dev/null
-meas tran s0r when v(RSEL0_IN)=$half rise=1 > /dev/null
-meas tran s0f when v(RSEL0_IN)=$half fall=1 > /dev/null
-meas tran s1r when v(RSEL1_IN)=$half rise=1 > /dev/null
-meas tran s1f when v(RSEL1_IN)=$half fall=1 > /dev/null
-meas tran w0r when v(RWL0)=$half rise=1 > /dev/null
-meas tran w0f when v(RWL0)=$half fall=1 > /dev/null
-meas tran w1r when v(RWL1)=$half rise=1 > /dev/null
-meas tran w1f when v(RWL1)=$half fall=1 > /dev/null
-let at_rs0 = t_fall + t_gap - (w0r - s0r)
-let at_rf0 = t_fall + t_gap + t_read - (w0f - s0f)
-let at_rs1 = t_fall + t_gap + t_read + t_next - (w1r - s1r)
-let at_rf1 = t_fall + t_gap + 2 * t_read + t_next - (w1f - s1f)
-alterparam rs0=$&at_rs0
-alterparam rf0=$&at_rf0
-alterparam rs1=$&at_rs1
-alterparam rf1=$&at_rf1
-reset
-set tstop = $&tend
-tran 20p $tstop
-
-* timing reached, within a step
-meas tran t_fall when v(WWL0)=$half fall=last > /dev/null
-meas tran w0r when v(RWL0)=$half rise=1 > /dev/null
-meas tran w0f when v(RWL0)=$half fall=1 > /dev/null
-meas tran w1r when v(RWL1)=$half rise=1 > /dev/null
-let miss = abs(w0r - t_fall - t_gap) + abs(w0f - w0r - t_read) + abs(w1r - w0f - t_next)
+* The read drivers' delays are measured in each run and taken out of the read selects
+* of the next, until the word lines keep the timing within 5 ps; their load depends on
+* the cells' state at the read, so a second correction can be needed. meas prints
+* name = value, which sign-off would take for a figure, so its output goes to /dev/null.
+let runs = 0
+let miss = 1
+let at_rs0 = 0
+let at_rf0 = 0
+let at_rs1 = 0
+let at_rf1 = 0
+while miss gt 5e-12
+  if runs ge 4
+    echo "rdaw: error: the read word lines are $&miss s off their timing in all after 4 runs"
+    quit 1
+  end
+  if runs gt 0
+    alterparam rs0=$&at_rs0
+    alterparam rf0=$&at_rf0
+    alterparam rs1=$&at_rs1
+    alterparam rf1=$&at_rf1
+    reset
+  end
+  set tstop = $&tend
+  tran 20p $tstop
+  meas tran t_fall when v(WWL0)=$half fall=last > /dev/null
+  meas tran s0r when v(RSEL0_IN)=$half rise=1 > /dev/null
+  meas tran s0f when v(RSEL0_IN)=$half fall=1 > /dev/null
+  meas tran s1r when v(RSEL1_IN)=$half rise=1 > /dev/null
+  meas tran s1f when v(RSEL1_IN)=$half fall=1 > /dev/null
+  meas tran w0r when v(RWL0)=$half rise=1 > /dev/null
+  meas tran w0f when v(RWL0)=$half fall=1 > /dev/null
+  meas tran w1r when v(RWL1)=$half rise=1 > /dev/null
+  meas tran w1f when v(RWL1)=$half fall=1 > /dev/null
+  let miss = abs(w0r - t_fall - t_gap) + abs(w0f - w0r - t_read) + abs(w1r - w0f - t_next)
+  let miss = miss + abs(w1f - w1r - t_read)
+  let at_rs0 = t_fall + t_gap - (w0r - s0r)
+  let at_rf0 = t_fall + t_gap + t_read - (w0f - s0f)
+  let at_rs1 = t_fall + t_gap + t_read + t_next - (w1r - s1r)
+  let at_rf1 = t_fall + t_gap + 2 * t_read + t_next - (w1f - s1f)
+  let runs = runs + 1
+end
 let gap_ps = (w0r - t_fall) * 1e12
 let read_ps = (w0f - w0r) * 1e12
 let next_ps = (w1r - w0f) * 1e12
-echo "rdaw: RWL0 rises $&gap_ps ps after WWL0 falls and is high $&read_ps ps, RWL1 rises $&next_ps ps later"
-if miss gt 20e-12
-  echo "rdaw: error: the read word lines are $&miss s off their timing in all"
-  quit 1
-end
+echo "rdaw: RWL0 rises $&gap_ps ps after WWL0 falls and is high $&read_ps ps, RWL1 rises $&next_ps ps later ($&runs runs)"
 
 meas tran vr_read find v(VR) at=$&w0r > /dev/null
 let vr_at_read_v = vr_read

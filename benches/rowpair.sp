@@ -88,13 +88,16 @@ repeat 4
   meas tran t_fall when v(WWL0)=$half fall=last > /dev/null
   let away = abs(v(VR) - vsup)
   let n = length(time) - 1
-  if away[n] gt 0.02
-    echo "rowpair: VR is not back within 20 mV of VDD at the end of the run (cell 0 stored $st_t written $wr_t, the others stored $st_r written $wr_r)"
-    set late = 1
-    let back = time[n]
-  else
-    meas tran t_back when away=0.02 fall=last > /dev/null
-    let back = t_back
+  let back = t_fall
+  if vecmax(away) ge 0.02
+    if away[n] gt 0.02
+      echo "rowpair: VR is not back within 20 mV of VDD at the end of the run (cell 0 stored $st_t written $wr_t, the others stored $st_r written $wr_r)"
+      set late = 1
+      let back = time[n]
+    else
+      meas tran t_back when away=0.02 fall=last > /dev/null
+      let back = t_back
+    end
   end
   let took = (back - t_fall) * 1e9
   if took lt 0

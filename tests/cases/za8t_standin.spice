@@ -9,13 +9,16 @@
 * - keep=0 makes inverter A drive q low whatever qb is: a stored 1 is lost.
 * - rvv, rbl and rvqb are leakage resistors with known power: VDD to VSS, BL to
 *   VSS, and VDD to qb (this one draws only while qb is low: the stored 1).
+* - ivr is a current from VDD to VSS while WWL is above lth and qb is low, the draw of
+*   a cell that holds or is written a 1 during a write (tests/test_rowpair.py).
 * The tests set the parameters by rewriting the defaults on the .subckt line.
-.subckt za8t BL BLB RWL WWL WS VDD VSS lth=0.89 keep=1 rvv=1e30 rbl=1e30 rvqb=1e30
+.subckt za8t BL BLB RWL WWL WS VDD VSS lth=0.89 keep=1 rvv=1e30 rbl=1e30 rvqb=1e30 ivr=0
 cq q VSS 1f
 cqb qb VSS 1f
 ba VSS q i = 1e-4 * ({keep} * v(VDD,VSS) * 0.5 * (1 - tanh(50 * (v(qb,VSS) - 0.5 * v(VDD,VSS)))) - v(q,VSS))
 bb VSS qb i = 1e-4 * max(min(v(WS,VSS) / v(VDD,VSS), 1), 0) * (v(VDD,VSS) * 0.5 * (1 - tanh(50 * (v(q,VSS) - 0.5 * v(VDD,VSS)))) - v(qb,VSS))
 bw BLB qb i = 1e-3 * 0.5 * (1 + tanh((v(WWL,VSS) - {lth}) / 0.2m)) * v(BLB,qb)
+bvr VDD VSS i = {ivr} * 0.5 * (1 + tanh((v(WWL,VSS) - {lth}) / 0.2m)) * 0.5 * (1 - tanh(50 * (v(qb,VSS) - 0.5 * v(VDD,VSS))))
 rvv VDD VSS {rvv}
 rbl BL VSS {rbl}
 rvqb VDD qb {rvqb}
