@@ -91,6 +91,24 @@ let next_ps = (w1r - w0f) * 1e12
 echo "rdaw: RWL0 rises $&gap_ps ps after WWL0 falls and is high $&read_ps ps, RWL1 rises $&next_ps ps later ($&runs runs)"
 
 meas tran vr_read find v(VR) at=$&w0r > /dev/null
+
+* row 0 before its read, to tell a failed write from a read that flips
+let unwritten = 0
+meas tran q_before find v(xr0c0.q) at=$&w0r > /dev/null
+meas tran qb_before find v(xr0c0.qb) at=$&w0r > /dev/null
+if (q_before - qb_before) * (2 * wr_t - 1) lt half_v
+  let unwritten = unwritten + 1
+end
+foreach c 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran q_before find v(xr0c$c$dq) at=$&w0r > /dev/null
+  meas tran qb_before find v(xr0c$c$dqb) at=$&w0r > /dev/null
+  if (q_before - qb_before) * (2 * wr_r - 1) lt half_v
+    let unwritten = unwritten + 1
+  end
+end
+if unwritten gt 0
+  echo "rdaw: $&unwritten cells of row 0 do not hold the written word when RWL0 rises"
+end
 let vr_at_read_v = vr_read
 
 * cells other than the written ones that changed state

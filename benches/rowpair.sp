@@ -129,6 +129,10 @@ repeat 4
       let f = f + 1
     end
   end
+  let wrong = f - $flips
+  if wrong gt 0
+    echo "rowpair: $&wrong cells wrong after cell 0 stored $st_t written $wr_t, the others stored $st_r written $wr_r"
+  end
   set flips = $&f
   let k = k + 1
 end

@@ -174,8 +174,14 @@ def test_rdaw_level_at_the_read_either_side_of_20_mv(tmp_path, rh):
 
 
 def test_rdaw_counts_lost_cells_of_both_rows(tmp_path):
-    # the 16 written 1s of row 0 and the 8 of row 1
+    # the 16 written 1s of row 0 and the 8 of row 1; row 0 is already wrong before its read
     assert one(run(tmp_path, "rdaw", cell={"keep": 0}), "flips") == 24
+    assert "16 cells of row 0 do not hold the written word" in (tmp_path / "run/run.log").read_text()
+
+
+def test_rdaw_says_nothing_of_a_good_write(tmp_path):
+    run(tmp_path, "rdaw")
+    assert "do not hold the written word" not in (tmp_path / "run/run.log").read_text()
 
 
 def test_rdaw_reads_on_time(tmp_path):
