@@ -179,14 +179,10 @@ def test_rdaw_counts_lost_cells_of_both_rows(tmp_path):
     assert "16 cells of row 0 do not hold the written word" in (tmp_path / "run/run.log").read_text()
 
 
-def test_rdaw_says_nothing_of_a_good_write(tmp_path):
-    run(tmp_path, "rdaw")
-    assert "do not hold the written word" not in (tmp_path / "run/run.log").read_text()
-
-
 def test_rdaw_reads_on_time(tmp_path):
     run(tmp_path, "rdaw")
     log = (tmp_path / "run/run.log").read_text()
     found = re.search(r"RWL0 rises (\S+) ps after WWL0 falls and is high (\S+) ps, RWL1 rises (\S+) ps later", log)
     assert found
     assert [float(x) for x in found.groups()] == pytest.approx([500, 1500, 200], abs=5)
+    assert "do not hold the written word" not in log
