@@ -5,8 +5,10 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/diodes.lib
 .option noinit
 
-* read timing: WWL0 falls to RWL0 rises, RWL0 high, RWL0 falls to RWL1 rises (half supply)
-.param t_gap=0.5n t_read=1.5n t_next=0.2n
+* read timing: WWL0 falls to RWL0 rises, RWL0 high, RWL0 falls to RWL1 rises (half supply).
+* t_gap is the earliest read after a write: the pair is back within 20 mV of VDD 0.64 ns
+* after WWL falls at ss_125 (bench rowpair), so no read may start before 0.7 ns.
+.param t_gap=0.7n t_read=1.5n t_next=0.2n
 
 * A word of 0->1 draws VR lowest, so row 0's fresh 1s and row 1's are read nearest the floor.
 .param st_t=0 wr_t=1 st_r=0 wr_r=1 chk=0 wsel_on=1

@@ -162,3 +162,21 @@ def test_command_on_bad_values_fails_with_one_line_and_keeps_the_old_file(tmp_pa
     assert done.returncode != 0
     assert len(done.stderr.strip().splitlines()) == 1 and "is not a number" in done.stderr
     assert out.read_text() == "old\n"
+
+
+def test_a_limited_row_that_no_row_samples_gets_no_margin_and_is_named(tmp_path):
+    config = tmp_path / "signoff/config.toml"
+    config.parent.mkdir()
+    (tmp_path / "signoff/limits.toml").write_text((CONFIG.parent / "limits.toml").read_text())
+    config.write_text(CONFIG.read_text() + '''
+[[spec]]
+name = "assist_flips"
+figure = "rowpair.flips"
+max = 0
+unit = "cells"
+cell = "za8t"
+''')
+    found = by_row(margins.margins(config, VALUES, ("za8t",)))
+    assert "assist_flips" not in found and "hold_snm" in found
+    assert margins.unsampled(config, ("za8t",)) == ["assist_flips"]
+    assert margins.unsampled(CONFIG, ("za8t",)) == []

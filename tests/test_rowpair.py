@@ -72,7 +72,7 @@ def recovery_ns(low: float, rh: float, cvr: float) -> float:
     return rh * cvr * math.log((VDD - low) / 0.02) * 1e9
 
 
-def read_level(low: float, rh: float, cvr: float, after_ns: float = 0.5) -> float:
+def read_level(low: float, rh: float, cvr: float, after_ns: float = 0.7) -> float:
     return VDD - (VDD - low) * math.exp(-after_ns * 1e-9 / (rh * cvr))
 
 
@@ -163,8 +163,8 @@ def test_a_garbled_periphery_fails(tmp_path):
         run(tmp_path, "rowpair", pair_text=PAIR.read_text()[:400])
 
 
-# rdaw: a word of 0->1 leaves VR at FLOOR; RWL0 rises 0.5 ns after WWL0 falls
-@pytest.mark.parametrize("rh", [146.1, 171.7])
+# rdaw: a word of 0->1 leaves VR at FLOOR; RWL0 rises 0.7 ns after WWL0 falls
+@pytest.mark.parametrize("rh", [204.5, 240.4])
 def test_rdaw_level_at_the_read_either_side_of_20_mv(tmp_path, rh):
     values = run(tmp_path, "rdaw", pair={"rh": rh})
     expected = read_level(FLOOR, rh, CVR)
@@ -184,5 +184,5 @@ def test_rdaw_reads_on_time(tmp_path):
     log = (tmp_path / "run/run.log").read_text()
     found = re.search(r"RWL0 rises (\S+) ps after WWL0 falls and is high (\S+) ps, RWL1 rises (\S+) ps later", log)
     assert found
-    assert [float(x) for x in found.groups()] == pytest.approx([500, 1500, 200], abs=5)
+    assert [float(x) for x in found.groups()] == pytest.approx([700, 1500, 200], abs=5)
     assert "do not hold the written word" not in log

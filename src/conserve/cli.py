@@ -149,6 +149,9 @@ def margins_cmd(values_path: str, config_path: str, cells: tuple, run_name: str 
 
     found = margins.margins(config_path, values_path, tuple(cells))
     text = margins.table(found)
+    left = margins.unsampled(config_path, tuple(cells))
+    if left:
+        text += f"\nRows with no mismatch samples, so no margin in sigma: {', '.join(left)}.\n"
     click.echo(text, nl=False)
     if out_path:
         source = run_name or f"the values file {values_path}"

@@ -205,11 +205,18 @@ def margins(config: str | Path, values_path: str | Path, cells: tuple = ("za8t",
     found = []
     for row in chosen:
         sampled = [other for other in rows if other.figure == row.figure and other.samples > 0]
-        if row.limited or any(other.limited for other in sampled):
+        if sampled and (row.limited or any(other.limited for other in sampled)):
             found.append(margin(row, rows, values))
     if not found:
         raise MarginError(f"no row of the cells {', '.join(cells)} has a limit")
     return found
+
+
+def unsampled(config: str | Path, cells: tuple = ("za8t", "ref6t")) -> list[str]:
+    """Limited nominal rows of the cells that no row samples under mismatch: they get no margin in sigma."""
+    rows = read_rows(config)
+    return [row.name for row in rows if row.cell in cells and row.samples == 0 and not row.corners and row.limited
+            and not any(other.figure == row.figure and other.samples > 0 for other in rows)]
 
 
 def _number(value: float) -> str:
