@@ -27,15 +27,15 @@ ours. A status names the run that settled it, or the issue that will.
    * - DR2
      - write_trip_1to0 at 0.9 V is out of reach at ss_m40 within the area goal.
      - high
-     - Sizing study of the write. Adopted a 5 ns pulse with the cell supply at 0.9 V during the pulse, driven by an ideal source in the bench.
-     - Sizing study, attempts a0 to a16; rows write_trip_1to0 and write_trip_1to0_mc_worst
-     - open: 0.889 V at ss_m40 after extraction, but 15 of 80 worst-corner samples above 0.9 V (0.932 V, ss_m40 sample 40); the switch is not drawn (issue 9)
+     - Write study: a 5 ns pulse with the row pair's supply floated and charge-shared to about 1.0 V by a switch at transistor level; cell c10_c2.
+     - Sizing study; Write study; rows write_trip_1to0, write_trip_1to0_mc_worst, assist_level
+     - met: 0.843 V at ss_m40 after extraction, +3.59 sigma, worst sample 0.882 V (sign-off at commit 4de9a40)
    * - DR3
      - Reading a stored 1, RB lifts QB against N2 and N3 past the low trip point of inverter A.
      - high
      - Read bench with the bitlines clamped at the supply, and the project row read_snm.
      - ``benches/read.sp``; rows read_snm, read_snm_mc, read_snm_mc_worst
-     - open: 42.1 mV at ff_125, but sample 6 at ff_125 reads 0 mV and flips (issue 9)
+     - met: 69.8 mV at fs_125 with c10_c2, +4.11 sigma, worst sample 35.3 mV (sign-off at commit 4de9a40)
    * - DR4
      - A lone cell without ties fails the latch-up rule and LVS.
      - high
@@ -58,14 +58,14 @@ ours. A status names the run that settled it, or the issue that will.
      - Control edges from ideal sources leave their energy out, and the table's order mislabels 1->1.
      - high
      - Control ports buffered inside both tiles from the measured supply; writes ordered 0->1, 1->1, 1->0, 0->0.
-     - energy and energy_table benches
-     - open (issue 9, then step 5)
+     - energy stand-in (kit-device buffers from the measured supply, writes in that order); energy and energy_table benches
+     - open (step 5): done in the stand-in, the tile benches are not built
    * - DR8
      - On a 16-row tile the 6T saves little bitline energy, so zero_ratio is tight.
      - high
      - Energy in the sizing objective; pull-up and write driver act only where a bitline must move.
-     - energy stand-in bench at 15 corners
-     - open (issue 9)
+     - energy stand-in bench (Write study, section Energy)
+     - open: zero_ratio over 0.3 on the stand-in; the energy rows wait for the tiles (step 5)
    * - DR9
      - An out-of-reach project row had no route to a release.
      - medium
@@ -99,33 +99,33 @@ ours. A status names the run that settled it, or the issue that will.
    * - WA1
      - A held 0.9 V row draws current through N4 and P2 for the whole pulse: zero_ratio 0.41 at ff_125.
      - high
-     - Choose the assist's form with the energy at 15 corners and a transistor-level switch.
-     - energy stand-in bench with the switch, 15 corners
-     - open (issue 9)
+     - The row pair's supply is floated and charge-shared (rowpair_za); nothing holds it during the pulse.
+     - ``conserve bench energy_standin --assist recycle`` (Write study, section Energy)
+     - open: zero_ratio is 0.45 at tt_27 and 0.54 at ff_125 on the stand-in, over 0.3 (the energy rows stay pending)
    * - WA2
      - A read soon after a write flips a stored 1 while the row pair recovers.
      - high
-     - The switch restores the row pair to within 20 mV of VDD before any read.
-     - read-after-write case, 15 corners and the typical Monte Carlo
-     - open (issue 9)
+     - No read starts before 0.7 ns after WWL falls; the switch restores the pair within 20 mV of VDD by then.
+     - rows assist_recovery (15 corners), read_after_write (15 corners), read_after_write_mc (40 samples, tt_27)
+     - met in sign-off
    * - WA3
      - Sign-off holds write_trip_1to0 on an ideal 0.9 V; a real switch reaches 0.978 V at ss_m40.
      - high
-     - A row-pair bench prints the collapsed level per corner; wtrip uses that level.
-     - switch bench; wtrip at the switch's level
-     - open (issue 9)
+     - wtrip measures the level of the switch at transistor level in the same run and holds the cell there.
+     - rows assist_level, assist_level_mc_worst, assist_flips; the write-trip rows
+     - met in sign-off
    * - WA4
      - The 5 ns pulse adds about 100 CPU-minutes to the tile benches.
      - high
-     - Each tile bench's step set by its own figure; a shorter pulse is a lever of the write study.
-     - Simulation budget, tile benches
-     - open (issue 9, step 4)
+     - Kept the 5 ns pulse; the tile benches' cost at 3, 5 and 8 ns is estimated in the write study.
+     - Write study, section Cost of the tile benches
+     - open (step 4): the estimate for 5 ns is 168 minutes on 2 cores
    * - WA5
      - The collapse drives two rows and their shared NWell, whose junction extraction leaves out.
      - medium
-     - Switch sized for the row pair; energy and recovery benches add the well junction as a kit diode.
-     - energy stand-in and switch benches
-     - open (issue 9)
+     - The switch is sized on the row pair (32 cells) with the NWell as the kit diode scaled to the drawn well.
+     - benches wtrip, rowpair, rdaw and the energy stand-in (subcircuit nwell_za8t)
+     - met in sign-off; the diode is an approximation of the junction
 
 Rules carried into the tile
 ---------------------------

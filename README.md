@@ -72,7 +72,7 @@ writes its best candidate marked unmet and exits non-zero, naming the rows it mi
     src/conserve/             the tool: spec, sim, netlist, layout, sizing, measure, margins
     benches/                  ngspice decks that sign-off and `conserve bench` run, and their post script
     signoff/za16x16.toml      the sign-off configuration; signoff/pending holds the open items
-    doc/                      review table, sizing study, margins, layout, budget
+    doc/                      review table, sizing study, write study, margins, layout, budget
     tools/budget/             the stand-in tile's budget scripts
     tests/                    pytest; tests/cases (own inputs), tests/fixtures, tests/faults (planted bugs)
 

@@ -2,9 +2,9 @@
 
 CI must finish in at most 60 minutes on a clean clone, and we aim for 45 minutes pinned
 to 2 cores (the architecture, section 9, and design review DR5). The later of the two
-pinned CI runs recorded here (commit af9fc80) took 10.4 minutes. Nearly all of it is the
-sign-off's spec check, and two cell benches, drv and wtrip, take 85 % of the spec check's
-run time. The tile benches are not in CI yet. Measured on a stand-in array, they alone
+pinned CI runs recorded here (commit 95e7e56, the write study) took 45.9 minutes, inside the
+60-minute bound and just over the 45-minute aim. Nearly all of it is the sign-off's spec
+check. The tile benches are not in CI yet. Measured on a stand-in array, they alone
 need 60 to 118 minutes on 2 cores with the KLU solver, so they do not fit. This is raised
 for the closing note before layout work, as the architecture, section 9, requires.
 
@@ -17,20 +17,29 @@ six cores were shared with other work. Stage times are the lines that `.ci/run` 
 signoff copies the project, applies tests/faults/n4_narrow.patch, runs
 `make -B netlists layouts` and simulates the row write_trip_0to1.
 
-| stage | what runs | commit 57b429b | commit af9fc80 | commit 791b369 |
-|---|---|---|---|---|
-| tools | checks that ngspice, Magic, Netgen, KLayout, signoff and the kit are there | 0 s | not recorded | 0 s |
-| setup | `make setup`, the venv and `pip install -e .` (numpy, scipy, optuna, jinja2, spicelib, laygo2, klayout, click, pytest) | 26 s | 35 s | 33 s |
-| test | `make test`, pytest | 15 s (190 tests) | 21 s | 18 s (212 tests) |
-| build | `make all`, both netlists, both GDS and the write-pulse parameters | 1 s | 0 s | 1 s |
-| signoff | `signoff run signoff/za16x16.toml`, which runs lock, DRC, LVS, PEX, spec and goals | 488 s | 564 s (faults check 24 s) | 1187 s (spec 1156 s, faults 30 s) |
-| margins | `make margins`, the margins in mismatch sigma | | | 0 s |
-| **total** | | **530 s (8.8 min)** | **621 s (10.4 min)**, SIGNOFF OPEN | **1239 s (20.7 min)**, SIGNOFF OPEN |
+| stage | what runs | commit 57b429b | commit af9fc80 | commit 791b369 | commit 95e7e56 |
+|---|---|---|---|---|---|
+| tools | checks that ngspice, Magic, Netgen, KLayout, signoff and the kit are there | 0 s | not recorded | 0 s | 1 s |
+| setup | `make setup`, the venv and `pip install -e .` (numpy, scipy, optuna, jinja2, spicelib, laygo2, klayout, click, pytest) | 26 s | 35 s | 33 s | 37 s |
+| test | `make test`, pytest | 15 s (190 tests) | 21 s | 18 s (212 tests) | 71 s (277 tests) |
+| build | `make all`, both netlists, both GDS and the write-pulse parameters | 1 s | 0 s | 1 s | 1 s |
+| signoff | `signoff run signoff/za16x16.toml`, which runs lock, DRC, LVS, PEX, spec and goals | 488 s | 564 s (faults check 24 s) | 1187 s (spec 1156 s, faults 30 s) | 2644 s |
+| margins | `make margins`, the margins in mismatch sigma | | | 0 s | 0 s |
+| **total** | | **530 s (8.8 min)** | **621 s (10.4 min)**, SIGNOFF OPEN | **1239 s (20.7 min)**, SIGNOFF OPEN | **2754 s (45.9 min)**, SIGNOFF OPEN |
 
 Commit 791b369 (issue 7) adds 40-sample mismatch rows at each cell row's two worst corners, five for
 za8t and four stretch rows for ref6t. The whole sign-off run took 18.7 CPU-minutes at 6c5e0d9 and
 29.1 with the new rows (user time of `time signoff run signoff/za16x16.toml -j 8`, unpinned). The
 pinned run shared the machine with three other jobs on the other six cores.
+
+Commit 95e7e56 (the write study) runs the row pair's switch inside wtrip (one write of the pair
+before each search), adds the benches rowpair and rdaw at the 15 corners and rdaw's 40
+samples at tt_27, and samples assist_level at ss_27 as well. The CI run was pinned to
+cores 6 and 7 while a sign-off run used cores 0 and 1 and helpers' runs used the others.
+The spec check of `signoff run signoff/za16x16.toml -j 2` at commit 4de9a40 took 2535 s.
+A wtrip run costs about 4 s of CPU at tt_27 on the schematic (3 s before the switch), a
+rowpair run 23 s and an rdaw run 20 s on the extracted cells (rdaw takes up to three
+transients to align its reads).
 
 In the run at 57b429b, DRC took 8 s, LVS and PEX 1 s each, and the spec check 488 s.
 The spec check's time per bench comes from the run folders' file times
@@ -53,7 +62,7 @@ Three stages are not in either run yet:
 
 | stage | cost | how it was measured |
 |---|---|---|
-| sizing rebuild (`make sizes`) | 857 s wall on 2 processes, 311 ngspice runs | once, `time make sizes` on this machine, unpinned, while other work ran |
+| sizing rebuild (`make sizes`) | 3150 s on 2 processes, 1237 ngspice runs, with the mismatch check of each candidate that meets the corners (commit 89c3cd4) | once, the command's own count, on cores 6 and 7 while other work ran |
 | planted faults other than n4_narrow | not measured | |
 | tile benches | 60 to 118 min on 2 cores (estimate below) | stand-in array, below |
 

@@ -10,6 +10,11 @@ area must stay within 1.3 times ref6t's. Design review DR2 expected the slow
 cold corners (ss_m40 and sf_m40 above all) to put this out of reach, and DR3
 and DR8 tie the answer to the read margin and the write energy.
 
+The write study (Write study: the row-pair write assist and the cell sizes) has since
+replaced the write and the sizes below. The cell supply of the written row pair is now
+floated and charge-shared by a switch at transistor level, and the cell is candidate
+c10_c2. This document keeps the sizing study as it was run.
+
 We adopted a 5 ns write pulse with the written row's cell supply lowered to
 0.9 V while WWL is high (a write assist), and the sizes that `conserve size
 cell` finds for that write. With the spec's original write (`[write]`

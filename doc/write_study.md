@@ -1,0 +1,225 @@
+# Write study: the row-pair write assist and the cell sizes
+
+za8t writes a 0 into a stored 1 by lifting QB through N4 while WS is low, and the
+slow cold corners make that write the binding row of the cell (write_trip_1to0 at
+most 0.9 V). The sizing study found no size inside the area goal that meets it with
+the cell at the full supply, so the write lowers the cell supply of the written row
+pair for the pulse. This study replaces the earlier ideal 0.9 V source by a switch
+of kit devices at transistor level (a schematic, not drawn yet), chooses its form by
+level, recovery and energy, and picks new cell sizes for the level that the switch
+really reaches.
+
+We chose a charge-shared row supply. At the start of the write the pair's header
+lets go of VR, and VR shares its charge with a capacitor and with the rising word
+line. VR settles at about 1.0 V for the whole pulse, and the header restores it
+when the word line falls. The cell is candidate c10_c2 of a schematic size search over
+P1's length, N1, N2 = N3 and N4 at cell supplies of 0.9 to 1.2 V: a short P1 and a
+long N1 raise both the read margin and the write.
+
+## The write
+
+The pulse is the one of spec/za8t.toml: WWL high for 5 ns with 50 ps edges, WS low
+from 100 ps before WWL rises until 100 ps after it falls. The row-pair driver
+`rowpair_za` (src/conserve/netlist/periphery.py, sizes in sizes/periphery.json)
+makes WS, WWL and RWL for rows 2k and 2k+1 and switches their common supply VR.
+
+| step | what happens |
+|---|---|
+| WSEL rises | WS = NOR(WSEL, WWL) falls, then EN = NOR(not WSEL, WS) rises. WWL can rise only once WS has fallen, at every corner. |
+| EN rises | The header PH turns off and PSW joins VR to the share capacitor PCS, which NCS held at ground. WWL rises from VR through PFD. |
+| after the delay ED | PFD lets go of WWL and PTU lifts it to VDD. VR stays floating at the shared level. |
+| the pulse | A 1->0 cell flips with its supply near 1.0 V. A 0->1 cell draws VR down through P2 until it flips, and the clamp NCL (an 8 um source follower from VDD) holds VR up when a whole word writes 0->1. |
+| WSEL falls | WWL falls through NPD, then WS rises. The header restores VR and NCS empties PCS. |
+
+The word line is taken to VDD in a second step because a word of 0->1 writes pulls
+VR down by several hundred millivolts. A word line fed from VR for the whole pulse
+sank with it and left 16 cells wrong at tt_27 and ss_m40 (attempts, below).
+
+| device | W/L (um) | role |
+|---|---|---|
+| PH | 4.0/0.13 | header, VDD to VR, off during the write |
+| PSW, NCS | 1.0/0.13, 0.3/0.13 | share switch and reset of the share node CS |
+| PCS | 4.0/1.0 | share capacitor, a pMOS gate to VDD |
+| NCL | 8.0/0.13 | clamp, source follower from VDD to VR |
+| PFD, PTU, NPD | 1.0/0.13, 1.0/0.13, 0.4/0.13 | word line from VR, from VDD, and to ground |
+| ND1, ND2 | 0.15/0.5 | the delay ED of the hand-over from PFD to PTU |
+
+The level is set by a ratio of capacitances, so it moves little with the corner.
+Each cell of the pair adds to VR the junctions of P1 and P2, the node of whichever
+inverter output is high, and its share of the rail. The NWell of the pair
+(8 islands of 4.65 by 3.28 um) adds its junction, which extraction leaves out, so
+every bench of the pair includes it as the kit diode `ddnwpsub` scaled to that area,
+an approximation of its capacitance and leakage (design review WA5).
+
+## How wtrip uses the level
+
+benches/wtrip.sp first writes the row pair with the switch at transistor level and
+measures the highest VR between WWL reaching 90 % of VDD and the end of the pulse.
+The pair writes one cell 1->0 while the other 31 cells keep a 0, the pattern that
+leaves VR highest. The bisection of the WWL level then holds the cell under test at
+that level for the pulse. The pair is dropped from the netlist for the bisection
+runs (an `.if` on a parameter), because its hundred-odd devices would make each of
+the 22 runs ten times dearer, and it is placed after the cell so that the cell's mismatch
+draws are the same in both. The deck prints the level as `assist_level_v`, and
+project rows assist_level and assist_level_mc_worst hold it to at most 1.05 V, the
+level that the sizing equations assume (spec/za8t.toml).
+
+## The chosen design after extraction
+
+`signoff run signoff/za16x16.toml -j 2` at commit 4de9a40 ran every row on the extracted
+cells (R and C) and ended SIGNOFF OPEN, with only the tile rows that are not built yet
+failing. DRC, LVS and PEX pass for both cells, and the planted fault n4_narrow is caught.
+za8t measures 11.275 um2 against ref6t's 8.7292 um2, a ratio of 1.292 (goal at most 1.3).
+
+| device | P1 | N1 | P2 | N2 | N3 | N4 | RA | RB |
+|---|---|---|---|---|---|---|---|---|
+| w/l (um) | 0.15/0.13 | 0.4/0.5 | 0.15/0.13 | 0.305/0.13 | 0.305/0.13 | 0.35/0.4 | 0.15/0.13 | 0.15/0.13 |
+
+Each row holds 40 samples (signoff's seeds 1 to 40) at its two worst corners of the
+15-corner run. The margin is the distance of the worst corner's nominal figure to the
+limit over the sigma of the samples there (Margins in mismatch sigma gives the whole table).
+
+| row | worst corner, nominal | sigma there | margin | worst sample | limit |
+|---|---|---|---|---|---|
+| hold_snm | ff_125, 383.7 mV | 10.6 mV | +19.2 | 359.1 mV (ff_125, 38) | at least 180 mV |
+| read_snm | fs_125, 69.8 mV | 17.0 mV | +4.11 | 35.3 mV (fs_125, 6) | above 0 |
+| write_trip_0to1 | sf_m40, 0.807 V | 17.3 mV | +5.36 | 0.852 V (sf_125, 36) | at most 0.9 V |
+| write_trip_1to0 | ss_m40, 0.843 V | 16.0 mV | +3.59 | 0.882 V (ss_m40, 9) | at most 0.9 V |
+| retention | fs_125, 0.28 V | 16.8 mV | +16.1 | 0.32 V (fs_125, 38) | at most 0.55 V |
+| assist_level | ss_m40, 1.020 V | 6.5 mV | +4.65 | 1.036 V (ss_m40, 18) | at most 1.05 V |
+
+The same run measured the row pair on benches rowpair and rdaw, with 32 extracted cells
+and the NWell diode, at the 15 corners.
+
+| figure | range over the 15 corners | worst corner |
+|---|---|---|
+| VR during the pulse, worst pattern (wtrip) | 1.000 to 1.020 V | ss_m40 |
+| lowest VR, a word of 0->1 writes | 0.540 to 0.678 V | ss_m40 |
+| recovery to within 20 mV of VDD after WWL falls | 0.32 to 0.64 ns | ss_125 |
+| cells of the pair in a wrong state after four write patterns | 0 | |
+| cells changed by reads of rows 0 and 1 from 0.7 ns after the write | 0, and 0 in 40 samples at tt_27 | |
+| standby current of one row pair | 0.49 nA to 669 nA | ff_125 |
+
+A read may start 0.7 ns after WWL falls. At ss_125 the pair needs 0.64 ns to come back
+within 20 mV, so an earlier read would see a lowered supply (design review WA2).
+
+The design holds on these benches with the schematic row pair. Its layout belongs to the
+tile's row periphery and is not drawn yet, so the row pair's own parasitics are not in
+these figures.
+
+## Energy
+
+The energy stand-in (`conserve bench energy_standin --assist recycle`) builds both 16x16
+tiles around the extracted cells with the periphery of sizes/periphery.json and the row
+pairs of the chosen design. At commit 95e7e56 and a 20 ps step it gives zero_ratio
+0.467 at tt_27 and 0.559 at ff_125 (`conserve bench energy_standin --corner tt_27,ff_125
+--assist recycle --values`); the other 13 corners were not run with this design. The
+ZA tile's row part (the row pairs, which now hold the switch) is the largest share of
+a zero write.
+
+| tt_27, fJ | pull-up | control | rows | columns | total |
+|---|---|---|---|---|---|
+| ZA, 1->0 | 62.8 | 114.8 | 229.8 | 20.1 | 427.6 |
+| ZA, 0->0 | 0.1 | 114.7 | 194.8 | 20.1 | 329.8 |
+| 6T, 1->0 | 429.7 | 179.4 | 50.8 | 169.4 | 877.8 (48.4 in the cells) |
+| 6T, 0->0 | 361.9 | 171.3 | 49.8 | 162.0 | 744.7 |
+
+As a check of the integration, the 6T pull-up's share of a 0->0 write (361.9 fJ) is
+1.21 times the hand figure 16 x C_BL x VDD^2 = 299.2 fJ, with C_BL = 12.99 fF measured
+by the stand-in's own bitline run; the pull-up also charges its own drains and the
+equaliser, so a factor near 1 and well under 2 is what we expect.
+
+To reach 0.3 at tt_27 the two zero writes of the ZA tile would have to cost 487 fJ
+together instead of 757 fJ. The control buffers alone take 229 fJ of that, so the rows
+would have to fall from 425 fJ to about 200 fJ for both writes. Each write swings WS and
+WWL of one row, charges the share capacitor and restores the pair's supply.
+
+zero_ratio is therefore out of reach with this write. The specification's energy rows
+belong to the tile (step 5) and stay on the pending list. Earlier stand-in runs of
+this study, on the periphery of commit bc630a8, give the other forms for comparison:
+0.386 to 0.450 over the 15 corners with no assist (worst ff_125), 0.56 to 1.36 with the
+ideal held 0.9 V, and 0.300 at tt_27 for a row whose word line took its whole charge
+from the floated supply (its zero writes cost 243.6 fJ each), from a run that ended
+with 32 cells wrong after its 0->1 writes, the fault that ruled that form out.
+
+## Cost of the tile benches
+
+The pulse width sets the cost of the tile benches that write (design review WA4). The
+estimate below uses the extracted-cell, KLU figures of the Simulation budget (write
+4.31 s a simulated ns, read 7.02 s/ns, 7.5 s of setup, a periphery factor of 1.2) and
+its run counts, with a write lasting 1.75 ns plus the pulse. It is a calculation from
+those figures, not a run.
+
+| pulse | swing and access | energy | sequence | march | total CPU-minutes | on 2 cores |
+|---|---|---|---|---|---|---|
+| 2 ns | 96.2 | 76.7 | 11.9 | 52.5 | 237 | 119 min |
+| 3 ns | 96.2 | 93.3 | 14.5 | 66.3 | 270 | 135 min |
+| 5 ns (chosen) | 96.2 | 126.4 | 19.7 | 93.8 | 336 | 168 min |
+| 8 ns | 96.2 | 176.2 | 27.5 | 135.2 | 435 | 218 min |
+
+A 3 ns pulse saves 66 CPU-minutes against 5 ns and also meets the cell rows (attempt
+v10p3a below), but needs N4 0.5/0.45. None of the choices fits the CI budget with the
+tile benches as planned, so the tile decks must be shortened as the budget document
+describes before step 4. We kept 5 ns because its cell was signed off; the 3 ns cell is
+the first lever to try when the tile benches are built.
+
+## conserve size cell
+
+`conserve size cell --vdd 1.2 --spec spec/za8t.toml` now also runs each candidate
+that meets every guarded target at the corners through 40 samples at each row's two
+worst corners, and asks for every sample within the limit and a margin of 3 sigma
+(spec/za8t.toml, corners.mc_worst and mc_guard_sigma). Run at commit 89c3cd4 (1237
+ngspice runs, 3150 s on 2 processes), it did not reproduce c10_c2. Its equations steer
+to a long P1 and a short N1, and its grid around that answer does not reach the short
+P1 and long N1 that the size map found. Its best candidate (P1 0.15/0.2, N1 0.3/0.2,
+N4 0.39/0.5, N2 = N3 0.31/0.13, 10.03 um2) meets every guarded target at the corners
+but not under mismatch: read_snm +2.57 sigma at ff_125 and write_trip_1to0 +2.29
+sigma at ss_m40. It was written marked unmet and was not accepted. sizes/za8t.json
+holds c10_c2 from the size map, and the pending list keeps todo:sizes:reproduce until
+the sizing's refinement (issue 10) reaches it. The sizing holds no energy target yet,
+because the stand-in needs extracted cells of each candidate (todo:tool:size_cell_energy).
+
+## Forms of the assist that were tried
+
+The first figures came from schematic decks of the row pair (16 extracted cells on
+each row, the committed sizes of the time, N4 0.385/0.4) at tt_27, ss_m40, ff_125,
+sf_m40 and fs_125, writing a whole word either 1->0 or 0->1. They were made in
+/tmp during the study and are not kept; the benches rowpair and rdaw now repeat
+the same cases.
+
+| form | what was seen | result |
+|---|---|---|
+| cell supply held at 0.9 V by an ideal source (the adopted write) | zero_ratio 0.56 to 1.36 on the energy stand-in, because the held source draws current through N4 and P2 for the whole pulse; under mismatch write_trip_1to0 reaches 0.932 V at ss_m40 and a stored 1 flips on read at ff_125 (sign-off at commit 577f82c) | rejected |
+| inverter A's supply alone at 0.9 V | P2 keeps its source at VDD while its gate sits at 0.9 V and lifts the floating QB: write_trip_0to1 fails at 8 of 15 corners (1.025 V at sf_125) and a stored 1 is lost at ff_125 with WWL at 0 V | rejected |
+| no assist, longer devices (v12a, N4 0.5/0.5, area ratio 1.297) | write_trip_1to0 0.904 V at sf_m40 without mismatch, 46 of 400 samples past a limit | rejected |
+| floated row, WWL fed from VR for the whole pulse | VR falls to 0.95 V in a 1->0 word at no energy beyond the word line's own, but a 0->1 word draws VR to 0.2 V and 16 cells end wrong at tt_27 and ss_m40 | rejected |
+| floated row, WWL from VR then from VDD, no clamp | WWL reaches 1.21 V, but VR falls to 0.10 V at sf_m40 and 0.22 V at ss_m40 in a 0->1 word, and 16 cells end wrong there | rejected |
+| as above with a 4 um clamp | no cell lost, but with one cell written 1->0 among 31 kept cells VR stays at 1.14 V, and write_trip_1to0 is 0.936 V at ss_m40 | rejected |
+| as above with the share capacitor (chosen) | VR at 1.00 to 1.04 V in the worst pattern at the 15 corners, no cell lost | chosen |
+
+The level of a floated row is set by the capacitance that takes VR's charge. The word
+line alone takes too little: its 16 N4 gates and wire lower VR by only 60 mV, and the
+0.95 V seen in a word of 1->0 writes comes from the flipping cells, which the worst
+pattern does not have. The share capacitor makes the level independent of the data.
+
+## Cell attempts
+
+Each attempt changes one thing against the chosen design or the earlier adopted one.
+The cell figures are schematic runs with 40 samples (seed 1) at each row's two worst
+corners, made with `conserve bench NAME --corner C1,C2 --samples 40 --seed 1` in a
+clone at commit bc630a8 with the attempt's sizes and held level. Each cell of the table
+gives the 15-corner nominal worst, its corner and the margin in sigma of the samples
+there. The sign-off's own figures for the chosen design, after extraction, are in the
+section on the chosen design above.
+
+| attempt | area (ratio) | read SNM | write_trip_0to1 | write_trip_1to0 | samples past a limit | result |
+|---|---|---|---|---|---|---|
+| held 0.9 V, committed sizes (issue 7 sign-off, extracted) | 10.112 (1.158) | 42.1 mV ff_125, +1.99 | 0.721 V sf_m40, +10.3 | 0.889 V ss_m40, +0.55 | 15 of 80 (1->0), 1 of 80 (read) | fails under mismatch, and the held source draws current through N4 and P2 (WA1) |
+| no assist, longer devices (v12a, 5 ns) | 11.324 (1.297) | 62.9 mV fs_125, +3.66 | 0.872 V sf_125, +1.47 | 0.904 V sf_m40, -0.29 | 46 of 400 | fails without mismatch |
+| inverter A's supply alone at 0.9 V (committed sizes) | 10.112 (1.158) | | 1.025 V sf_125 | | | fails at 8 of 15 corners: P2 keeps its source at VDD while its gate sits at 0.9 V and lifts QB, so a stored 1 is lost at ff_125 with WWL at 0 V |
+| c10_c2, held 0.98 V (the chosen cell) | 11.275 (1.292) | 69.7 mV fs_125, +4.04 | 0.792 V sf_m40, +5.69 | 0.819 V sf_m40, +5.94 | 0 | met |
+| c10_c2, held 0.95 V | 11.275 (1.292) | 69.7 mV fs_125, +4.04 | 0.773 V sf_m40, +6.60 | 0.805 V ss_m40, +7.19 | 0 | met |
+| c10_c2 with N2 = N3 0.35/0.13 | 11.275 (1.292) | 86.4 mV fs_125, +5.20 | 0.792 V, +5.69 | 0.820 V sf_m40, +5.83 | 0 | met, 15 % more gate on WS |
+| c10_c2 with N2 = N3 0.5/0.13 (like a16) | 11.623 (1.332) | 104.5 mV, +5.03 | 0.792 V, +5.70 | 0.826 V, +5.45 | 0 | over the area goal |
+| 3 ns pulse (v10p3a, 1.0 V) | 11.324 (1.297) | 62.9 mV, +3.66 | 0.732 V, +10.95 | 0.836 V ss_m40, +5.57 | 0 | met, with N4 0.5/0.45 |
+| 8 ns pulse (v10p8a, 1.0 V) | 11.194 (1.282) | 63.0 mV, +3.69 | 0.827 V sf_m40, +3.38 | 0.832 V ss_m40, +4.34 | 0 | met; drv did not converge at ff_m40 |
