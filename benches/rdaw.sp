@@ -2,7 +2,6 @@
 .include $ROOT/build/netlist/za8t.spice
 .include $ROOT/build/benches/periphery.spice
 .include $ROOT/build/benches/write.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/diodes.lib
 .option noinit
 
 * read timing: WWL0 falls to RWL0 rises, RWL0 high, RWL0 falls to RWL1 rises (half supply).

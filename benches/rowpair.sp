@@ -2,7 +2,6 @@
 .include $ROOT/build/netlist/za8t.spice
 .include $ROOT/build/benches/periphery.spice
 .include $ROOT/build/benches/write.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/diodes.lib
 .option noinit
 
 * pattern: stored and written state of cell 0 of row 0 (t) and of its other 15 cells (r)

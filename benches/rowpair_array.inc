@@ -12,9 +12,8 @@ xbrsel0 RSEL0_IN RSEL0 VCTL 0 ctlbuf
 xbrsel1 RSEL1_IN RSEL1 VCTL 0 ctlbuf
 xpair WSEL0 0 RSEL0 RSEL1 WWL0 WS0 RWL0 WWL1 WS1 RWL1 VR VDD 0 rowpair_za
 
-* NWell junction of the pair, scaled to the drawn well. Extraction leaves it out, so the
-* kit diode stands in for it (an approximation of its capacitance and leakage).
-xwell VR 0 ddnwpsub w={nwell_za8t_w} l={nwell_za8t_l} mf={nwell_za8t_count}
+* NWell junction of the pair (nwell_za8t of periphery.spice, the kit diode scaled to the drawn well)
+xwell VR 0 nwell_za8t
 
 * bitlines: BL stays precharged, BLB (WZ) falls in a column that writes 1
 vbl BL 0 {vdd}

@@ -33,4 +33,6 @@ bc VR VSS i = (v(VR,VSS) - {vcol}) * v(on,VSS) / {rs}
 cvr VR VSS {cvr}
 .ends rowpair_za
 
-.param nwell_za8t_w=0.1u nwell_za8t_l=0.1u nwell_za8t_count=1
+.subckt nwell_za8t VR VSS
+XD VR VSS ddnwpsub w=0.1u l=0.1u mf=1
+.ends nwell_za8t

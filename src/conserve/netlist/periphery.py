@@ -222,18 +222,8 @@ def render(cell: str, sizes: dict, source: str, generator: str) -> str:
                                                        source=source, generator=generator)
 
 
-def well_params(sizes: dict, source: str) -> str:
-    """The drawn NWell of one row pair of each cell, as .param lines for the benches' junction diodes."""
-    lines = [f"* NWell of one row pair, from {source} (nwell)"]
-    for cell in WELL_CELLS:
-        well = sizes["nwell"][cell]
-        lines.append(f".param nwell_{cell}_w={well['w']:g}u nwell_{cell}_l={well['l']:g}u "
-                     f"nwell_{cell}_count={int(well['count'])}")
-    return "\n".join(lines) + "\n"
-
-
 def write(sizes_path: str | Path, out_path: str | Path, generator: str) -> None:
-    """Every periphery cell's subcircuit and the row pair's NWell, in one file that the benches include."""
+    """Every periphery cell's subcircuit and the row pair's NWell junction, in one file that the benches include."""
     from . import write_atomic
 
     sizes_path = Path(sizes_path)
@@ -245,4 +235,4 @@ def write(sizes_path: str | Path, out_path: str | Path, generator: str) -> None:
                  f".subckt nwell_{cell} VR VSS\n"
                  f"XD VR VSS ddnwpsub w={well['w']:g}u l={well['l']:g}u mf={int(well['count'])}\n"
                  f".ends nwell_{cell}\n")
-    write_atomic(Path(out_path), text + well_params(sizes, str(sizes_path)))
+    write_atomic(Path(out_path), text)
