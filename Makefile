@@ -62,7 +62,7 @@ energy-standin: all
 	signoff extract signoff/za16x16.toml za8t ref6t
 	$(CONSERVE) bench energy_standin --corner ff,ss,fs,sf,tt --assist $(ASSIST)
 
-test: benches
+test: benches netlists
 	PYTHONPATH=src $(PY) -m pytest -q
 
 clean:

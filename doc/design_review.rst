@@ -65,7 +65,7 @@ ours. A status names the run that settled it, or the issue that will.
      - high
      - Energy in the sizing objective; pull-up and write driver act only where a bitline must move.
      - energy stand-in bench (Write study, section Energy)
-     - open: zero_ratio over 0.3 on the stand-in; the energy rows wait for the tiles (step 5)
+     - open: zero_ratio 0.460 to 0.559 over the 15 corners on the stand-in; the energy rows wait for the tiles (step 5)
    * - DR9
      - An out-of-reach project row had no route to a release.
      - medium
@@ -100,8 +100,8 @@ ours. A status names the run that settled it, or the issue that will.
      - A held 0.9 V row draws current through N4 and P2 for the whole pulse: zero_ratio 0.41 at ff_125.
      - high
      - The row pair's supply is floated and charge-shared (rowpair_za); nothing holds it during the pulse.
-     - ``conserve bench energy_standin --assist recycle`` (Write study, section Energy)
-     - open: zero_ratio is 0.45 at tt_27 and 0.54 at ff_125 on the stand-in, over 0.3 (the energy rows stay pending)
+     - ``conserve bench energy_standin --assist recycle`` at 15 corners and ``conserve bench rowpair_split`` (Write study, section Energy)
+     - open: the held current is gone, but zero_ratio is 0.467 at tt_27 and 0.559 at ff_125 on the stand-in, over 0.3; three attempts and the floor of 0.341 without any assist show 0.3 out of reach on this periphery (the energy rows stay pending)
    * - WA2
      - A read soon after a write flips a stored 1 while the row pair recovers.
      - high

@@ -98,6 +98,55 @@ def test_column_gate_is_nor_of_pch_and_we_and_not_moving():
     assert devices["NM"][:2] == ("MB", "MOVING")
 
 
+def test_recycle_timing_deck_has_the_pair_load_and_the_pivot_options(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    for cell, ports in STUBS.items():
+        (cells / f"{cell}.spice").write_text(f".subckt {cell} {ports}\n.ends {cell}\n")
+    setup = energy.prepare("recycle", cells_dir=cells, out=tmp_path / "out")
+    deck = energy.timing_deck(setup, "za16x16", 10)
+    well = setup.sizes["nwell"]["za8t"]
+    assert f"xwell vr 0 ddnwpsub w={well['w']}u l={well['l']}u mf={well['count']}" in deck.splitlines()
+    assert len(re.findall(r"^x[cn]\d+ .* vr 0 za8t$", deck, re.M)) == 32
+    for tile in energy.TILES:
+        assert energy.PIVOT_OPTIONS in energy.timing_deck(setup, tile, 10).splitlines()
+        assert energy.PIVOT_OPTIONS in energy.energy_deck(setup, tile, "zero", 5.3, 20).splitlines()
+    zero = energy.energy_deck(setup, "za16x16", "zero", 5.3, 20)
+    for w in energy.windows("zero", 5.3):
+        assert f"meas tran {w['figure']}_vr min v(xtile.vr0) from={w['we_up']:.6g}n to={w['pch_down']:.6g}n" in zero
+        assert f"print {w['figure']}_vr" in zero.splitlines()
+
+
+
+@pytest.mark.parametrize("key", sorted(energy.ORDER))
+def test_order_checks_fail_just_below_zero(key, tmp_path):
+    energy.check_order({key: 0.0}, "here", tmp_path)
+    energy.check_order({key: 0.5}, "here", tmp_path)
+    with pytest.raises(SpecError, match=rf"here: {key} = -0\.5 ps"):
+        energy.check_order({key: -0.5}, "here", tmp_path)
+    with pytest.raises(SpecError, match=rf"{key} = nan ps"):
+        energy.check_order({key: float("nan")}, "here", tmp_path)
+
+
+def test_order_checks_name_the_failing_figure_in_either_order(tmp_path):
+    with pytest.raises(SpecError, match="ws_lag_ps = -1 ps"):
+        energy.check_order({"ws_lead_ps": 3.0, "ws_lag_ps": -1.0}, "here", tmp_path)
+    with pytest.raises(SpecError, match="ws_lead_ps = -1 ps"):
+        energy.check_order({"ws_lead_ps": -1.0, "ws_lag_ps": 3.0}, "here", tmp_path)
+
+
+@pytest.mark.parametrize("dip", [1.15, 1.0])
+def test_word_line_edges_ignore_a_sag_between_the_two_steps(dip, tmp_path):
+    """A 1.2 V pulse with 100 ps edges (10-90 %), whose top sags to dip between the steps."""
+    wave = f"0 0 1n 0 1.125n 1.2 2n 1.2 2.1n {dip} 2.3n {dip} 2.4n 1.2 5n 1.2 5.125n 0"
+    deck = "* edges\n" f"vline line 0 pwl({wave})\nrline line 0 1k\n.control\ntran 5p 6n 0 5p\n"
+    deck += "\n".join(energy.edge_lines("line")) + "\n.endc\n"
+    values = energy._run("edges", deck, spec.corner("tt_27"), tmp_path / "run", ("edge_rise_ps", "edge_fall_ps", "line_top"))
+    assert values["line_top"] == pytest.approx(1.2, abs=1e-6)
+    assert values["edge_rise_ps"] == pytest.approx(100, abs=2)
+    assert values["edge_fall_ps"] == pytest.approx(100, abs=2)
+
+
 # ---- timeline -----------------------------------------------------------------------
 
 @pytest.mark.parametrize("kind", ["zero", "table"])
@@ -156,6 +205,7 @@ def test_garbled_sizes_fail_with_one_line_and_overwrite_nothing(tmp_path):
     (lambda d: d["cells"]["pullup"].pop("equaliser"), "pullup must give exactly"),
     (lambda d: d["cells"]["wdriver_za"]["stack"].update(w=0.152), "off the 5 nm grid"),
     (lambda d: d["nwell"].pop("za8t"), "nwell.za8t is missing"),
+    (lambda d: d["cells"]["rowpair_za"].pop("clamp"), "rowpair_za must give exactly"),
 ])
 def test_bad_sizes_fail(tmp_path, change, words):
     data = json.loads((ROOT / "sizes/periphery.json").read_text())

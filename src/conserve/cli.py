@@ -105,13 +105,15 @@ def bench_params(spec_path: str, out_path: str) -> None:
                                               "that defines .subckt assist VR EN VDD VSS")
 @click.option("--step", "step_ps", type=float, default=None, help="energy_standin only: max time step, ps (default 20)")
 @click.option("--values", "values", is_flag=True, help="energy_standin only: also print every figure as name = number")
-@click.option("--sizes", "sizes_path", default=None, help="energy_standin only: periphery sizes (default sizes/periphery.json)")
+@click.option("--sizes", "sizes_path", default=None, help="energy_standin and rowpair_split only: periphery sizes (default sizes/periphery.json)")
 def bench_cmd(name: str, corners: str, samples: int, seed: int, netlist_dir: str, jobs: int, assist: str | None,
               step_ps: float | None, values: bool, sizes_path: str | None) -> None:
     """Run benches/NAME.sp at corners (and samples) and print a table.
 
     energy_standin builds both 16x16 tiles at schematic level around the extracted cells
     (build/extracted) and prints the write energies (fJ) and zero_ratio at each corner.
+    rowpair_split prints the energy (fJ) of one zero write of a row pair, split by the
+    part of rowpair_za that draws it.
     """
     from . import sim, spec as specmod
 
@@ -128,6 +130,14 @@ def bench_cmd(name: str, corners: str, samples: int, seed: int, netlist_dir: str
         click.echo(energy.format_table(table))
         if values:
             click.echo(energy.format_values(table))
+        return
+    if name == "rowpair_split":
+        from .standin import rowsplit
+
+        if samples or assist is not None or step_ps is not None or values:
+            raise SpecError("rowpair_split takes --corner, --jobs and --sizes only")
+        table = rowsplit.sweep(chosen, jobs=jobs or 2, sizes_path=Path(sizes_path or rowsplit.SIZES))
+        click.echo(rowsplit.format_table(table))
         return
     if assist is not None or step_ps is not None or values or sizes_path is not None:
         raise SpecError("--assist, --step, --values and --sizes apply to energy_standin only")

@@ -37,6 +37,18 @@ WRITES = {
 # Supplies of the tile's parts, each joined to the measured VDD through an ammeter
 PARTS = {"pullup": "VPU", "ctl": "VCTL", "row": "VROW", "col": "VCOL"}
 RESTORE_LIMIT_MV = 1.0
+# Order checks, each at least 0 ps: figure and what a negative value means
+ORDER = {
+    "hold_ps": "PCH rises before WWL has fallen (case C1)",
+    "ws_lead_ps": "WWL rises before WS has fallen",
+    "ws_lag_ps": "WS rises before WWL has fallen",
+}
+
+# Sparse's default pivot thresholds fail both kinds of deck at the cold corners. The energy deck
+# reorders into four times the fill-in and ss_m40 runs five times slower; the recycle timing
+# deck's operating point at ss_m40 turns to NaN in the first Newton step and every homotopy
+# after it fails the same way. A loose threshold keeps the first order.
+PIVOT_OPTIONS = ".option pivrel=1e-8 pivtol=1e-16"
 
 # The held reference draws from VDD the positive part of its source current. Trapezoidal
 # integration leaves a step-to-step ringing in that current, which the rectifier turns into
@@ -204,16 +216,33 @@ def _includes(setup: Setup, tile: str) -> list[str]:
     return lines
 
 
+def edge_lines(line: str) -> list[str]:
+    """Control lines that print the word line's top level and its 10-90 % edges.
+
+    The falling edge is the last one: the recycle driver's WWL can sag below 90 % between its
+    two steps, and the first fall through 90 % then lies mid-pulse.
+    """
+    return [f"meas tran line_top max v({line})", "let line_low = 0.1 * line_top", "let line_high = 0.9 * line_top",
+            f"meas tran r10 when v({line})=$&line_low rise=1", f"meas tran r90 when v({line})=$&line_high rise=1",
+            f"meas tran f90 when v({line})=$&line_high fall=LAST", f"meas tran f10 when v({line})=$&line_low fall=LAST",
+            "print line_top",
+            "let edge_rise_ps = (r90 - r10) * 1e12", "let edge_fall_ps = (f10 - f90) * 1e12",
+            "print edge_rise_ps", "print edge_fall_ps"]
+
+
 def timing_deck(setup: Setup, tile: str, step_ps: float) -> str:
     """Row 0's driver with its 16 cells; prints WSEL-to-word-line delays at half supply."""
     ramp = ramp_ns(setup.write)
     up, down = 0.3, 0.3 + setup.write["pulse_ns"]
     line = "wwl" if tile == "za16x16" else "wl"
     lines = [f"* energy_standin timing of {tile}: row 0's driver and cells", *_includes(setup, tile),
-             ".option noinit", "vsupply VDD 0 {vdd}", f"vwsel WSEL_IN 0 pwl({pwl(0, [(up, 1), (down, 0)], ramp)})",
+             ".option noinit", PIVOT_OPTIONS, "vsupply VDD 0 {vdd}",
+             f"vwsel WSEL_IN 0 pwl({pwl(0, [(up, 1), (down, 0)], ramp)})",
              "xbwsel WSEL_IN wsel VDD 0 ctlbuf", "xbrsel 0 rsel VDD 0 ctlbuf"]
     if tile == "za16x16" and setup.assist == "recycle":
-        lines += ["xpair wsel 0 rsel 0 wwl ws rwl wwl1 ws1 rwl1 vr VDD 0 rowpair_za"]
+        well = setup.sizes["nwell"]["za8t"]
+        lines += ["xpair wsel 0 rsel 0 wwl ws rwl wwl1 ws1 rwl1 vr VDD 0 rowpair_za",
+                  f"xwell vr 0 ddnwpsub w={well['w']}u l={well['l']}u mf={well['count']}"]
         lines += [f"xc{c} VDD VDD rwl wwl ws vr 0 za8t" for c in range(COLS)]
         lines += [f"xn{c} VDD VDD rwl1 wwl1 ws1 vr 0 za8t" for c in range(COLS)]
     elif tile == "za16x16":
@@ -233,12 +262,7 @@ def timing_deck(setup: Setup, tile: str, step_ps: float) -> str:
               f"meas tran line_up when v({line})=$&half rise=1", f"meas tran line_down when v({line})=$&half fall=1",
               "let rise_ps = (line_up - in_up) * 1e12", "let fall_ps = (line_down - in_down) * 1e12",
               "print rise_ps", "print fall_ps",
-              f"meas tran line_top max v({line})", "let line_low = 0.1 * line_top", "let line_high = 0.9 * line_top",
-              f"meas tran r10 when v({line})=$&line_low rise=1", f"meas tran r90 when v({line})=$&line_high rise=1",
-              f"meas tran f90 when v({line})=$&line_high fall=1", f"meas tran f10 when v({line})=$&line_low fall=1",
-              "print line_top",
-              "let edge_rise_ps = (r90 - r10) * 1e12", "let edge_fall_ps = (f10 - f90) * 1e12",
-              "print edge_rise_ps", "print edge_fall_ps"]
+              *edge_lines(line)]
     if tile == "za16x16":
         lines += ["meas tran ws_down when v(ws)=$&half fall=1", "meas tran ws_up when v(ws)=$&half rise=1",
                   "let ws_lead_ps = (line_up - ws_down) * 1e12", "let ws_lag_ps = (ws_up - line_down) * 1e12",
@@ -259,10 +283,8 @@ def energy_deck(setup: Setup, tile: str, kind: str, wsel_ns: float, step_ps: flo
     stop = stop_ns(writes[-1]["end"] + 0.05, step_ps)
     line = "wwl0" if tile == "za16x16" else "wl0"
     lines = [f"* energy_standin {kind} on {tile}, assist {setup.assist}: write energies of row 0",
-             *_includes(setup, tile), f".include {setup.tiles[tile]}", ".option noinit",
-             "* Sparse's default pivot threshold reorders the matrix at the cold corners into four times",
-             "* the fill-in, and ss_m40 then runs five times slower; a loose threshold keeps the first order.",
-             ".option pivrel=1e-8 pivtol=1e-16", *([HELD_OPTIONS] if setup.assist == "held" else []),
+             *_includes(setup, tile), f".include {setup.tiles[tile]}", ".option noinit", PIVOT_OPTIONS,
+             *([HELD_OPTIONS] if setup.assist == "held" else []),
              f".csparam vsup={{vdd}}", ".csparam half={vdd/2}", "",
              "* measured supply, and ammeters on the parts' share of it",
              "vsupply VDD 0 {vdd}", *[f"v{part} VDD {port} 0" for part, port in PARTS.items()], "",
@@ -295,7 +317,7 @@ def energy_deck(setup: Setup, tile: str, kind: str, wsel_ns: float, step_ps: flo
     saves += [f"v(xtile.{node}{c})" for c in range(COLS) for node in ("bl", "blb", "pcb")]
     saves += [f"v(xtile.xr{r}c{c}.{node})" for r in range(ROWS) for c in range(COLS) for node in ("q", "qb")]
     if tile == "za16x16":
-        saves.append("v(xtile.ws0)")
+        saves += ["v(xtile.ws0)", "v(xtile.vr0)"]
     control = ["", ".control", "save " + " ".join(saves), f"tran {step_ps:g}p {stop:.6g}n 0 {step_ps:g}p", "",
                "* energy of each window, fJ"]
     for w in writes:
@@ -306,6 +328,11 @@ def energy_deck(setup: Setup, tile: str, kind: str, wsel_ns: float, step_ps: flo
             control += [f"meas tran q_{w['figure']}_{part} integ i(v{part}) {span}",
                         f"let {w['figure']}_{part} = q_{w['figure']}_{part} * vsup * 1e15",
                         f"print {w['figure']}_{part}"]
+    if tile == "za16x16":
+        control += ["", "* lowest level of the written pair's supply in each window, V"]
+        for w in writes:
+            control += [f"meas tran {w['figure']}_vr min v(xtile.vr0) from={w['we_up']:.6g}n to={w['pch_down']:.6g}n",
+                        f"print {w['figure']}_vr"]
     if din_edges:
         first = next(i for i, w in enumerate(writes) if i and w["after"] != writes[i - 1]["after"])
         control += [f"meas tran q_din integ i(vsupply) from={writes[first - 1]['end']:.6g}n "
@@ -398,6 +425,13 @@ def _run(name: str, text: str, corner, folder: Path, needed: tuple) -> dict:
     return found
 
 
+def check_order(found: dict, where: str, folder: Path) -> None:
+    """Fail on the first order figure of ORDER in found that is below 0 ps or not a number."""
+    for key, meaning in ORDER.items():
+        if key in found and not found[key] >= 0:
+            raise StandinError(f"{where}: {key} = {found[key]:.4g} ps, {meaning}; see {folder}/run.log")
+
+
 def cost(folder: Path) -> dict:
     """ngspice's own times of a run (its analysis time is CPU time)."""
     text = (folder / "run.log").read_text()
@@ -416,9 +450,11 @@ def _timing(setup: Setup, corner, base: Path, tile: str, step_ps: float) -> dict
     needed = ("rise_ps", "fall_ps", "edge_rise_ps", "edge_fall_ps", "line_top")
     if tile == "za16x16":
         needed += ("ws_lead_ps", "ws_lag_ps", "ws_edge_rise_ps", "ws_edge_fall_ps")
-    timing = _run(f"energy_standin_timing_{short}", timing_deck(setup, tile, min(step_ps, 10)), corner,
-                  base / f"{short}_timing", needed)
-    figures = {f"{short}_wsel_ns": setup.write["pulse_ns"] + (timing["rise_ps"] - timing["fall_ps"]) / 1000}
+    folder = base / f"{short}_timing"
+    timing = _run(f"energy_standin_timing_{short}", timing_deck(setup, tile, min(step_ps, 10)), corner, folder, needed)
+    check_order(timing, f"{tile} timing at {corner.name}", folder)
+    figures = {f"{short}_wsel_ns": setup.write["pulse_ns"] + (timing["rise_ps"] - timing["fall_ps"]) / 1000,
+               f"{short}_rise_ps": timing["rise_ps"], f"{short}_fall_ps": timing["fall_ps"]}
     figures.update({f"{short}_line_{key}": timing[key] for key in needed[2:] if key != "line_top"})
     figures[f"{short}_line_top_v"] = timing["line_top"]
     return figures
@@ -428,7 +464,7 @@ def _write_run(setup: Setup, corner, base: Path, tile: str, kind: str, wsel_ns: 
     short = SHORT[tile]
     figures = [f for f, _, _ in WRITES[kind]]
     needed = figures + [f"{f}_{part}" for f in figures for part in PARTS] + ["pulse_err_ps", "hold_ps", "restore_mv", "errors"]
-    needed += ["ws_lead_ps", "ws_lag_ps"] if tile == "za16x16" else []
+    needed += ["ws_lead_ps", "ws_lag_ps"] + [f"{f}_vr" for f in figures] if tile == "za16x16" else []
     needed += ["still_pcb_mv", "still_bl_mv"] if (tile, kind) == ("za16x16", "zero") else []
     needed += ["din_gap"] if kind == "table" else []
     folder = base / f"{short}_{kind}"
@@ -437,6 +473,7 @@ def _write_run(setup: Setup, corner, base: Path, tile: str, kind: str, wsel_ns: 
     if found["errors"] != 0:
         raise StandinError(f"{tile} {kind} at {corner.name}: {found['errors']:g} cells ended in the wrong state; "
                            f"see {folder}/run.log")
+    check_order(found, f"{tile} {kind} at {corner.name}", folder)
     if found["restore_mv"] > RESTORE_LIMIT_MV:
         raise StandinError(f"{tile} {kind} at {corner.name}: a bitline is {found['restore_mv']:.3g} mV below VDD at "
                            f"the end of its window, so the window misses part of the restore; see {folder}/run.log")
@@ -448,6 +485,8 @@ def _write_run(setup: Setup, corner, base: Path, tile: str, kind: str, wsel_ns: 
         result[key] = found[figure]
         for part in PARTS:
             result[f"{key}_{part}"] = found[f"{figure}_{part}"]
+        if f"{figure}_vr" in found:
+            result[f"{key}_vr"] = found[f"{figure}_vr"]
         result[f"{key}_cells"] = found[figure] - sum(found[f"{figure}_{part}"] for part in PARTS)
     for key in ("pulse_err_ps", "hold_ps", "restore_mv", "ws_lead_ps", "ws_lag_ps"):
         if key in found:

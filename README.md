@@ -41,7 +41,8 @@ mismatch sigma at its worst corner, and CI prints the same table.
     conserve layout cell za8t                             # build/gds/za8t.gds
     conserve bench hold --corner ff,ss,fs,sf,tt           # a process name runs its three temperatures
     conserve bench wtrip --corner ss_m40 --samples 40 --seed 0   # seed 0: sign-off's seeds 1..40
-    conserve bench energy_standin --corner ff,ss,fs,sf,tt --assist none   # write energies of both tiles' stand-ins
+    conserve bench energy_standin --corner ff,ss,fs,sf,tt --assist recycle   # write energies of both tiles' stand-ins
+    conserve bench rowpair_split --corner tt_27            # one row pair's zero write, split by part
     conserve signoff                                      # signoff run signoff/za16x16.toml, passed through
     conserve margins                                      # margins in mismatch sigma of the last sign-off run
 
@@ -58,7 +59,8 @@ signoff/za16x16.toml za8t ref6t`. `--assist` picks the row pair's supply:
 `recycle` (the row-pair driver at transistor level, whose word line takes its first charge from
 the floated pair supply), `none` (an always-on header), `held` (an ideal 0.9 V
 source, a bench-only reference) or a SPICE file that defines `.subckt assist VR EN
-VDD VSS`.
+VDD VSS`. `--sizes` takes another periphery sizes file, as the write study's energy
+attempts in study/energy do.
 
 Bad input (a missing or garbled spec or
 sizes file, an unknown corner or cell) ends with one error line and a non-zero
@@ -73,6 +75,7 @@ writes its best candidate marked unmet and exits non-zero, naming the rows it mi
     benches/                  ngspice decks that sign-off and `conserve bench` run, and their post script
     signoff/za16x16.toml      the sign-off configuration; signoff/pending holds the open items
     doc/                      review table, sizing study, write study, margins, layout, budget
+    study/energy/             periphery sizes of the write study's energy attempts
     tools/budget/             the stand-in tile's budget scripts
     tests/                    pytest; tests/cases (own inputs), tests/fixtures, tests/faults (planted bugs)
 

@@ -111,36 +111,111 @@ these figures.
 
 The energy stand-in (`conserve bench energy_standin --assist recycle`) builds both 16x16
 tiles around the extracted cells with the periphery of sizes/periphery.json and the row
-pairs of the chosen design. At commit 95e7e56 and a 20 ps step it gives zero_ratio
-0.467 at tt_27 and 0.559 at ff_125 (`conserve bench energy_standin --corner tt_27,ff_125
---assist recycle --values`); the other 13 corners were not run with this design. The
-ZA tile's row part (the row pairs, which now hold the switch) is the largest share of
-a zero write.
+pairs of the chosen design, and writes a word into row 0. zero_ratio is the ZA tile's
+1->0 and 0->0 write energies over the 6T tile's. The run below is `conserve bench
+energy_standin --corner ff,ss,fs,sf,tt --assist recycle --jobs 6 --values` at commit
+f065d52 (the cells and periphery of the chosen design), with a 20 ps step.
+
+| corner | ZA 1->0, fJ | ZA 0->0 | 6T 1->0 | 6T 0->0 | zero_ratio |
+|---|---|---|---|---|---|
+| ff_m40 | 439.8 | 338.8 | 887.0 | 764.4 | 0.471 |
+| ff_27 | 447.9 | 344.3 | 893.6 | 773.0 | 0.475 |
+| ff_125 | 547.3 | 438.2 | 941.5 | 821.4 | 0.559 |
+| ss_m40 | 410.0 | 316.0 | 867.0 | 710.8 | 0.460 |
+| ss_27 | 412.9 | 318.4 | 864.0 | 715.9 | 0.463 |
+| ss_125 | 424.3 | 327.5 | 876.2 | 731.4 | 0.468 |
+| fs_m40 | 423.8 | 324.4 | 872.6 | 740.8 | 0.464 |
+| fs_27 | 428.8 | 328.1 | 874.5 | 747.0 | 0.467 |
+| fs_125 | 469.9 | 365.7 | 895.7 | 769.7 | 0.502 |
+| sf_m40 | 422.6 | 329.5 | 881.6 | 735.4 | 0.465 |
+| sf_27 | 426.9 | 332.2 | 883.8 | 742.4 | 0.467 |
+| sf_125 | 454.0 | 354.3 | 905.4 | 766.8 | 0.483 |
+| tt_m40 | 423.0 | 326.8 | 876.2 | 738.0 | 0.465 |
+| tt_27 | 427.6 | 329.8 | 877.8 | 744.7 | 0.467 |
+| tt_125 | 455.9 | 354.1 | 897.6 | 766.6 | 0.487 |
+
+zero_ratio is 0.467 at tt_27 and worst at ff_125, 0.559, against a limit of 0.3. The hot
+corners are worse because every ZA cell takes its supply through its pair's switch, so
+the tile's standby current in the 8.4 ns window counts in the ZA rows. At ff_125 one
+pair draws 669 nA in standby, of which 476 nA is its 32 cells and NWell and 193 nA the
+switch and drivers. The ammeters of the stand-in split each write by part.
 
 | tt_27, fJ | pull-up | control | rows | columns | total |
 |---|---|---|---|---|---|
-| ZA, 1->0 | 62.8 | 114.8 | 229.8 | 20.1 | 427.6 |
-| ZA, 0->0 | 0.1 | 114.7 | 194.8 | 20.1 | 329.8 |
+| ZA, 1->0 | 62.8 | 114.7 | 229.9 | 20.1 | 427.6 |
+| ZA, 0->0 | 0.1 | 114.8 | 194.8 | 20.1 | 329.8 |
 | 6T, 1->0 | 429.7 | 179.4 | 50.8 | 169.4 | 877.8 (48.4 in the cells) |
 | 6T, 0->0 | 361.9 | 171.3 | 49.8 | 162.0 | 744.7 |
 
-As a check of the integration, the 6T pull-up's share of a 0->0 write (361.9 fJ) is
-1.21 times the hand figure 16 x C_BL x VDD^2 = 299.2 fJ, with C_BL = 12.99 fF measured
-by the stand-in's own bitline run; the pull-up also charges its own drains and the
-equaliser, so a factor near 1 and well under 2 is what we expect.
+The rows are the ZA tile's largest part. `conserve bench rowpair_split` runs one row
+pair with its 32 extracted cells and the NWell diode and puts each part of rowpair_za
+on its own ammeter: the header, the clamp, PTU, the WS drivers, the share capacitor's
+plate and the remaining logic. Series sources on PFD and PSW measure the charge that
+VR gives to the word line and to the share capacitor. At tt_27 (`conserve bench
+rowpair_split --corner ff,ss,fs,sf,tt --jobs 2`, same commit):
 
-To reach 0.3 at tt_27 the two zero writes of the ZA tile would have to cost 487 fJ
-together instead of 757 fJ. The control buffers alone take 229 fJ of that, so the rows
-would have to fall from 425 fJ to about 200 fJ for both writes. Each write swings WS and
-WWL of one row, charges the share capacitor and restores the pair's supply.
+| tt_27, fJ | total | header | WS | logic | PTU | clamp | of the header: share | of the header: WWL |
+|---|---|---|---|---|---|---|---|---|
+| 0->0 word | 193.7 | 84.6 | 51.3 | 51.4 | 6.4 | 0.0 | 53.0 | 31.5 |
+| 1->0 word | 229.5 | 122.3 | 51.7 | 51.5 | 2.1 | 1.8 | 50.2 | 30.1 |
 
-zero_ratio is therefore out of reach with this write. The specification's energy rows
-belong to the tile (step 5) and stay on the pending list. Earlier stand-in runs of
-this study, on the periphery of commit bc630a8, give the other forms for comparison:
-0.386 to 0.450 over the 15 corners with no assist (worst ff_125), 0.56 to 1.36 with the
-ideal held 0.9 V, and 0.300 at tt_27 for a row whose word line took its whole charge
-from the floated supply (its zero writes cost 243.6 fJ each), from a run that ended
-with 32 cells wrong after its 0->1 writes, the fault that ruled that form out.
+A 0->0 write of the chosen design spends 53 fJ on the assist itself (the share
+capacitor's charge, which the header puts back into VR), 51 fJ on WS, 38 fJ on the
+word line, and 51 fJ in the row pair's gates. In a 1->0 word the flipping cells draw
+another 42 fJ from VR. The split's total of 193.7 fJ agrees with the stand-in's rows
+part of 194.8 fJ at tt_27, the difference being the standby of the other seven pairs.
+Over the 15 corners the split's 0->0 total lies between 186.4 fJ (ss_m40) and 206.8 fJ
+(ff_125), and the share between 49.2 and 57.9 fJ.
+
+Two figures are checked against a hand calculation. The 6T pull-up's share of a 0->0
+write (361.9 fJ) is 1.21 times 16 x C_BL x VDD^2 = 299.2 fJ, with C_BL = 12.99 fF
+measured by the stand-in's own bitline run; the pull-up also charges its own drains and
+the equaliser, so a factor a little above 1 is what we expect. The WS part of the
+split (51.3 fJ) is 1.07 times C_WS x VDD^2 = 48.1 fJ, with C_WS = 33.4 fF from a ramp on
+the WS line of 16 extracted cells. That ramp is the one of tests/test_rowsplit.py, run
+once on build/extracted for this study; the test itself runs on the schematic cell,
+because pytest runs before extraction, and there gives 14.0 fJ against 1.15 times
+C_WS x VDD^2 with C_WS = 8.45 fF. The drawn WS line thus adds 25 fF to the 8.45 fF of
+the 16 N3 gates, and 0.94 fF a cell of it is the coupling to the adjacent RWL.
+
+### Attempts at the energy
+
+Each attempt changes one thing against the chosen design and runs the stand-in at
+tt_27 and ff_125, at commit f065d52. The runs called the stand-in's sweep, which `conserve
+bench energy_standin --corner tt_27,ff_125 --assist recycle --sizes FILE` also calls, in
+a run folder of their own; E3 used `--assist none` with sizes/periphery.json. The sizes
+files are kept in study/energy.
+
+| attempt | ZA 1->0 + 0->0, tt_27 | 6T, tt_27 | zero_ratio tt_27 | zero_ratio ff_125 |
+|---|---|---|---|---|
+| chosen design | 757.4 | 1622.4 | 0.467 | 0.559 |
+| E1: the shared control buffers, column gates, pull-up, write drivers and 6T row driver at about half width (e1_lean_periphery.json) | 625.7 | 1273.4 | 0.491 | 0.619 |
+| E2: the row pair's logic gates at the smallest width (e2_lean_rowpair.json) | 735.8 | 1622.4 | 0.454 | 0.545 |
+| E3: no assist, header always on, the row driver rowdrv_za (`--assist none`) | 666.6 | 1622.4 | 0.411 | 0.495 |
+
+Earlier stand-in runs of this study, on the periphery of commit bc630a8, give the other
+forms of the assist: 0.386 to 0.450 over the 15 corners with no assist (worst ff_125),
+0.56 to 1.36 with the ideal held 0.9 V, and 0.300 at tt_27 for a row whose word line took
+its whole charge from the floated supply, from a run that ended with 32 cells wrong
+after its 0->1 writes, the fault that ruled that form out.
+
+E1 lowers both tiles, but the 6T tile gains more because its control and drivers do
+more work in a write, so the ratio rises. E2 saves 11 fJ a write. E3 is not a working
+design, because without the assist the cell misses write_trip_1to0 at the slow
+corners; it bounds what any assist could reach on this periphery.
+
+The floor of a ZA zero write on this periphery follows from the split. Whatever the
+assist, each write swings WS (51.3 fJ) and the word line (37.9 fJ) and pays the control
+buffers (114.8 fJ) and column logic (20.1 fJ). A 1->0 write adds the pull-up's restore
+of BLB (62.8 fJ) and the flipping cells' draw (42.0 fJ). At tt_27 these come to 553 fJ
+for the two writes, a ratio of 0.341, with a free assist and no row logic at all. The
+limit of 0.3 is therefore out of reach with this cell and this periphery, and the row
+stays on the pending list with its best figure, 0.454 at tt_27 (E2) and 0.467 for the
+chosen design. The levers left are the cell's layout and the row pair's standby at the
+hot corners, and neither closes the gap by itself. A WS line with no wiring at all
+(14.0 fJ a write, as on the schematic cell) would save 37 fJ a write and take the
+ratio of the chosen design to 0.421; only together with a free assist and row logic
+that costs nothing would the floor fall to 0.295, just under the limit.
 
 ## Cost of the tile benches
 
