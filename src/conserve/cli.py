@@ -44,6 +44,28 @@ def size_cell(vdd: float, spec_path: str, out_dir: str) -> None:
     sizing.run(spec, Path(out_dir))
 
 
+@size.command("check")
+@click.option("--sizes", "sizes_paths", multiple=True, required=True,
+              help="a sizes file with a predicted table (conserve size cell); may be given again")
+@click.option("--spec", "spec_path", default="spec/za8t.toml", show_default=True, help="the corners the predictions name")
+@click.option("--work", "work_dir", default="build/check", show_default=True, help="run folders")
+@click.option("--jobs", type=int, default=2, show_default=True, help="parallel ngspice runs")
+def size_check(sizes_paths: tuple, spec_path: str, work_dir: str, jobs: int) -> None:
+    """Run the sign-off bench of each predicted row at its corner on the file's schematic and compare."""
+    from . import spec as specmod
+    from .sizing import check
+
+    spec = specmod.load(spec_path)
+    if jobs < 1:
+        raise SpecError("--jobs must be 1 or more")
+    predictions = check.read(list(sizes_paths), spec)
+    for note in check.write_notes(predictions, spec):
+        click.echo(note)
+    outcomes = check.measure(predictions, Path(work_dir), jobs)
+    click.echo(check.format_table(outcomes))
+    click.echo(check.verdict(outcomes))
+
+
 @cli.command("netlist")
 @click.argument("cell")
 @click.option("--sizes", "sizes_path", default=None, help="default sizes/CELL.json")

@@ -37,6 +37,7 @@ mismatch sigma at its worst corner, and CI prints the same table.
 ## Commands
 
     conserve size cell --vdd 1.2 --spec spec/za8t.toml   # build/sizes/za8t.json, ref6t.json
+    conserve size check --sizes sizes/ref6t.json          # each predicted figure against its sign-off bench
     conserve netlist za8t                                 # build/netlist/za8t.spice (LVS schematic)
     conserve layout cell za8t                             # build/gds/za8t.gds
     conserve bench hold --corner ff,ss,fs,sf,tt           # a process name runs its three temperatures
