@@ -412,3 +412,93 @@ band and leaves 11 mV to the limit. The read margin at ff_125 is 42 mV. These
 margins are thin, and the write assist that they rest on is not drawn yet (the
 bench supplies the 0.9 V cell supply from an ideal source). Its circuit and
 energy belong to the tile (pending: todo:cell:write_assist).
+
+## 9. Prediction check
+
+Every sizes file that `conserve size cell` writes carries a "predicted" table,
+with each row's worst figure and the corner where it occurs. The figures are
+the ngspice results of the chosen size on the sign-off decks, so a second run
+of the same deck on the same netlist should give them back. `conserve size
+check` does that second run:
+
+    PYTHONPATH=src .venv/bin/python -m conserve size check --sizes sizes/ref6t.json [--sizes FILE ...]
+
+For each predicted row it renders the file's devices into a schematic netlist
+of its own under build/check (build/netlist is left alone), writes the file's
+own write pulse beside it, and runs the [[bench]] deck of signoff/za16x16.toml
+that measures the row at the predicted corner. The za8t rows run hold, read,
+wtrip and drv, and the ref6t rows run hold6t, read6t and wtrip6t. The bench's
+figure is reduced as the sizing reduces it, to the lesser SNM lobe or the
+higher retention state. The command prints one line per row with the
+prediction, the measurement, their difference and the tolerance, and exits
+non-zero naming every row outside its tolerance. A file that holds no
+"predicted" table, names a row the sizing does not predict or a corner outside
+the 15, or is not valid JSON fails with one error line before anything runs.
+
+| row | tolerance | reason | in mismatch sigma |
+|---|---|---|---|
+| hold_snm, read_snm | 1 mV | solver tolerance (see below) | 0.09 and 0.06 |
+| write_trip_0to1, write_trip_1to0 | 2 mV | one step of the wtrip bisection is 1.17 mV | 0.12 and 0.12 |
+| retention | 10 mV | one supply level of drv.sp below 0.6 V | 0.60 |
+
+The sigmas are the extracted cell's at each row's worst corner in Margins in
+mismatch sigma, from the sign-off run at commit 4de9a40 (10.6 mV, 17.0 mV,
+17.3 mV, 16.0 mV and 16.8 mV). A quantized
+figure can only move by whole steps, so retention's tolerance is one level and
+not a tenth of its sigma.
+
+We measured the agreement before fixing these numbers. On the two files below
+every figure came back exactly, apart from the file's rounding to four
+decimals (at most 0.041 mV on a write trip). To see how far the solver alone
+can move a figure, we reran the five za8t decks of that check with `.option
+reltol` added (commit 29820c4). At 1e-4 every row's figure was unchanged. At 1e-2, ten times the default,
+hold SNM at ff_125 moved by 0.71 mV (382.734 to 383.446 mV) and read SNM at
+fs_125 by 0.011 mV, while the write trips at sf_125 and sf_m40 and retention
+at fs_125 did not move. The tolerances hold that much solver drift and one
+step of each search. A changed deck, netlist or model since the prediction
+moves a figure by more and fails the check.
+
+Note that wtrip includes the row pair's periphery from
+build/benches/periphery.spice (`make benches`), which a sizes file does not
+record. A change of sizes/periphery.json after a sizing shows up in this check
+as a write-trip failure.
+
+sizes/za8t.json holds no predictions, because it is the write study's
+hand-chosen candidate c10_c2, and the check fails on it. For a real za8t
+file we ran the sizing's own evaluation (conserve.sizing.evaluate) on its
+devices and write pulse at the 15 corners of spec/za8t.toml, on wtrip, hold,
+read and drv (60 runs, 70 s on 2 processes), and reduced the result with
+`conserve.sizing.cell.predicted`, at commit 29820c4:
+
+    PYTHONPATH=src .venv/bin/python -c '
+    import json; from pathlib import Path
+    from conserve import spec; from conserve.sizing import cell, evaluate
+    s = spec.load("spec/za8t.toml"); doc = json.loads(Path("sizes/za8t.json").read_text())
+    result = evaluate.evaluate("za8t", doc["devices"], doc["write"], list(s.corners),
+                               ("wtrip", "hold", "read", "drv"), Path("build/check_real/runs"), jobs=2)
+    print(json.dumps(cell.predicted(result), indent=1))'
+
+That table is kept, labelled as such, in
+tests/cases/size_check_za8t_evaluated.json. sizes/ref6t.json is a real
+output of `conserve size cell`, made at an earlier commit with assist_vdd =
+0.9 (the command notes the difference from the spec's pulse, and wtrip6t has
+no assist). The check of both, at commit ab1461e, schematic netlists:
+
+    PYTHONPATH=src .venv/bin/python -m conserve size check \
+        --sizes tests/cases/size_check_za8t_evaluated.json --sizes sizes/ref6t.json
+
+| cell | row | corner | predicted | measured | difference | result |
+|---|---|---|---|---|---|---|
+| za8t | hold_snm | ff_125 | 382.734 mV | 382.734 mV | 0 | pass |
+| za8t | read_snm | fs_125 | 69.695 mV | 69.695 mV | 0 | pass |
+| za8t | write_trip_0to1 | sf_125 | 0.8695 V | 0.869531 V | +0.031 mV | pass |
+| za8t | write_trip_1to0 | sf_m40 | 0.8684 V | 0.868359 V | -0.041 mV | pass |
+| za8t | retention | fs_125 | 0.28 V | 0.28 V | 0 | pass |
+| ref6t | hold_snm | ff_125 | 415.122 mV | 415.122 mV | 0 | pass |
+| ref6t | read_snm | ff_125 | 146.62 mV | 146.62 mV | 0 | pass |
+| ref6t | write_trip_0to1 | ss_m40 | 0.8449 V | 0.844922 V | +0.022 mV | pass |
+| ref6t | write_trip_1to0 | ss_m40 | 0.8449 V | 0.844922 V | +0.022 mV | pass |
+
+The command ended with 9 of 9 predicted figures within tolerance and exit 0.
+On sizes/za8t.json it ended with exit 2 and the line `sizes sizes/za8t.json
+holds no "predicted" table, so there is nothing to check`.
