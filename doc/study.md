@@ -407,11 +407,11 @@ each row's margin, made by `conserve margins` from the same run's values. The
 (0.905 V, 2 of 80 samples) and keeps 102 mV of read SNM.
 
 Extraction moved write_trip_1to0 at ss_m40 from 0.866 V (schematic, the tool's
-prediction in sizes/za8t.json) to 0.889 V. That uses 23 mV of the 30 mV guard
-band and leaves 11 mV to the limit. The read margin at ff_125 is 42 mV. These
-margins are thin, and the write assist that they rest on is not drawn yet (the
-bench supplies the 0.9 V cell supply from an ideal source). Its circuit and
-energy belong to the tile (pending: todo:cell:write_assist).
+prediction in the sizes file of that run) to 0.889 V. That uses 23 mV of the 30 mV
+guard band and leaves 11 mV to the limit. The read margin at ff_125 is 42 mV. These
+margins were thin, and the write assist that they rested on was an ideal 0.9 V
+source. The write study replaced both: its row-pair switch at transistor level and
+its cell c10_c2 are in Write study, and sizes/za8t.json holds c10_c2.
 
 ## 9. Prediction check
 

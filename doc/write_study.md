@@ -64,6 +64,15 @@ draws are the same in both. The deck prints the level as `assist_level_v`, and
 project rows assist_level and assist_level_mc_worst hold it to at most 1.05 V, the
 level that the sizing equations assume (spec/za8t.toml).
 
+The window starts while VR may still be settling, so the figure is the top of the
+collapse's tail where the word line rises fast. On the schematic cell the word line
+is lighter and reaches 90 % about 0.3 ns before VR has settled: `conserve bench wtrip
+--corner ss_m40` at commit 29820c4 prints 1.089 V on build/netlist against 1.020 V on
+build/extracted, and VR settles at 1.000 V and 0.998 V in the two runs. The schematic
+level lies above 1.05 V at all six ss and sf corners (1.080 V at sf_m40 to 1.095 V at
+ss_125). Sign-off runs the extracted cell, where the row is met, but the sizing runs
+the schematic and so holds its candidates about 0.07 V higher than sign-off does.
+
 ## The chosen design after extraction
 
 `signoff run signoff/za16x16.toml -j 2` at commit 4de9a40 ran every row on the extracted
