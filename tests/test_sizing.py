@@ -2,6 +2,7 @@
 ordering by area, the 5 nm grid, the output documents, and bad input (one error line,
 non-zero exit, nothing written). No ngspice here; tests/test_sizing_equations.py runs it."""
 
+import dataclasses
 import json
 import math
 import os
@@ -108,18 +109,53 @@ def test_snap_to_the_5nm_grid(value, down, up):
     assert cell.snap_up(value) == up
 
 
-def test_za_grid_stays_on_the_grid_and_above_the_minimum():
-    sizer = cell.Sizer(spec.load(SPEC), ROOT / "build/test_sizing_out")
-    answer = cell.za_devices(0.3, 0.2, 0.2, 0.15, 0.5, 0.15, 0.15)
-    grid = sizer.grid(answer)
-    assert grid and answer in grid
-    for devices in grid:
-        assert set(devices) == set(cell.nl.TOPOLOGY["za8t"])
-        for d in devices.values():
-            assert d["w"] >= 0.15 and d["l"] >= 0.13
-            assert abs(d["w"] / 0.005 - round(d["w"] / 0.005)) < 1e-6
-            assert abs(d["l"] / 0.005 - round(d["l"] / 0.005)) < 1e-6
-        assert devices["N2"] == devices["N3"]
+class _SyntheticSizer(cell.Sizer):
+    """A Sizer whose figures follow the widths, with no ngspice and no equations."""
+
+    def equations_answer(self, offsets):
+        devices = cell.za_devices(0.3, 0.2, 0.3, 0.2, 0.4, 0.2, 0.15)
+        return devices, self.figures(devices, self.corners, ("wtrip", "hold", "read"))
+
+    def run(self, cell_name, devices, corners, benches):
+        self.counter.runs += len(corners) * len(benches)
+        return self.figures(devices, corners, benches)
+
+    @staticmethod
+    def figures(devices, corners, benches):
+        read = 400 * devices["N2"]["w"] - 60 * devices["N4"]["w"]
+        trip = 1.1 - 0.8 * devices["N4"]["w"] / devices["N4"]["l"] * 0.4 + 0.2 * devices["P1"]["l"]
+        figures = {"wtrip": {"w0to1": trip, "w1to0": trip}, "hold": {"hold0": 300.0, "hold1": 300.0},
+                   "read": {"read0": read, "read1": read}, "drv": {"drv0": 0.2, "drv1": 0.2}}
+        return {c.name: {k: v for b in benches for k, v in figures[b].items()} for c in corners}
+
+    def mismatch(self, cell_name, devices, result):
+        return {row: {"corners": {c: {"worst": 0.0, "mean": 0.0, "sigma": 0.01 * cell.ROW_SCALE[row], "misses": 0}
+                                  for c in cell.worst_corners(result, row, self.spec.mc_worst)},
+                      "worst_corner": cell.worst_corners(result, row, 1)[0], "margin_sigma": 5.0, "met": True}
+                for row in cell.rows_in(result)}
+
+
+def _synthetic(tmp_path, name):
+    chosen = dataclasses.replace(spec.load(SPEC), refine_trials=12, refine_verify=3)
+    chosen = dataclasses.replace(chosen, corners=tuple(c for c in chosen.corners if c.name in ("ss_m40", "ff_125")))
+    sizer = _SyntheticSizer(chosen, tmp_path / name, log=lambda line: None)
+    return sizer, sizer.size_za8t(8.7292)
+
+
+def test_refinement_returns_a_verified_candidate_inside_the_area_goal(tmp_path):
+    sizer, (devices, area_um2, result, found) = _synthetic(tmp_path, "one")
+    assert area_um2 <= 1.3 * 8.7292 + 1e-9
+    assert sizer.meets(result) and found and all(m["met"] for m in found.values())
+    for d in devices.values():
+        assert abs(d["w"] / 0.005 - round(d["w"] / 0.005)) < 1e-6 and abs(d["l"] / 0.005 - round(d["l"] / 0.005)) < 1e-6
+    assert devices["N2"] == devices["N3"]
+    assert sizer.runs_to_met is not None
+
+
+def test_refinement_repeats_itself(tmp_path):
+    first = _synthetic(tmp_path, "one")[1]
+    second = _synthetic(tmp_path, "two")[1]
+    assert json.dumps(first[0]) == json.dumps(second[0]) and first[1] == second[1]
 
 
 # ---- the document -----------------------------------------------------------------------------------

@@ -82,6 +82,9 @@ class Spec:
     mc_worst: int = 0
     mc_guard_sigma: float = 0.0
     mc_seed: int = 1
+    refine_trials: int = 0
+    refine_seed: int = 1
+    refine_verify: int = 1
 
 
 WRITE_KEYS = ("pulse_ns", "edge_ps", "ws_lead_ps", "ws_lag_ps", "settle_ns", "assist_vdd")
@@ -149,7 +152,18 @@ def load(path: str | Path) -> Spec:
     unknown = set(data["targets"]) - set(TARGET_KEYS)
     if unknown:
         raise SpecError(f"targets has unknown entries: {', '.join(sorted(unknown))}")
-    return Spec(path, vdd, corners, int(samples), mc_corners, write, targets, int(worst_count), guard_sigma, int(seed))
+    refine = data.get("refine", {})
+    if not isinstance(refine, dict):
+        raise SpecError(f"spec {path}: [refine] must be a table")
+    unknown = set(refine) - {"trials", "seed", "verify"}
+    if unknown:
+        raise SpecError(f"refine has unknown entries: {', '.join(sorted(unknown))}")
+    counts = {key: _number(refine, key, "refine", low, 10000) if key in refine else default
+              for key, low, default in (("trials", 0, 0), ("seed", 0, 1), ("verify", 1, 1))}
+    if any(value != int(value) for value in counts.values()):
+        raise SpecError("refine.trials, refine.seed and refine.verify must be whole numbers")
+    return Spec(path, vdd, corners, int(samples), mc_corners, write, targets, int(worst_count), guard_sigma, int(seed),
+                int(counts["trials"]), int(counts["seed"]), int(counts["verify"]))
 
 
 def worst(values: dict, sense: str) -> tuple:

@@ -1,4 +1,4 @@
-"""`conserve size cell`: sizes of za8t and ref6t from margin equations, then a coarse ngspice grid.
+"""`conserve size cell`: sizes of za8t and ref6t from margin equations, then optuna trials on ngspice.
 
     conserve size cell --vdd 1.2 --spec spec/za8t.toml [--out build/sizes]
 
@@ -17,20 +17,21 @@ Steps (each ngspice run one thread, two runs at a time, corners in the spec's or
    N4 (at each length of N4_LENGTHS) that meets both write targets, at the
    corners where the equations find each row worst; the smallest drawn area
    that meets every target is the equations' answer (with more corners added
-   when a full pass over all corners finds a new worst one). The answer runs
-   at every corner on the sign-off decks (wtrip, hold, read); where a row
-   misses there, the equations are solved again with each row's figure moved
-   by the offset between the benches' worst and the equations' worst at that
-   answer (up to ROUNDS answers). The offsets steer the solve only; the
-   equations themselves are never fitted to a bench.
-4. za8t, ngspice grid: around the last answer (ZA_STEPS), in order of drawn
-   area and within the area goal (the spec's cell_area_ratio times ref6t's
-   area), each candidate is screened on the worst corner of each row that the
-   answer showed; a screened candidate runs at every corner, and the first
-   that meets every guarded target there, then the retention target on
-   drv.sp, then every limit on each mismatch sample at each row's worst
-   corners with the spec's guard in sigma (corners.mc_worst, mc_samples,
-   mc_guard_sigma), is the result.
+   when a full pass over all corners finds a new worst one). The answer runs at
+   every corner on the sign-off decks (wtrip, hold, read), which gives each
+   row's mc_worst worst corners (the screen corners), and on the spec's
+   mismatch samples there, which give each row's sigma.
+4. za8t, optuna refinement (conserve.sizing.refine): a TPE sampler seeded with
+   refine.seed runs refine.trials trials one at a time, the answer first. A
+   trial's sizes lie on the 5 nm grid; one outside the area goal (the spec's
+   cell_area_ratio times ref6t's drawn area) scores without a run, the others
+   run the screen benches at the screen corners. A trial meets when every row
+   lies inside its guarded target and mc_guard_sigma sigma inside its limit,
+   and scores its area, else the area goal plus its shortfall. The refine.verify
+   smallest trials that met run at every corner, then on drv.sp, then on the
+   mismatch samples at each row's worst corners (every limit on each sample
+   and the worst corner's figure mc_guard_sigma sigma inside the limit); the
+   first that holds is the result.
 5. Writes OUT/za8t.json, OUT/ref6t.json (devices, the figures found with each
    row's worst corner by conserve.spec.worst, and za8t's mismatch margins) and OUT/za8t.spice,
    OUT/ref6t.spice, atomically, after everything has run.
@@ -64,7 +65,6 @@ class SizingUnmet(SpecError):
 GRID_UM = 0.005
 W_MAX = 1.0
 JOBS = 2
-ROUNDS = 3          # equation answers, each moved by the benches' offsets at the one before
 
 # row: (figures, sense, spec target)
 ROWS = {
@@ -88,9 +88,6 @@ REF6T_VERIFY = 6                 # at most this many ref6t candidates run on ngs
 ZA_A_CHOICES = [(w, l, pl) for w in (0.3, 0.4, 0.5, 0.6) for l in (0.2, 0.3, 0.5) for pl in (0.13, 0.2, 0.3)]
 N4_LENGTHS = (0.4, 0.5)
 ZA_FIXED = {"P2": (0.15, 0.13), "RA": (0.15, 0.13)}
-# the ngspice grid around the equations' answer: steps of each variable (um)
-ZA_STEPS = {"N1w": (-0.05, 0.0, 0.05), "N4w": (-0.05, 0.0, 0.05), "N23w": (-0.05, 0.0, 0.05),
-            "P1l": (-0.1, 0.0), "RBw": (0.0, 0.05)}
 
 
 def snap(value: float) -> float:
@@ -211,6 +208,7 @@ class Sizer:
         self.log = log
         self.models: dict = {}
         self.notes: list = []
+        self.runs_to_met: int | None = None
 
     # -- ngspice -----------------------------------------------------------------------------------
     def fit_models(self) -> None:
@@ -344,111 +342,81 @@ class Sizer:
                 break
         return devices, full
 
-    # -- za8t: ngspice grid ------------------------------------------------------------------------
-    def grid(self, answer: dict) -> list:
-        d = answer
-        vals = {"N1w": d["N1"]["w"], "N4w": d["N4"]["w"], "N23w": d["N2"]["w"], "P1l": d["P1"]["l"],
-                "RBw": d["RB"]["w"]}
-        out = {}
-        for steps in itertools.product(*(ZA_STEPS[k] for k in ZA_STEPS)):
-            v = {k: snap(vals[k] + s) for k, s in zip(ZA_STEPS, steps)}
-            if min(v["N1w"], v["N4w"], v["N23w"], v["RBw"]) < 0.15 or v["P1l"] < 0.13:
-                continue
-            devices = za_devices(v["N1w"], d["N1"]["l"], v["P1l"], v["N4w"], d["N4"]["l"], v["N23w"], v["RBw"])
-            out[json.dumps(devices, sort_keys=True)] = devices
-        return [out[k] for k in sorted(out)]
-
+    # -- za8t: optuna refinement ----------------------------------------------------------------
     def size_za8t(self, ref_area: float) -> tuple:
-        offsets: dict = {}
-        tried: dict = {}
-        for rnd in range(1, ROUNDS + 1):
-            answer, eq_full = self.equations_answer(offsets)
-            self.log(f"size cell: za8t equations' answer {rnd} {_brief(answer)} area {area('za8t', answer):.3f} um2; "
-                     + ", ".join(f"{row} {v:.4g} at {c}" for row, (c, v) in
-                                 ((r, row_worst(eq_full, r)) for r in rows_in(eq_full)))
-                     + (" (offsets " + ", ".join(f"{r} {v:+.4g}" for r, v in offsets.items()) + ")" if offsets else ""))
-            key = json.dumps(answer, sort_keys=True)
-            if key in tried:
-                full = tried[key][1]
-                break
-            full = self.run("za8t", answer, self.corners, ("wtrip", "hold", "read"))
-            tried[key] = (area("za8t", answer), full)
-            self.log("size cell: za8t answer on the benches: " + ", ".join(
-                f"{row} {v:.4g} at {c}" for row, (c, v) in ((r, row_worst(full, r)) for r in rows_in(full))))
-            if self.meets(full):
-                break
-            offsets = {row: row_worst(full, row)[1] - row_worst(eq_full, row)[1]
-                       for row in ("write_trip_1to0", "write_trip_0to1", "hold_snm", "read_snm")}
-        by_name = {c.name: c for c in self.corners}
-        screen = {}
-        for row in ("write_trip_1to0", "write_trip_0to1", "hold_snm", "read_snm"):
-            corner = row_worst(full, row)[0]
-            screen.setdefault(BENCH_OF[row], [])
-            if corner not in screen[BENCH_OF[row]]:
-                screen[BENCH_OF[row]].append(corner)
+        from . import refine
+
+        answer, eq_full = self.equations_answer({})
+        self.log(f"size cell: za8t equations' answer {_brief(answer)} area {area('za8t', answer):.3f} um2; "
+                 + ", ".join(f"{row} {v:.4g} at {c}" for row, (c, v) in
+                             ((r, row_worst(eq_full, r)) for r in rows_in(eq_full))))
+        full = self.run("za8t", answer, self.corners, ("wtrip", "hold", "read"))
+        self.log("size cell: za8t answer on the benches: " + ", ".join(
+            f"{row} {v:.4g} at {c}" for row, (c, v) in ((r, row_worst(full, r)) for r in rows_in(full))))
+
+        # screen corners and mismatch guard from the answer, then the trials
+        screen = refine.screen_corners(full, max(1, self.spec.mc_worst))
+        guard = {}
+        if self.spec.mc_worst:
+            guard = refine.guard_bands(self.mismatch("za8t", answer, full), self.spec.mc_guard_sigma)
         bound = self.targets["cell_area_ratio"].bound * ref_area
+        refiner = refine.Refiner(self, screen, guard, bound, self.spec.refine_seed)
+        refiner.study(answer, self.spec.refine_trials)
+        ranked = refiner.ranked()
+        self.log(f"size cell: za8t refinement: {self.spec.refine_trials} trials at "
+                 + "; ".join(f"{bench} {', '.join(names)}" for bench, names in screen.items())
+                 + f", {len(ranked)} met every guarded target there"
+                 + (f", the first after {refiner.runs_to_met} ngspice runs" if refiner.runs_to_met else ""))
+        self.runs_to_met = refiner.runs_to_met
+
+        # the least area first, at every corner, then retention, then mismatch
+        tried = {json.dumps(answer, sort_keys=True): (area("za8t", answer), full, answer)}
+        held_nominal = None
+        for a, devices in ranked[:self.spec.refine_verify]:
+            result = self.run("za8t", devices, self.corners, ("wtrip", "hold", "read"))
+            tried[json.dumps(devices, sort_keys=True)] = (a, result, devices)
+            if not self.meets(result):
+                continue
+            drv = self.run("za8t", devices, self.corners, ("drv",))
+            for name in result:
+                result[name].update(drv[name])
+            if not self.meets(result):
+                continue
+            if not self.spec.mc_worst:
+                return devices, a, result, {}
+            found = self.mismatch("za8t", devices, result)
+            self.log(f"size cell: za8t {_brief(devices)} under mismatch: " + ", ".join(
+                f"{row} {m['margin_sigma']:+.2f} sigma at {m['worst_corner']}"
+                + ("" if m["met"] else " (unmet)") for row, m in found.items()))
+            if all(m["met"] for m in found.values()):
+                return devices, a, result, found
+            if held_nominal is None:
+                held_nominal = (devices, a, result, found)
+        if held_nominal is not None:
+            self.notes.append("za8t: no verified candidate of the refinement met every row under mismatch; "
+                              "the first that met every guarded target at the corners is written")
+            return held_nominal
+
+        # nothing met every target at every corner: the least short candidate that ran everywhere
         best = None
-        held_nominal = None      # the first candidate that met every target at the corners but not under mismatch
-        for a, devices in by_area("za8t", self.grid(answer)):
-            key = json.dumps(devices, sort_keys=True)
+        for key in sorted(tried):
+            a, result, devices = tried[key]
             if a > bound + 1e-9:
                 continue
-            if key not in tried:
-                part: dict = {}
-                for bench in sorted(screen):
-                    res = self.run("za8t", devices, [by_name[n] for n in screen[bench]], (bench,))
-                    for name, values in res.items():
-                        part.setdefault(name, {}).update(values)
-                ok = True
-                for row in ("write_trip_1to0", "write_trip_0to1", "hold_snm", "read_snm"):
-                    figs = ROWS[row][0]
-                    corners = screen[BENCH_OF[row]]
-                    sub = {n: part[n] for n in corners}
-                    if all(f in v for v in sub.values() for f in figs):
-                        m = self.targets[ROWS[row][2]].margin(row_worst(sub, row)[1])
-                        ok = ok and m >= 0
-                if not ok:
-                    continue
-                result = self.run("za8t", devices, self.corners, ("wtrip", "hold", "read"))
-                tried[key] = (a, result)
-            a, result = tried[key]
-            if self.meets(result):
-                drv = self.run("za8t", devices, self.corners, ("drv",))
-                for name in result:
-                    result[name].update(drv[name])
-                if self.meets(result):
-                    if not self.spec.mc_worst:
-                        return devices, a, result, {}
-                    found = self.mismatch("za8t", devices, result)
-                    self.log(f"size cell: za8t {_brief(devices)} under mismatch: " + ", ".join(
-                        f"{row} {m['margin_sigma']:+.2f} sigma at {m['worst_corner']}"
-                        + ("" if m["met"] else " (unmet)") for row, m in found.items()))
-                    if all(m["met"] for m in found.values()):
-                        return devices, a, result, found
-                    if held_nominal is None:
-                        held_nominal = (devices, a, result, found)
-                    continue
             score = shortfall(result, self.targets)
             if best is None or score > best[3]:
                 best = (devices, a, result, score)
-        if held_nominal is not None:
-            self.notes.append("za8t: no candidate of the grid met every row under mismatch within the area goal; "
-                              "the first that met every guarded target at the corners is written")
-            return held_nominal
-        # nothing met every target within the area goal: the least short candidate that ran everywhere
-        a_ans, full_ans = tried[json.dumps(answer, sort_keys=True)]
-        score_ans = shortfall(full_ans, self.targets)
-        if best is None or score_ans > best[3]:
-            best = (answer, a_ans, full_ans, score_ans)
+        if best is None:
+            a, result, _ = tried[json.dumps(answer, sort_keys=True)]
+            best = (answer, a, result, 0.0)
         devices, a, result, _ = best
         if "drv0" not in next(iter(result.values())):
             drv = self.run("za8t", devices, self.corners, ("drv",))
             for name in result:
                 result[name].update(drv[name])
-        inside = sum(1 for a, _ in by_area("za8t", self.grid(answer)) if a <= bound + 1e-9)
-        self.notes.append(f"za8t: no candidate of the grid met every guarded target within the area goal "
-                          f"({inside} of the grid's candidates lie within {bound:.3f} um2); the least short one "
-                          "that ran at every corner is written")
+        self.notes.append(f"za8t: no candidate of the refinement met every guarded target at every corner "
+                          f"({len(ranked)} met them at the screen corners, {min(len(ranked), self.spec.refine_verify)} "
+                          "were run at every corner); the least short one that ran at every corner is written")
         return devices, a, result, {}
 
 
