@@ -27,15 +27,15 @@ ours. A status names the run that settled it, or the issue that will.
    * - DR2
      - write_trip_1to0 at 0.9 V is out of reach at ss_m40 within the area goal.
      - high
-     - Write study: a 5 ns pulse with the row pair's supply floated and charge-shared to about 1.0 V by a switch at transistor level; cell c10_c2.
+     - Write study: a 5 ns pulse with the row pair's supply floated and charge-shared to about 1.0 V by a switch at transistor level; cell c10_c2, then the smaller cell of ``conserve size cell``.
      - Sizing study; Write study; rows write_trip_1to0, write_trip_1to0_mc_worst, assist_level
-     - met: 0.843 V at ss_m40 after extraction, +3.59 sigma, worst sample 0.882 V (sign-off at commit 4de9a40)
+     - met: 0.840 V at ss_m40 after extraction, +3.20 sigma, worst sample 0.875 V (sign-off of the accepted sizes in a clone of commit 47550ed; c10_c2 gave +3.59 sigma at 4de9a40)
    * - DR3
      - Reading a stored 1, RB lifts QB against N2 and N3 past the low trip point of inverter A.
      - high
      - Read bench with the bitlines clamped at the supply, and the project row read_snm.
      - ``benches/read.sp``; rows read_snm, read_snm_mc, read_snm_mc_worst
-     - met: 69.8 mV at fs_125 with c10_c2, +4.11 sigma, worst sample 35.3 mV (sign-off at commit 4de9a40)
+     - met: 55.2 mV at fs_125, +3.84 sigma, worst sample 30.9 mV (sign-off of the accepted sizes in a clone of commit 47550ed; c10_c2 gave 69.8 mV, +4.11 sigma)
    * - DR4
      - A lone cell without ties fails the latch-up rule and LVS.
      - high
@@ -53,7 +53,7 @@ ours. A status names the run that settled it, or the issue that will.
      - medium
      - Generators write under ``build/``, ``make accept`` copies, optuna runs serially with a fixed seed.
      - ``conserve size cell`` run twice into two folders gives byte-equal sizes (sizing study)
-     - open: optuna and ``[[rebuilt]]`` (issue 10)
+     - optuna runs one trial at a time with seed 1; two runs of ``conserve size cell`` at commit 47550ed gave byte-equal sizes; open: ``[[rebuilt]]`` and the re-size in CI (issue 10)
    * - DR7
      - Control edges from ideal sources leave their energy out, and the table's order mislabels 1->1.
      - high
@@ -71,7 +71,7 @@ ours. A status names the run that settled it, or the issue that will.
      - medium
      - Three recorded attempts in the sizing study; the closing note asks for out_of_reach on the locked row.
      - sizing study; goal cell_area_ratio in every sign-off run
-     - cell_area_ratio 1.158 (signoff run, issue 7); split_over_offset open (step 3)
+     - cell_area_ratio 1.229 (sign-off of the accepted sizes); split_over_offset open (step 3)
    * - DR10
      - worst_swap was planted where the specification does not ask.
      - medium

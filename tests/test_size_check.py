@@ -218,3 +218,12 @@ def test_the_hold_deck_rejects_a_prediction_just_past_the_tolerance(tmp_path):
     assert done.returncode != 0
     errors = [line for line in done.stderr.splitlines() if line.strip()]
     assert len(errors) == 1 and "past.json hold_snm at tt_27 (-1.010 mV, tolerance 1 mV)" in errors[0], errors
+
+
+def test_the_accepted_sizes_hold_their_predictions(tmp_path):
+    """Every predicted figure of sizes/za8t.json and sizes/ref6t.json, rerun on the schematic at its corner."""
+    spec = check.specmod.load(ROOT / "spec/za8t.toml")
+    predictions = check.read([ROOT / "sizes/za8t.json", ROOT / "sizes/ref6t.json"], spec)
+    assert {(p.cell, p.row) for p in predictions} >= {("za8t", row) for row in check.sizing.ROWS}
+    outcomes = check.measure(predictions, tmp_path, jobs=2)
+    assert check.verdict(outcomes).startswith(f"size check: {len(outcomes)} of {len(outcomes)}")

@@ -62,7 +62,7 @@ Three stages are not in either run yet:
 
 | stage | cost | how it was measured |
 |---|---|---|
-| sizing rebuild (`make sizes`) | 3150 s on 2 processes, 1237 ngspice runs, with the mismatch check of each candidate that meets the corners (commit 89c3cd4) | once, the command's own count, on cores 6 and 7 while other work ran |
+| sizing rebuild (`make sizes`) | 2022 s on 2 processes, 1043 ngspice runs, with 40 optuna trials and the mismatch check (commit 47550ed); the equations' answer alone takes about 15 minutes of Python | twice, the command's own count, on cores 0-1 and 2-3 at once, while a sign-off run used 2 to 7 for part of the time |
 | planted faults other than n4_narrow | not measured | |
 | tile benches | 60 to 118 min on 2 cores (estimate below) | stand-in array, below |
 

@@ -502,3 +502,81 @@ no assist). The check of both, at commit ab1461e, schematic netlists:
 The command ended with 9 of 9 predicted figures within tolerance and exit 0.
 On sizes/za8t.json it ended with exit 2 and the line `sizes sizes/za8t.json
 holds no "predicted" table, so there is nothing to check`.
+
+## 10. optuna refinement
+
+`conserve size cell` now refines the za8t answer of the margin equations with
+optuna instead of a fixed grid. The answer is run at the 15 corners, which gives
+each row's two worst corners (the screen corners), and on the spec's 40
+mismatch samples there, which give each row's sigma. A TPE sampler seeded with
+refine.seed then runs refine.trials trials one at a time, the answer first.
+Each trial draws P1's length, N1, N2 = N3, N4 and RB's width on the 5 nm grid.
+A trial outside the area goal (1.3 times ref6t's drawn area, 11.348 um2) scores
+without a run. The others run wtrip, hold and read at the screen corners, and a
+trial meets when each row lies inside its guarded target and 3 sigma inside its
+limit. A trial that meets scores its area, and one that misses scores the area
+goal plus its shortfall, so every trial that meets ranks above every one that
+misses. The refine.verify smallest trials that met run at every corner, on drv
+and under mismatch, and the first that holds is the result.
+
+The sigma guard is what the corner targets alone lacked. The grid of the earlier
+tool wrote a candidate that met every guarded target at the corners and then
+failed under mismatch (Write study, section conserve size cell). The objective
+holds no energy yet, because the energy stand-in needs each candidate's
+extracted cell (pending todo:tool:size_cell_energy).
+
+### The first runs
+
+These runs used the equations' answer of `conserve size cell` at commit 47550ed
+(P1 0.15/0.3, N1 0.3/0.2, N2 = N3 0.335, N4 0.4/0.4, 10.176 um2). On the benches
+the answer misses read SNM (25.0 mV at ff_125) and write_trip_1to0 (0.885 V at
+ss_m40). Its screen corners are ff_125 and fs_125 for hold and read, and ss_m40,
+sf_m40 and sf_125 for wtrip. Its sigmas give guards of 47.8 mV (read SNM), 51 mV
+(write_trip_1to0), 77 mV (write_trip_0to1) and 27 mV (hold SNM). The trials were
+run by a study script that calls conserve.sizing.refine with that answer, its
+screen and its guards, 40 trials with seed 1, 2 processes.
+
+| run | ngspice runs to the first trial that met | trials that met | smallest that met | runs in all |
+|---|---|---|---|---|
+| from the equations' answer | 98 | 23 of 40 | 10.728 um2 | 238 |
+| from a random start, same screen and guards | 112 | 3 of 40 | 11.060 um2 | 210 |
+
+Both counts leave out the answer's own runs (45 at the corners, 340 samples),
+which the random start also used here for its screen and guards. This is
+therefore not yet the comparison that the issue asks for, a plain TPE run with
+no knowledge of the corners against the whole tool.
+
+The three smallest trials from the answer were run at every corner, on drv and
+on 40 samples at each row's two worst corners, with `conserve.sizing.cell.Sizer`
+on the schematic (420 runs, about 560 s each on 2 processes).
+
+| trial | area (ratio) | read SNM | write_trip_0to1 | write_trip_1to0 | hold SNM | retention |
+|---|---|---|---|---|---|---|
+| P1 0.15/0.13, N1 0.31/0.355, N2 = N3 0.215, N4 0.395/0.42, RB 0.195 | 10.728 (1.229) | 55.0 mV fs_125, +3.31 | 0.770 V sf_m40, +6.25 | 0.830 V ss_m40, +3.94 | 375.0 mV ff_125, +22.8 | 0.27 V fs_125, +18.9 |
+| P1 0.15/0.145, N1 0.315/0.375, N2 = N3 0.24, N4 0.375/0.37, RB 0.185 | 10.760 (1.233) | 53.2 mV, +3.26 | 0.778 V, +4.24 | 0.844 V, +2.25, 2 of 40 samples past 0.9 V | 364.0 mV | 0.26 V |
+| P1 0.15/0.14, N1 0.34/0.375, N2 = N3 0.3, N4 0.4/0.47, RB 0.18 | 10.764 (1.233) | 73.3 mV, +4.71 | 0.785 V sf_125, +4.62 | 0.830 V, +4.86 | 370.7 mV | 0.27 V |
+
+Each cell gives the 15-corner worst on the schematic, its corner where it moved,
+and the margin in sigma of the samples there. The first trial holds every row,
+so it is what the tool writes with these settings. It is 5 % smaller than the
+write study's c10_c2 (11.275 um2), with a shorter N1 and narrower N2 = N3, and
+its read margin rests on P1 at minimum length. The second shows why the
+verification under mismatch stays: it met the 3 sigma guard at the screen
+corners with the answer's sigma, but its own sigma on write_trip_1to0 is 25 mV
+against the answer's 17 mV.
+
+The command itself, `conserve size cell --vdd 1.2 --spec spec/za8t.toml` at commit
+47550ed, was run twice in two clones at once. It wrote byte-equal build/sizes
+files, with the same za8t as the first row above. Its log counts 13 of 40 trials
+meeting at the screen corners and the first after 483 ngspice runs (its count
+includes the answer's runs). So the study script's trials and the command's took
+different paths, although both start from the same answer, screen corners and
+seed; we have not found which input differs. The command's za8t holds every row under mismatch on the schematic
+(read SNM +3.31 sigma, write_trip_1to0 +3.94 sigma), `conserve size check` gives
+back its nine predicted figures within tolerance, and it was accepted. Its
+sign-off figures after extraction are in Write study, section The accepted cell.
+
+Note that the sizing runs the schematic cell, whose wtrip holds the cell at the
+row pair's level as the schematic reads it, 0.07 V above the extracted figure at
+the ss and sf corners (Write study, section How wtrip uses the level). The
+sizing's write trips are therefore pessimistic against sign-off's.

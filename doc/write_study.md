@@ -12,9 +12,11 @@ really reaches.
 We chose a charge-shared row supply. At the start of the write the pair's header
 lets go of VR, and VR shares its charge with a capacitor and with the rising word
 line. VR settles at about 1.0 V for the whole pulse, and the header restores it
-when the word line falls. The cell is candidate c10_c2 of a schematic size search over
-P1's length, N1, N2 = N3 and N4 at cell supplies of 0.9 to 1.2 V: a short P1 and a
-long N1 raise both the read margin and the write.
+when the word line falls. The study chose cell candidate c10_c2 of a schematic size
+search over P1's length, N1, N2 = N3 and N4 at cell supplies of 0.9 to 1.2 V: a short
+P1 and a long N1 raise both the read margin and the write. `conserve size cell` with
+its optuna refinement later found a smaller cell of the same kind, which is now the
+accepted one (section The accepted cell).
 
 ## The write
 
@@ -115,6 +117,43 @@ within 20 mV, so an earlier read would see a lowered supply (design review WA2).
 The design holds on these benches with the schematic row pair. Its layout belongs to the
 tile's row periphery and is not drawn yet, so the row pair's own parasitics are not in
 these figures.
+
+## The accepted cell
+
+`conserve size cell --vdd 1.2 --spec spec/za8t.toml` at commit 47550ed, run twice
+into two clones (byte-equal output, 1043 ngspice runs and 2022 s each on 2
+processes), wrote a za8t of 10.728 um2, a ratio of 1.229 against c10_c2's 1.292. It
+was accepted with `make accept`.
+
+| device | P1 | N1 | P2 | N2 | N3 | N4 | RA | RB |
+|---|---|---|---|---|---|---|---|---|
+| w/l (um) | 0.15/0.13 | 0.31/0.355 | 0.15/0.13 | 0.215/0.13 | 0.215/0.13 | 0.395/0.42 | 0.15/0.13 | 0.195/0.13 |
+
+`signoff run signoff/za16x16.toml -j 6` in a clone of commit 47550ed with these sizes
+accepted ran every row on the extracted cells and ended SIGNOFF OPEN with the same
+failing rows as before, the tile rows that are not built. DRC, LVS and PEX pass, and
+n4_narrow (its patch now narrows N4 from 0.395 to 0.15 um) is caught.
+
+| row | worst corner, nominal | sigma there | margin | worst sample |
+|---|---|---|---|---|
+| hold_snm | ff_125, 375.9 mV | 8.96 mV | +21.9 | 353.4 mV (ff_125, 11) |
+| read_snm | fs_125, 55.2 mV | 14.4 mV | +3.84 | 30.9 mV (fs_125, 5) |
+| write_trip_0to1 | sf_m40, 0.768 V | 16.3 mV | +8.14 | 0.802 V (sf_125, 3) |
+| write_trip_1to0 | ss_m40, 0.840 V | 18.7 mV | +3.20 | 0.875 V (ss_m40, 18) |
+| retention | fs_125, 0.27 V | 19.9 mV | +14.0 | 0.32 V (fs_125, 38) |
+| assist_level | ss_m40, 0.999 V | 7.1 mV | +7.23 | 1.016 V (ss_m40, 18) |
+
+On the row-pair benches the 15 corners give no cell lost, a floor of 0.550 V
+(ss_m40), a recovery of 0.28 to 0.67 ns (worst ss_125, 0.668 ns against 0.7 ns),
+a standby of 0.33 to 567 nA (ff_125), and no cell changed by the reads after a
+write, nor in the 40 samples at tt_27. The read and write_trip_1to0 margins are
+smaller than c10_c2's (+4.11 and +3.59 sigma) but above 3 sigma, and the recovery
+has 32 ps left at ss_125. The NWell of sizes/periphery.json is still the one drawn
+for c10_c2 (2.64 um wide a cell against 2.51 um now). The larger junction raises
+the level, slows the recovery and adds leakage, so every figure above errs on the
+safe side. It was kept because the sizes' predicted write trips were made with it.
+
+The sections below give the figures of c10_c2, with which the write was chosen.
 
 ## Energy
 
