@@ -101,7 +101,7 @@ ours. A status names the run that settled it, or the issue that will.
      - high
      - The row pair's supply is floated and charge-shared (rowpair_za); nothing holds it during the pulse.
      - ``conserve bench energy_standin --assist recycle`` at 15 corners and ``conserve bench rowpair_split`` (Write study, section Energy)
-     - open: the held current is gone, but zero_ratio is 0.467 at tt_27 and 0.559 at ff_125 on the stand-in, over 0.3; three attempts and the floor of 0.341 without any assist show 0.3 out of reach on this periphery (the energy rows stay pending)
+     - open: the held current is gone, but zero_ratio is 0.467 at tt_27 and 0.559 at ff_125 on the stand-in with c10_c2 (0.449 and 0.534 with the accepted cell), over 0.3; three attempts and the floor of 0.341 without any assist show 0.3 out of reach on this periphery (the energy rows stay pending)
    * - WA2
      - A read soon after a write flips a stored 1 while the row pair recovers.
      - high

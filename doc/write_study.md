@@ -153,6 +153,11 @@ for c10_c2 (2.64 um wide a cell against 2.51 um now). The larger junction raises
 the level, slows the recovery and adds leakage, so every figure above errs on the
 safe side. It was kept because the sizes' predicted write trips were made with it.
 
+The energy stand-in on the accepted cell's extracted netlist (`conserve bench
+energy_standin --corner tt_27,ff_125 --assist recycle --values` in the same clone)
+gives zero_ratio 0.449 at tt_27 and 0.534 at ff_125, against 0.467 and 0.559 for
+c10_c2. The other 13 corners were not run with this cell.
+
 The sections below give the figures of c10_c2, with which the write was chosen.
 
 ## Energy
@@ -258,8 +263,8 @@ buffers (114.8 fJ) and column logic (20.1 fJ). A 1->0 write adds the pull-up's r
 of BLB (62.8 fJ) and the flipping cells' draw (42.0 fJ). At tt_27 these come to 553 fJ
 for the two writes, a ratio of 0.341, with a free assist and no row logic at all. The
 limit of 0.3 is therefore out of reach with this cell and this periphery, and the row
-stays on the pending list with its best figure, 0.454 at tt_27 (E2) and 0.467 for the
-chosen design. The levers left are the cell's layout and the row pair's standby at the
+stays on the pending list with its best figure, 0.449 at tt_27 with the accepted cell
+(section The accepted cell), 0.454 with attempt E2 and 0.467 for c10_c2. The levers left are the cell's layout and the row pair's standby at the
 hot corners, and neither closes the gap by itself. A WS line with no wiring at all
 (14.0 fJ a write, as on the schematic cell) would save 37 fJ a write and take the
 ratio of the chosen design to 0.421; only together with a free assist and row logic
