@@ -302,10 +302,14 @@ to a long P1 and a short N1, and its grid around that answer does not reach the 
 P1 and long N1 that the size map found. Its best candidate (P1 0.15/0.2, N1 0.3/0.2,
 N4 0.39/0.5, N2 = N3 0.31/0.13, 10.03 um2) meets every guarded target at the corners
 but not under mismatch: read_snm +2.57 sigma at ff_125 and write_trip_1to0 +2.29
-sigma at ss_m40. It was written marked unmet and was not accepted. sizes/za8t.json
-holds c10_c2 from the size map, and the pending list keeps todo:sizes:reproduce until
-the sizing's refinement (issue 10) reaches it. The sizing holds no energy target yet,
-because the stand-in needs extracted cells of each candidate (todo:tool:size_cell_energy).
+sigma at ss_m40. It was written marked unmet and was not accepted.
+
+The grid was then replaced by an optuna refinement with a 3 sigma guard (Sizing
+study, section optuna refinement). At commit 47550ed that tool did not return c10_c2
+either, but a smaller cell of the same kind (short P1, a longer N1 than its answer),
+which holds every row after extraction and is now accepted (section The accepted
+cell). The sizing holds no energy target yet, because the stand-in needs extracted
+cells of each candidate (todo:tool:size_cell_energy).
 
 ## Forms of the assist that were tried
 
