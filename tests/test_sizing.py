@@ -112,7 +112,7 @@ def test_snap_to_the_5nm_grid(value, down, up):
 class _SyntheticSizer(cell.Sizer):
     """A Sizer whose figures follow the widths, with no ngspice and no equations."""
 
-    def equations_answer(self, offsets):
+    def equations_answer(self):
         devices = cell.za_devices(0.3, 0.2, 0.3, 0.2, 0.4, 0.2, 0.15)
         return devices, self.figures(devices, self.corners, ("wtrip", "hold", "read"))
 

@@ -273,10 +273,8 @@ class Sizer:
         return fallback[:3]
 
     # -- za8t: equations ---------------------------------------------------------------------------
-    def _eq_rows(self, devices, corner_names, rows, offsets=None) -> dict:
-        """{row: margin} of the equations at the given corners (only the rows asked), each row's figures
-        moved by its offset (the benches' worst minus the equations' worst at an earlier answer)."""
-        offsets = offsets or {}
+    def _eq_rows(self, devices, corner_names, rows) -> dict:
+        """{row: margin} of the equations at the given corners (only the rows asked)."""
         out = {}
         for name in corner_names:
             c = equations.Cell("za8t", devices, self.models[name])
@@ -289,9 +287,6 @@ class Sizer:
                 fig["w1to0"] = c.write_1to0(self.write["pulse_ns"] * 1e-9, self.write["assist_vdd"])
             if "write_trip_0to1" in rows:
                 fig["w0to1"] = c.write_0to1(self.write["assist_vdd"])
-            for row in rows:
-                for key in ROWS[row][0]:
-                    fig[key] += offsets.get(row, 0.0)
             out[name] = fig
         return {row: m for row, m in margins(out, self.targets).items() if row in rows}
 
@@ -304,9 +299,9 @@ class Sizer:
             return hi, False
         return snap_up(brentq(f, lo, hi, xtol=GRID_UM / 2)), True
 
-    def equations_answer(self, offsets: dict) -> tuple:
-        """(devices, raw equation figures at every corner): the smallest drawn area that the equations, moved
-        by offsets, find meeting every target."""
+    def equations_answer(self) -> tuple:
+        """(devices, raw equation figures at every corner): the smallest drawn area that the equations
+        find meeting every target."""
         start = za_devices(0.4, 0.3, 0.3, 0.3, 0.5, 0.4, 0.15)
         names = [c.name for c in self.corners]
         full = self.predict("za8t", start, names)
@@ -316,16 +311,16 @@ class Sizer:
             for n1w, n1l, p1l in ZA_A_CHOICES:
                 base = dict(n1w=n1w, n1l=n1l, p1l=p1l, n4w=0.3, n4l=0.5, n23w=0.3, rbw=0.15)
                 read = lambda w: self._eq_rows(za_devices(**dict(base, n23w=w)), critical["read_snm"],
-                                               ("read_snm",), offsets)["read_snm"]
+                                               ("read_snm",))["read_snm"]
                 n23w, ok_read = self._narrowest(read)
                 for n4l in N4_LENGTHS:
                     def write(w, row):
                         d = za_devices(**dict(base, n23w=n23w, n4w=w, n4l=n4l))
-                        return self._eq_rows(d, critical[row], (row,), offsets)[row]
+                        return self._eq_rows(d, critical[row], (row,))[row]
                     w10, ok10 = self._narrowest(lambda w: write(w, "write_trip_1to0"))
                     w01, ok01 = self._narrowest(lambda w: write(w, "write_trip_0to1"))
                     devices = za_devices(**dict(base, n23w=n23w, n4w=max(w10, w01), n4l=n4l))
-                    hold = self._eq_rows(devices, critical["hold_snm"], ("hold_snm",), offsets)["hold_snm"]
+                    hold = self._eq_rows(devices, critical["hold_snm"], ("hold_snm",))["hold_snm"]
                     met = ok_read and ok10 and ok01 and hold >= 0
                     key = (not met, area("za8t", devices), json.dumps(devices, sort_keys=True))
                     if best is None or key < best[0]:
@@ -346,7 +341,7 @@ class Sizer:
     def size_za8t(self, ref_area: float) -> tuple:
         from . import refine
 
-        answer, eq_full = self.equations_answer({})
+        answer, eq_full = self.equations_answer()
         self.log(f"size cell: za8t equations' answer {_brief(answer)} area {area('za8t', answer):.3f} um2; "
                  + ", ".join(f"{row} {v:.4g} at {c}" for row, (c, v) in
                              ((r, row_worst(eq_full, r)) for r in rows_in(eq_full))))

@@ -114,11 +114,7 @@ def read(paths: list, spec, config: Path = CONFIG) -> list:
 def prepare(prediction: Prediction, work: Path) -> Path:
     """A run folder for the file's devices and write pulse, with its own schematic netlist."""
     folder = work / f"{prediction.cell}_{evaluate.key_of(prediction.cell, prediction.devices, prediction.write)}"
-    (folder / "netlist").mkdir(parents=True, exist_ok=True)
-    sizes = {"cell": prediction.cell, "devices": prediction.devices}
-    (folder / "netlist" / f"{prediction.cell}.spice").write_text(
-        nl.render(sizes, prediction.path, "conserve size check"))
-    (folder / "write.spice").write_text(runner.write_params_text(prediction.write, prediction.path))
+    evaluate.prepare(prediction.cell, prediction.devices, prediction.write, folder)
     return folder
 
 
