@@ -2,19 +2,22 @@
 .include $ROOT/build/netlist/za8t.spice
 .include $ROOT/build/benches/periphery.spice
 .include $ROOT/build/benches/write.spice
-.option noinit
+* KLU solves the pair's matrix in about four fifths of the time of the default solver,
+* with the same figures (write study, section The write's hold).
+.option noinit klu
 
 * read timing: WWL0 falls to RWL0 rises, RWL0 high, RWL0 falls to RWL1 rises (half supply).
-* t_gap is the earliest read after a write: the pair is back within 20 mV of VDD 0.64 ns
+* t_gap is the earliest read after a write: the pair is back within 20 mV of VDD 0.60 ns
 * after WWL falls at ss_125 (bench rowpair), so no read may start before 0.7 ns.
-.param t_gap=0.7n t_read=1.5n t_next=0.2n
+.param t_gap=0.7n t_read=1.5n t_next=0.2n t_win=20p
 
 * A word of 0->1 draws VR lowest, so row 0's fresh 1s and row 1's are read nearest the floor.
 .param st_t=0 wr_t=1 st_r=0 wr_r=1 chk=0 wsel_on=1
 
-* t_edge is the 10 to 90 % time, so a linear ramp lasts t_edge/0.8. BLB is restored
-* 0.5 ns after WSEL falls, so both bitlines are at VDD when RWL0 rises.
-.param tr={t_edge/0.8} tb1=200p tw1={tb1+200p} tw2={tw1+t_pulse} tb2={tw2+500p}
+* t_edge is the 10 to 90 % time, so a linear ramp lasts t_edge/0.8. BLB (WZ) starts to
+* rise the published hold t_hold after WSEL falls through half supply (spec/za8t.toml
+* [write], case C1), so both bitlines are at VDD when RWL0 rises.
+.param tr={t_edge/0.8} tb1=200p tw1={tb1+200p} tw2={tw1+t_pulse} tb2={tw2+tr/2+t_hold}
 
 * half-supply times of the read selects; the control script aligns them on RWL0 and RWL1
 .param rs0={tw2+200p+t_gap} rf0={rs0+t_read} rs1={rf0+t_next} rf1={rs1+t_read} tend={rf1+1n}
@@ -23,6 +26,7 @@
 .csparam t_gap={t_gap}
 .csparam t_read={t_read}
 .csparam t_next={t_next}
+.csparam t_win={t_win}
 .csparam wr_t={wr_t}
 .csparam wr_r={wr_r}
 
@@ -45,19 +49,23 @@ end
 let half_v = vsup / 2
 set half = $&half_v
 
-* The read drivers' delays are measured in each run and taken out of the read selects
-* of the next, until the word lines keep the timing within 5 ps; their load depends on
-* the cells' state at the read, so a second correction can be needed. meas prints
-* name = value, which sign-off would take for a figure, so its output goes to /dev/null.
+* The read drivers' delays are measured in each run and taken out of the read selects of
+* the next. Their load depends on the cells' state at the read, so the timing can move by a
+* few ps from one run to the next. A run counts when each word line edge lies within t_win
+* of its timing on the harder side only: RWL0 rises up to t_win before t_gap (VR lower),
+* each read lasts up to t_win longer than t_read, and RWL1 rises up to t_win before t_next.
+* Later runs aim at the middle of that window. meas prints name = value, which sign-off would
+* take for a figure, so its output goes to /dev/null.
+let win = t_win
 let runs = 0
 let miss = 1
 let at_rs0 = 0
 let at_rf0 = 0
 let at_rs1 = 0
 let at_rf1 = 0
-while miss gt 5e-12
+while miss gt 0
   if runs ge 4
-    echo "rdaw: error: the read word lines are $&miss s off their timing in all after 4 runs"
+    echo "rdaw: error: the read word lines are off their timing window after 4 runs"
     quit 1
   end
   if runs gt 0
@@ -78,11 +86,18 @@ while miss gt 5e-12
   meas tran w0f when v(RWL0)=$half fall=1 > /dev/null
   meas tran w1r when v(RWL1)=$half rise=1 > /dev/null
   meas tran w1f when v(RWL1)=$half fall=1 > /dev/null
-  let miss = abs(w0r - t_fall - t_gap) + abs(w0f - w0r - t_read) + abs(w1r - w0f - t_next)
-  let miss = miss + abs(w1f - w1r - t_read)
-  let at_rs0 = t_fall + t_gap - (w0r - s0r)
+  * how far each edge lies on the harder side of its timing; each must lie in 0 .. t_win,
+  * to 0.1 ps, which keeps the rounding of the measures out of the count
+  let e_gap = t_gap - (w0r - t_fall) + 1e-13
+  let e_read0 = (w0f - w0r) - t_read + 1e-13
+  let e_next = t_next - (w1r - w0f) + 1e-13
+  let e_read1 = (w1f - w1r) - t_read + 1e-13
+  let top = win + 2e-13
+  let miss = (e_gap lt 0) + (e_gap gt top) + (e_read0 lt 0) + (e_read0 gt top)
+  let miss = miss + (e_next lt 0) + (e_next gt top) + (e_read1 lt 0) + (e_read1 gt top)
+  let at_rs0 = t_fall + t_gap - win / 2 - (w0r - s0r)
   let at_rf0 = t_fall + t_gap + t_read - (w0f - s0f)
-  let at_rs1 = t_fall + t_gap + t_read + t_next - (w1r - s1r)
+  let at_rs1 = t_fall + t_gap + t_read + t_next - win / 2 - (w1r - s1r)
   let at_rf1 = t_fall + t_gap + 2 * t_read + t_next - (w1f - s1f)
   let runs = runs + 1
 end

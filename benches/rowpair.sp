@@ -7,9 +7,10 @@
 * pattern: stored and written state of cell 0 of row 0 (t) and of its other 15 cells (r)
 .param st_t=1 wr_t=0 st_r=1 wr_r=1 chk=0 wsel_on=1
 
-* t_edge is the 10 to 90 % time, so a linear ramp lasts t_edge/0.8. BLB is restored
-* 0.5 ns after WSEL falls, when the tile's precharge would restore it.
-.param tr={t_edge/0.8} tb1=200p tw1={tb1+200p} tw2={tw1+t_pulse} tb2={tw2+500p} tend={tw2+4n}
+* t_edge is the 10 to 90 % time, so a linear ramp lasts t_edge/0.8. BLB (WZ) starts to
+* rise the published hold t_hold after WSEL falls through half supply, when the tile's
+* precharge would restore it (spec/za8t.toml [write], case C1).
+.param tr={t_edge/0.8} tb1=200p tw1={tb1+200p} tw2={tw1+t_pulse} tb2={tw2+tr/2+t_hold} tend={tw2+4n}
 .csparam vsup={vdd}
 .csparam tend={tend}
 

@@ -42,11 +42,71 @@ vwsel WSEL_IN 0 pwl(0 0 {t0} 0 {t0+tr} {vdd} {tw2} {vdd} {tw2+tr} 0)
 xbwsel WSEL_IN wsel VDD VSS ctlbuf
 xpair wsel VSS VSS VSS wwlp wsp rwlp wwlq wsq rwlq vr VDD VSS rowpair_za
 xwell vr VSS nwell_za8t
+* each cell its own instance: ngspice can drop m= on a subcircuit
 xwritten VDD VDD rwlp wwlp wsp vr VSS za8t
-xkept VDD VDD rwlp wwlp wsp vr VSS za8t m=15
-xneighbour VDD VDD rwlq wwlq wsq vr VSS za8t m=16
+xkept1 VDD VDD rwlp wwlp wsp vr VSS za8t
+xkept2 VDD VDD rwlp wwlp wsp vr VSS za8t
+xkept3 VDD VDD rwlp wwlp wsp vr VSS za8t
+xkept4 VDD VDD rwlp wwlp wsp vr VSS za8t
+xkept5 VDD VDD rwlp wwlp wsp vr VSS za8t
+xkept6 VDD VDD rwlp wwlp wsp vr VSS za8t
+xkept7 VDD VDD rwlp wwlp wsp vr VSS za8t
+xkept8 VDD VDD rwlp wwlp wsp vr VSS za8t
+xkept9 VDD VDD rwlp wwlp wsp vr VSS za8t
+xkept10 VDD VDD rwlp wwlp wsp vr VSS za8t
+xkept11 VDD VDD rwlp wwlp wsp vr VSS za8t
+xkept12 VDD VDD rwlp wwlp wsp vr VSS za8t
+xkept13 VDD VDD rwlp wwlp wsp vr VSS za8t
+xkept14 VDD VDD rwlp wwlp wsp vr VSS za8t
+xkept15 VDD VDD rwlp wwlp wsp vr VSS za8t
+xneighbour0 VDD VDD rwlq wwlq wsq vr VSS za8t
+xneighbour1 VDD VDD rwlq wwlq wsq vr VSS za8t
+xneighbour2 VDD VDD rwlq wwlq wsq vr VSS za8t
+xneighbour3 VDD VDD rwlq wwlq wsq vr VSS za8t
+xneighbour4 VDD VDD rwlq wwlq wsq vr VSS za8t
+xneighbour5 VDD VDD rwlq wwlq wsq vr VSS za8t
+xneighbour6 VDD VDD rwlq wwlq wsq vr VSS za8t
+xneighbour7 VDD VDD rwlq wwlq wsq vr VSS za8t
+xneighbour8 VDD VDD rwlq wwlq wsq vr VSS za8t
+xneighbour9 VDD VDD rwlq wwlq wsq vr VSS za8t
+xneighbour10 VDD VDD rwlq wwlq wsq vr VSS za8t
+xneighbour11 VDD VDD rwlq wwlq wsq vr VSS za8t
+xneighbour12 VDD VDD rwlq wwlq wsq vr VSS za8t
+xneighbour13 VDD VDD rwlq wwlq wsq vr VSS za8t
+xneighbour14 VDD VDD rwlq wwlq wsq vr VSS za8t
+xneighbour15 VDD VDD rwlq wwlq wsq vr VSS za8t
 .ic v(xwritten.q)={vdd} v(xwritten.qb)=0
-.ic v(xkept.q)=0 v(xkept.qb)={vdd} v(xneighbour.q)=0 v(xneighbour.qb)={vdd}
+.ic v(xkept1.q)=0 v(xkept1.qb)={vdd}
+.ic v(xkept2.q)=0 v(xkept2.qb)={vdd}
+.ic v(xkept3.q)=0 v(xkept3.qb)={vdd}
+.ic v(xkept4.q)=0 v(xkept4.qb)={vdd}
+.ic v(xkept5.q)=0 v(xkept5.qb)={vdd}
+.ic v(xkept6.q)=0 v(xkept6.qb)={vdd}
+.ic v(xkept7.q)=0 v(xkept7.qb)={vdd}
+.ic v(xkept8.q)=0 v(xkept8.qb)={vdd}
+.ic v(xkept9.q)=0 v(xkept9.qb)={vdd}
+.ic v(xkept10.q)=0 v(xkept10.qb)={vdd}
+.ic v(xkept11.q)=0 v(xkept11.qb)={vdd}
+.ic v(xkept12.q)=0 v(xkept12.qb)={vdd}
+.ic v(xkept13.q)=0 v(xkept13.qb)={vdd}
+.ic v(xkept14.q)=0 v(xkept14.qb)={vdd}
+.ic v(xkept15.q)=0 v(xkept15.qb)={vdd}
+.ic v(xneighbour0.q)=0 v(xneighbour0.qb)={vdd}
+.ic v(xneighbour1.q)=0 v(xneighbour1.qb)={vdd}
+.ic v(xneighbour2.q)=0 v(xneighbour2.qb)={vdd}
+.ic v(xneighbour3.q)=0 v(xneighbour3.qb)={vdd}
+.ic v(xneighbour4.q)=0 v(xneighbour4.qb)={vdd}
+.ic v(xneighbour5.q)=0 v(xneighbour5.qb)={vdd}
+.ic v(xneighbour6.q)=0 v(xneighbour6.qb)={vdd}
+.ic v(xneighbour7.q)=0 v(xneighbour7.qb)={vdd}
+.ic v(xneighbour8.q)=0 v(xneighbour8.qb)={vdd}
+.ic v(xneighbour9.q)=0 v(xneighbour9.qb)={vdd}
+.ic v(xneighbour10.q)=0 v(xneighbour10.qb)={vdd}
+.ic v(xneighbour11.q)=0 v(xneighbour11.qb)={vdd}
+.ic v(xneighbour12.q)=0 v(xneighbour12.qb)={vdd}
+.ic v(xneighbour13.q)=0 v(xneighbour13.qb)={vdd}
+.ic v(xneighbour14.q)=0 v(xneighbour14.qb)={vdd}
+.ic v(xneighbour15.q)=0 v(xneighbour15.qb)={vdd}
 .endif
 
 * level of the switch

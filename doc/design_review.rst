@@ -82,8 +82,8 @@ ours. A status names the run that settled it, or the issue that will.
      - PCH_B raising BLB while WWL is still high writes the 1 back to 0.
      - high
      - DIN, WE and PCH_B hold until WWL has fallen through half supply; the hold is measured at 15 corners and used by march.
-     - ``tests/test_review_cases.py``: tt_27, BLB up 500 ps early loses the 1, 300 ps late keeps it
-     - case shown at the cell; the tile's rule is open (todo:case:precharge_hold)
+     - ``tests/test_review_cases.py``: tt_27, BLB up 500 ps early loses the 1, 300 ps late keeps it; ``tests/test_write_hold.py``: the row pair at ss_125, WZ restored 5 ps before the latest losing restore loses the word, at the published hold keeps it; rows write_hold, write_hold_mc_worst, read_after_write_mc_worst
+     - the hold is measured and published (spec/za8t.toml [write] hold_ps) and rowpair and rdaw restore WZ that late; the tile's rule is open (todo:case:precharge_hold)
    * - C2
      - Reading rows 0 and 15 alone misses a write that disturbs rows 1 to 14.
      - medium
@@ -134,9 +134,12 @@ The three cases of the second review leave rules for parts not built yet. Each
 rule stands on ``signoff/pending`` until its part and check exist.
 
 C1, precharge hold. DIN, WE and PCH_B hold until WWL has fallen through half
-supply. The hold after WSEL falls is measured at the 15 corners, published in
-the datasheet and the Liberty view, and the march bench runs with exactly that
-hold. The 6T tile is immune, because its write leaves no cell in the write-0
+supply. The hold after WSEL falls is measured on the row pair (bench whold) at the
+15 corners and on 40 samples at ss_125 and ss_27, and the worst sample plus 100 ps
+is published once with the write pulse (spec/za8t.toml [write] hold_ps; write
+study, section The write's hold). The benches rowpair and rdaw restore WZ exactly
+that late; sequence, energy and march will, and the datasheet and the Liberty view
+will publish it. The 6T tile is immune, because its write leaves no cell in the write-0
 condition. The cell-level run uses ``tests/cases/precharge_overlap.sp`` with the
 committed sizes, on the schematic at tt_27 with the cell supply held at VDD.
 

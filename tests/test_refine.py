@@ -2,6 +2,10 @@
 
 import json
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -9,6 +13,7 @@ from conserve import spec as specmod
 from conserve.sizing import cell as cellmod, evaluate, refine
 from conserve.spec import SpecError
 
+ROOT = Path(__file__).resolve().parents[1]
 SPEC = specmod.load("spec/za8t.toml")
 BOUND = 11.35
 
@@ -137,3 +142,12 @@ def test_ranked_is_least_area_first_whatever_the_trial_order():
         assert [d for _, d in refiner.ranked()] == [small, large]
     refiner.trials = [(bound + 1.0, a_small, small, {}), (a_large, a_large, large, {})]
     assert [d for _, d in refiner.ranked()] == [large]
+
+
+def test_the_refinement_does_not_import_the_sizing():
+    """conserve.sizing.refine takes the rows it shares with conserve.sizing.cell from
+    conserve.sizing.rows, so neither imports the other's module (no import circle)."""
+    code = "import sys, conserve.sizing.refine; sys.exit('conserve.sizing.cell' in sys.modules)"
+    done = subprocess.run([sys.executable, "-c", code], env=dict(os.environ, PYTHONPATH=str(ROOT / "src")),
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr

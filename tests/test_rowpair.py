@@ -144,13 +144,13 @@ def test_rowpair_level_follows_the_collapse(tmp_path, level):
     assert one(values, "vr_level_v") == pytest.approx(level, abs=2e-3)
 
 
-@pytest.mark.parametrize("bench", ["rowpair", "rdaw"])
+@pytest.mark.parametrize("bench", ["rowpair", "rdaw", "whold"])
 def test_a_periphery_without_the_pair_fails(tmp_path, bench):
     with pytest.raises(SimError):
         run(tmp_path, bench, pair_text=PAIR.read_text().replace("rowpair_za", "rowpair_nokit"))
 
 
-@pytest.mark.parametrize("bench", ["rowpair", "rdaw"])
+@pytest.mark.parametrize("bench", ["rowpair", "rdaw", "whold"])
 def test_a_cell_without_its_storage_nodes_fails(tmp_path, bench):
     """The decks set and judge the states on q and qb of each cell: a netlist without them is an error."""
     text = defaults(CELL, "za8t", CELL_VALUES).replace(" q ", " qx ").replace("(q,", "(qx,").replace(",q)", ",qx)")
@@ -179,10 +179,57 @@ def test_rdaw_counts_lost_cells_of_both_rows(tmp_path):
     assert "16 cells of row 0 do not hold the written word" in (tmp_path / "run/run.log").read_text()
 
 
-def test_rdaw_reads_on_time(tmp_path):
-    run(tmp_path, "rdaw")
+def timing(tmp_path) -> list:
     log = (tmp_path / "run/run.log").read_text()
-    found = re.search(r"RWL0 rises (\S+) ps after WWL0 falls and is high (\S+) ps, RWL1 rises (\S+) ps later", log)
+    found = re.search(r"RWL0 rises (\S+) ps after WWL0 falls and is high (\S+) ps, RWL1 rises (\S+) ps later "
+                      r"\((\d) runs\)", log)
     assert found
-    assert [float(x) for x in found.groups()] == pytest.approx([700, 1500, 200], abs=5)
     assert "do not hold the written word" not in log
+    return [float(x) for x in found.groups()]
+
+
+def test_rdaw_reads_on_time(tmp_path):
+    # The stand-in's word lines copy the selects, so the second run lands in the middle of the
+    # 20 ps window on the harder side of each timing: 10 ps early, 10 ps long.
+    run(tmp_path, "rdaw")
+    gap, read, following, runs = timing(tmp_path)
+    assert [gap, read, following] == pytest.approx([690, 1510, 190], abs=1)
+    assert runs == 2
+
+
+@pytest.mark.parametrize("delay, ok", [("19p", True), ("21p", False), ("-1p", False)])
+def test_rdaw_window_either_side_of_its_edges(tmp_path, delay, ok):
+    """RWL0 rises up to t_win (20 ps) before its timing, never after: the first run, with RWL0
+    rising delay early, counts only inside the window (a negative delay is late)."""
+    def edit(text):
+        old = ".param rs0={tw2+200p+t_gap}"
+        assert old in text
+        # the stand-in's WWL0 falls 200 ps after WSEL, so the first run's read is delay early
+        return text.replace(old, f".param rs0={{tw2+tr/2+200p+t_gap-{delay}}}")
+    run(tmp_path, "rdaw", edit=edit)
+    gap, _, _, runs = timing(tmp_path)
+    assert (runs == 1) == ok
+
+
+# whold: the stand-in's WWL0 falls 200 ps after WSEL0 through the ideal line
+def hold_pair(first_ps: str, second_ps: str) -> str:
+    """The stand-in pair with WWL0 delay first_ps in a word of 0->1 writes and second_ps in one of 1->0."""
+    text = defaults(PAIR, "rowpair_za", {})
+    old = "td d1 VSS WWL0 VSS z0=50 td=200p"
+    assert old in text
+    return text.replace(old, f"td d1 VSS WWL0 VSS z0=50 td={{{first_ps}*wr_t+{second_ps}*(1-wr_t)}}")
+
+
+def test_whold_is_the_line_delay_of_the_stand_in(tmp_path):
+    assert one(run(tmp_path, "whold"), "hold_ps") == pytest.approx(200, abs=1)
+
+
+@pytest.mark.parametrize("first, second", [("300p", "200p"), ("200p", "300p")])
+def test_whold_takes_the_longer_of_both_words(tmp_path, first, second):
+    assert one(run(tmp_path, "whold", pair_text=hold_pair(first, second)), "hold_ps") == pytest.approx(300, abs=1)
+
+
+def test_whold_with_a_word_line_that_never_falls_fails(tmp_path):
+    # the line's delay outlasts the run, so WWL0 never crosses half supply on its way down
+    with pytest.raises(SimError):
+        run(tmp_path, "whold", pair_text=hold_pair("3n", "3n"))

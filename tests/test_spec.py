@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from conserve import spec
+from conserve import benchparams, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec/za8t.toml"
@@ -66,6 +66,25 @@ def test_missing_target_fails(tmp_path):
 def test_non_number_fails(tmp_path):
     with pytest.raises(spec.SpecError, match="pulse_ns"):
         spec.load(_edited(tmp_path, r"^pulse_ns = \S+", 'pulse_ns = "two"'))
+
+
+def test_the_published_hold_reaches_the_benches():
+    s = spec.load(SPEC)
+    assert s.write[spec.HOLD_KEY] == 460
+    assert spec.HOLD_KEY not in spec.WRITE_KEYS
+    assert ".param t_hold=460p\n" in benchparams.params(s.write)
+
+
+def test_a_sizing_candidates_pulse_has_no_hold():
+    s = spec.load(SPEC)
+    candidate = {key: s.write[key] for key in spec.WRITE_KEYS}
+    assert "t_hold" not in benchparams.params(candidate)
+
+
+@pytest.mark.parametrize("line", ["", 'hold_ps = "late"', "hold_ps = 0.5"])
+def test_a_missing_or_garbled_hold_fails(tmp_path, line):
+    with pytest.raises(spec.SpecError, match="hold_ps"):
+        spec.load(_edited(tmp_path, r"^hold_ps = .*$", line))
 
 
 def test_guarded_bound_and_margin():

@@ -8,8 +8,12 @@ from .netlist import write_atomic
 def params(write: dict) -> str:
     """The .param lines of a write pulse ([write] of a spec, or a sizing candidate's)."""
     w = write
-    return (f".param t_edge={w['edge_ps']:g}p t_pulse={w['pulse_ns']:g}n t_lead={w['ws_lead_ps']:g}p\n"
+    text = (f".param t_edge={w['edge_ps']:g}p t_pulse={w['pulse_ns']:g}n t_lead={w['ws_lead_ps']:g}p\n"
             f".param t_lag={w['ws_lag_ps']:g}p t_settle={w['settle_ns']:g}n v_assist={w['assist_vdd']:g}\n")
+    if "hold_ps" in w:
+        # a sizing candidate's pulse has no hold; a bench that restores WZ and has none fails in ngspice
+        text += f".param t_hold={w['hold_ps']:g}p\n"
+    return text
 
 
 def text(spec) -> str:

@@ -88,6 +88,9 @@ class Spec:
 
 
 WRITE_KEYS = ("pulse_ns", "edge_ps", "ws_lead_ps", "ws_lag_ps", "settle_ns", "assist_vdd")
+# The write's published hold ([write] hold_ps): a property of the row pair, not of a sizing candidate,
+# so it is not among the keys that the sizing records and checks.
+HOLD_KEY = "hold_ps"
 TARGET_KEYS = ("hold_snm_mv", "read_snm_mv", "write_trip_0to1_v", "write_trip_1to0_v", "retention_v", "cell_area_ratio")
 
 
@@ -138,6 +141,7 @@ def load(path: str | Path) -> Spec:
     write = {key: _number(data["write"], key, "write", 0.0, 1e6) for key in WRITE_KEYS}
     if write["pulse_ns"] <= 0 or write["edge_ps"] <= 0:
         raise SpecError("write.pulse_ns and write.edge_ps must be above zero")
+    write[HOLD_KEY] = _number(data["write"], HOLD_KEY, "write", 1.0, 1e6)
     if write["assist_vdd"] > vdd:
         raise SpecError("write.assist_vdd must not exceed supply.vdd")
     targets = {}

@@ -33,8 +33,8 @@ def _pair_row(r: int) -> dict:
         "ND2" + k: n("EDB", "ED" + k, "VSS", "dly_n"), "PD2" + k: p("EDB", "ED" + k, "VDD", "dly_p"),
         "NFA" + k: n("GF", "EN" + k, "F" + k, "gate_n"), "NFB" + k: n("F", "EDB" + k, "VSS", "gate_n"),
         "PFA" + k: p("GF", "EN" + k, "VDD", "gate_p"), "PFB" + k: p("GF", "EDB" + k, "VDD", "gate_p"),
-        "NTA" + k: n("GT", "EN" + k, "T" + k, "gate_n"), "NTB" + k: n("T", "ED" + k, "VSS", "gate_n"),
-        "PTA" + k: p("GT", "EN" + k, "VDD", "gate_p"), "PTB" + k: p("GT", "ED" + k, "VDD", "gate_p"),
+        "NTA" + k: n("GT", "WSEL" + k, "T" + k, "gate_n"), "NTB" + k: n("T", "ED" + k, "VSS", "gate_n"),
+        "PTA" + k: p("GT", "WSEL" + k, "VDD", "gate_p"), "PTB" + k: p("GT", "ED" + k, "VDD", "gate_p"),
         "NPD" + k: n("WWL", "ENB" + k, "VSS", "wwl_n"),
         "PFD" + k: p("WWL", "GF" + k, "VR", "wwl_p"),
         "PTU" + k: p("WWL", "GT" + k, "VDD", "top_p"),
@@ -133,7 +133,9 @@ CELLS = {
     # then shares its charge with the share capacitor PCS and with the rising word line (PFD)
     # and settles at the write-assist level. After the delay of ED, PFD lets go and PTU lifts
     # WWL to VDD, because a 0->1 write draws VR down through P2 and a word line fed from VR
-    # would sink with it. The clamp NCL, a source follower from VDD, is off at the assist level
+    # would sink with it. PTU's gate GT = NAND(WSEL, ED) takes WSEL, not EN, so that PTU lets
+    # go one gate before NPD pulls WWL down: the write's hold (write study, section The write's
+    # hold; design review C1). The clamp NCL, a source follower from VDD, is off at the assist level
     # and holds VR up in a word of 0->1 writes. When WWL falls, the header restores VR and NCS
     # empties the share capacitor.
     "rowpair_za": ("WSEL0 WSEL1 RSEL0 RSEL1 WWL0 WS0 RWL0 WWL1 WS1 RWL1 VR VDD VSS", {

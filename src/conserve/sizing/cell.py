@@ -56,73 +56,32 @@ from scipy.optimize import brentq
 from .. import netlist as nl
 from .. import spec as specmod
 from ..spec import SpecError
-from . import devmodel, equations, evaluate
+from . import devmodel, equations, evaluate, refine
+from .rows import (BENCH_OF, GRID_UM, ROW_SCALE, ROWS, ZA_FIXED, area, row_values, row_worst, snap,
+                   snap_up, worst_corners, za_devices)
+
 
 class SizingUnmet(SpecError):
     """Sizes were written, but they miss a guarded target; the command exits non-zero."""
 
 
-GRID_UM = 0.005
 W_MAX = 1.0
 JOBS = 2
-
-# row: (figures, sense, spec target)
-ROWS = {
-    "hold_snm": (("hold0", "hold1"), "min", "hold_snm_mv"),
-    "read_snm": (("read0", "read1"), "min", "read_snm_mv"),
-    "write_trip_0to1": (("w0to1",), "max", "write_trip_0to1_v"),
-    "write_trip_1to0": (("w1to0",), "max", "write_trip_1to0_v"),
-    "retention": (("drv0", "drv1"), "max", "retention_v"),
-}
-ROW_SCALE = {"hold_snm": 100.0, "read_snm": 100.0, "write_trip_0to1": 0.1, "write_trip_1to0": 0.1, "retention": 0.1}
-BENCH_OF = {"hold_snm": "hold", "read_snm": "read", "write_trip_0to1": "wtrip", "write_trip_1to0": "wtrip",
-            "retention": "drv"}
 
 # ref6t: pMOS P1 = P2, pull-down N1 = N2, access A1 = A2; (w, l) in um.
 REF6T_GRID = {"P": [(0.15, 0.13), (0.15, 0.18), (0.15, 0.25)],
               "N": [(0.15, 0.13), (0.2, 0.13), (0.25, 0.13), (0.3, 0.13)],
               "A": [(0.15, 0.13), (0.2, 0.13), (0.25, 0.13)]}
 REF6T_VERIFY = 6                 # at most this many ref6t candidates run on ngspice at every corner
-# za8t: inverter A choices (N1 w, N1 l, P1 l), P1 w 0.15; N4 lengths; fixed minimum P2, RA.
+# za8t: inverter A choices (N1 w, N1 l, P1 l), P1 w 0.15; N4 lengths (P2, RA: rows.ZA_FIXED).
 # A short P1 and a long N1 are the write study's levers for the read margin and the write.
 ZA_A_CHOICES = [(w, l, pl) for w in (0.3, 0.4, 0.5, 0.6) for l in (0.2, 0.3, 0.5) for pl in (0.13, 0.2, 0.3)]
 N4_LENGTHS = (0.4, 0.5)
-ZA_FIXED = {"P2": (0.15, 0.13), "RA": (0.15, 0.13)}
-
-
-def snap(value: float) -> float:
-    return round(round(value / GRID_UM) * GRID_UM, 3)
-
-
-def snap_up(value: float) -> float:
-    return round(math.ceil(value / GRID_UM - 1e-6) * GRID_UM, 3)
-
-
-def za_devices(n1w, n1l, p1l, n4w, n4l, n23w, rbw) -> dict:
-    table = dict(ZA_FIXED, P1=(0.15, p1l), N1=(n1w, n1l), N2=(n23w, 0.13), N3=(n23w, 0.13), N4=(n4w, n4l),
-                 RB=(rbw, 0.13))
-    return {name: {"w": snap(table[name][0]), "l": snap(table[name][1])} for name in nl.TOPOLOGY["za8t"]}
 
 
 def ref_devices(p, n, a) -> dict:
     table = {"P1": p, "P2": p, "N1": n, "N2": n, "A1": a, "A2": a}
     return {name: {"w": snap(table[name][0]), "l": snap(table[name][1])} for name in nl.TOPOLOGY["ref6t"]}
-
-
-def area(cell: str, devices: dict) -> float:
-    from ..layout.cells import footprint
-    w, h = footprint(cell, {"cell": cell, "devices": devices})
-    return round(w * h, 4)
-
-
-def row_values(result: dict, row: str) -> dict:
-    """{corner: the row's worst lobe or state there}, by conserve.spec.worst."""
-    figs, sense, _ = ROWS[row]
-    return {corner: specmod.worst({fig: values[fig] for fig in figs}, sense)[1] for corner, values in result.items()}
-
-
-def row_worst(result: dict, row: str) -> tuple:
-    return specmod.worst(row_values(result, row), ROWS[row][1])
 
 
 def rows_in(result: dict) -> list:
@@ -143,14 +102,6 @@ def shortfall(result: dict, targets: dict) -> float:
 def margins(result: dict, targets: dict) -> dict:
     """{row: margin of the worst corner inside the guarded target, in units of ROW_SCALE} (negative: unmet)."""
     return {row: targets[ROWS[row][2]].margin(row_worst(result, row)[1]) / ROW_SCALE[row] for row in rows_in(result)}
-
-
-def worst_corners(result: dict, row: str, count: int) -> list:
-    """The row's count worst corners, worst first; equal figures keep the order of result."""
-    values = row_values(result, row)
-    order = list(values)
-    sign = 1.0 if ROWS[row][1] == "max" else -1.0
-    return sorted(order, key=lambda name: (-sign * values[name], order.index(name)))[:count]
 
 
 def sample_values(samples: dict, row: str) -> list:
@@ -339,8 +290,6 @@ class Sizer:
 
     # -- za8t: optuna refinement ----------------------------------------------------------------
     def size_za8t(self, ref_area: float) -> tuple:
-        from . import refine
-
         answer, eq_full = self.equations_answer()
         self.log(f"size cell: za8t equations' answer {_brief(answer)} area {area('za8t', answer):.3f} um2; "
                  + ", ".join(f"{row} {v:.4g} at {c}" for row, (c, v) in

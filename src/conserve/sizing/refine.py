@@ -8,7 +8,7 @@ import math
 import optuna
 
 from .. import spec as specmod
-from . import cell as cellmod
+from . import rows as rowmod
 
 # Search space of za8t, um: (low, high) on the 5 nm grid. P1, P2 and RA stay at their
 # fixed widths; P1's length, N1, N2 = N3, N4 and RB's width are free.
@@ -22,7 +22,7 @@ AREA_MISS = 1000.0
 
 
 def devices_of(values: dict) -> dict:
-    return cellmod.za_devices(values["N1w"], values["N1l"], values["P1l"], values["N4w"], values["N4l"],
+    return rowmod.za_devices(values["N1w"], values["N1l"], values["P1l"], values["N4w"], values["N4l"],
                               values["N23w"], values["RBw"])
 
 
@@ -30,7 +30,7 @@ def values_of(devices: dict) -> dict:
     """The search variables of a za8t, clipped into SPACE and snapped to the grid."""
     raw = {"N1w": devices["N1"]["w"], "N1l": devices["N1"]["l"], "P1l": devices["P1"]["l"],
            "N4w": devices["N4"]["w"], "N4l": devices["N4"]["l"], "N23w": devices["N2"]["w"], "RBw": devices["RB"]["w"]}
-    return {key: cellmod.snap(min(max(value, SPACE[key][0]), SPACE[key][1])) for key, value in raw.items()}
+    return {key: rowmod.snap(min(max(value, SPACE[key][0]), SPACE[key][1])) for key, value in raw.items()}
 
 
 def row_margins(result: dict, targets: dict, guard: dict, rows: tuple = SCREEN_ROWS) -> dict:
@@ -39,15 +39,15 @@ def row_margins(result: dict, targets: dict, guard: dict, rows: tuple = SCREEN_R
     less the row's mismatch guard (guard_sigma times its sigma). A row with no figures fails."""
     out = {}
     for row in rows:
-        figures = cellmod.ROWS[row][0]
+        figures = rowmod.ROWS[row][0]
         part = {name: values for name, values in result.items() if all(f in values for f in figures)}
         if not part:
             raise specmod.SpecError(f"{row}: no corner of the trial holds {', '.join(figures)}")
-        target = targets[cellmod.ROWS[row][2]]
-        value = cellmod.row_worst(part, row)[1]
+        target = targets[rowmod.ROWS[row][2]]
+        value = rowmod.row_worst(part, row)[1]
         inside = value - target.min if target.min is not None else target.max - value
-        out[row] = min(target.margin(value) / cellmod.ROW_SCALE[row],
-                       inside / cellmod.ROW_SCALE[row] - guard.get(row, 0.0))
+        out[row] = min(target.margin(value) / rowmod.ROW_SCALE[row],
+                       inside / rowmod.ROW_SCALE[row] - guard.get(row, 0.0))
     return out
 
 
@@ -87,9 +87,9 @@ class Refiner:
         return part
 
     def objective(self, trial: optuna.Trial) -> float:
-        values = {key: trial.suggest_float(key, low, high, step=cellmod.GRID_UM) for key, (low, high) in SPACE.items()}
-        devices = devices_of({key: cellmod.snap(v) for key, v in values.items()})
-        area_um2 = cellmod.area("za8t", devices)
+        values = {key: trial.suggest_float(key, low, high, step=rowmod.GRID_UM) for key, (low, high) in SPACE.items()}
+        devices = devices_of({key: rowmod.snap(v) for key, v in values.items()})
+        area_um2 = rowmod.area("za8t", devices)
         if area_um2 > self.bound + 1e-9:
             value = score(area_um2, self.bound, 0.0)
             self.trials.append((value, area_um2, devices, None))
@@ -122,10 +122,10 @@ def screen_corners(result: dict, count: int) -> dict:
     """{bench: [corner]}: each screened row's count worst corners in result, by bench, in a fixed order."""
     screen: dict = {}
     for row in SCREEN_ROWS:
-        for corner in cellmod.worst_corners(result, row, count):
-            screen.setdefault(cellmod.BENCH_OF[row], [])
-            if corner not in screen[cellmod.BENCH_OF[row]]:
-                screen[cellmod.BENCH_OF[row]].append(corner)
+        for corner in rowmod.worst_corners(result, row, count):
+            screen.setdefault(rowmod.BENCH_OF[row], [])
+            if corner not in screen[rowmod.BENCH_OF[row]]:
+                screen[rowmod.BENCH_OF[row]].append(corner)
     return {bench: screen[bench] for bench in sorted(screen)}
 
 
@@ -136,5 +136,5 @@ def guard_bands(found: dict, guard_sigma: float) -> dict:
         sigma = m["corners"][m["worst_corner"]]["sigma"]
         if not math.isfinite(sigma) or sigma < 0:
             raise specmod.SpecError(f"{row}: the sigma of its samples is not a number")
-        out[row] = guard_sigma * sigma / cellmod.ROW_SCALE[row]
+        out[row] = guard_sigma * sigma / rowmod.ROW_SCALE[row]
     return out

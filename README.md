@@ -70,7 +70,7 @@ writes its best candidate marked unmet and exits non-zero, naming the rows it mi
 
 ## Repository
 
-    spec/za8t.toml            sizing targets (the specification's limits plus guard bands) and the write pulse
+    spec/za8t.toml            sizing targets (the specification's limits plus guard bands), the write pulse and its published hold
     sizes/*.json              accepted sizes
     src/conserve/             the tool: spec, sim, netlist, layout, sizing, measure, margins
     benches/                  ngspice decks that sign-off and `conserve bench` run, and their post script

@@ -41,6 +41,26 @@ A wtrip run costs about 4 s of CPU at tt_27 on the schematic (3 s before the swi
 rowpair run 23 s and an rdaw run 20 s on the extracted cells (rdaw takes up to three
 transients to align its reads).
 
+The write's hold (write study, section The write's hold) adds bench whold at the 15
+corners and on 40 samples at ss_125 and ss_27 (95 runs), and rdaw's 40 samples at ss_125.
+It also draws wtrip's row pair as 32 instances of za8t where two of them carried m=15 and
+m=16. Single ngspice runs on the extracted cells, timed while a 2-process re-size shared
+the machine, gave these user times:
+
+| bench | runs | per run before | per run after |
+|---|---|---|---|
+| wtrip | 295 | 6 to 9 s (m= on the pair's cells) | 12 to 14 s (31 instances) |
+| whold | 95 | (new) | 6.5 s with KLU, 7.8 s without |
+| rdaw | 95 | 15.9 s (3 transients) | 9 to 10 s (2 transients, KLU) |
+
+KLU gives the same figures as the default solver on rdaw, whold and wtrip. It was kept
+where it is faster and left out of wtrip, whose 22 single-cell search runs it slowed.
+The whole `signoff run signoff/za16x16.toml` of this change, in a copy of the working
+tree before it was committed, took 20.4 minutes and 133 CPU-minutes (spec check 1186 s)
+while the re-size ran beside it. The cell-level sign-off thus takes more than the 80
+CPU-minutes that the architecture's 300 leave beside the tile benches' 220, and wtrip's
+row pair is the largest part of the growth.
+
 In the run at 57b429b, DRC took 8 s, LVS and PEX 1 s each, and the spec check 488 s.
 The spec check's time per bench comes from the run folders' file times
 (build/signoff/za16x16/spec/BENCH/*, from the deck written to the last log written),

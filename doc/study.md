@@ -576,6 +576,18 @@ seed; we have not found which input differs. The command's za8t holds every row 
 back its nine predicted figures within tolerance, and it was accepted. Its
 sign-off figures after extraction are in Write study, section The accepted cell.
 
+When the row pair's word-line driver was changed to shorten the write's hold (Write
+study, section The write's hold), wtrip's switch came to hold the cell about 14 mV
+lower, and the committed predictions of the write trips no longer matched the sign-off
+decks (`conserve size check` found write_trip_0to1 at sf_m40 11.7 mV and
+write_trip_1to0 at ss_m40 8.2 mV under their predictions, against a tolerance of 2 mV).
+`make sizes` was run once in a clone of the new row pair (1043 ngspice runs, 3464 s on 2
+processes while a sign-off run shared the machine). It wrote the same devices for both
+cells. Its log counts 14 of 40 trials meeting at the screen corners, the first after
+427 runs. The za8t predictions moved to 0.758 V at sf_m40 (+7.57 sigma) and 0.822 V at
+ss_m40 (+5.39 sigma), the other rows and ref6t are unchanged, and the file was
+accepted. This re-size was run in one folder only.
+
 Note that the sizing runs the schematic cell, whose wtrip holds the cell at the
 row pair's level as the schematic reads it, 0.07 V above the extracted figure at
 the ss and sf corners (Write study, section How wtrip uses the level). The

@@ -31,7 +31,7 @@ makes WS, WWL and RWL for rows 2k and 2k+1 and switches their common supply VR.
 | EN rises | The header PH turns off and PSW joins VR to the share capacitor PCS, which NCS held at ground. WWL rises from VR through PFD. |
 | after the delay ED | PFD lets go of WWL and PTU lifts it to VDD. VR stays floating at the shared level. |
 | the pulse | A 1->0 cell flips with its supply near 1.0 V. A 0->1 cell draws VR down through P2 until it flips, and the clamp NCL (an 8 um source follower from VDD) holds VR up when a whole word writes 0->1. |
-| WSEL falls | WWL falls through NPD, then WS rises. The header restores VR and NCS empties PCS. |
+| WSEL falls | PTU lets go, WWL falls through NPD, then WS rises. The header restores VR and NCS empties PCS. |
 
 The word line is taken to VDD in a second step because a word of 0->1 writes pulls
 VR down by several hundred millivolts. A word line fed from VR for the whole pulse
@@ -43,7 +43,7 @@ sank with it and left 16 cells wrong at tt_27 and ss_m40 (attempts, below).
 | PSW, NCS | 1.0/0.13, 0.3/0.13 | share switch and reset of the share node CS |
 | PCS | 4.0/1.0 | share capacitor, a pMOS gate to VDD |
 | NCL | 8.0/0.13 | clamp, source follower from VDD to VR |
-| PFD, PTU, NPD | 1.0/0.13, 1.0/0.13, 0.4/0.13 | word line from VR, from VDD, and to ground |
+| PFD, PTU, NPD | 1.0/0.13, 1.0/0.13, 1.5/0.13 | word line from VR, from VDD, and to ground (NPD 0.4/0.13 before the write's hold was shortened) |
 | ND1, ND2 | 0.15/0.5 | the delay ED of the hand-over from PFD to PTU |
 
 The level is set by a ratio of capacitances, so it moves little with the corner.
@@ -160,6 +160,141 @@ c10_c2. The other 13 corners were not run with this cell.
 
 The sections below give the figures of c10_c2, with which the write was chosen.
 
+## The write's hold
+
+A write ends when WSEL falls. The row pair then pulls WWL down through NPD, and only
+after WWL has fallen may the column restore WZ (BLB) to VDD. A WZ that rises while WWL
+is still high drives QB back up through N4 and writes the fresh 1 back to 0 (design
+review C1). We call the time from WSEL falling through half supply to WWL0 falling
+through half supply the write's hold. Bench whold measures it on the row pair with 32
+extracted cells and the NWell diode, for a word of 0->1 writes and a word of 1->0
+writes, and prints the longer as `hold_ps`. WZ stays low to the end of the run,
+because its rise couples into WWL through the 16 N4 gates and would stretch the figure
+it is meant to bound.
+
+Until now rowpair and rdaw restored WZ a fixed 0.5 ns after WSEL fell. At ss_125 WWL0
+crossed half supply 578 ps after WSEL, so a restore at 0.5 ns came while WWL was high,
+and under mismatch rdaw lost fresh 1s (`conserve bench rdaw --corner ss_125 --samples 20
+--seed 1 --netlist build/extracted` at commit 741f35a: 4, 1, 1, 16, 4 and 5 cells of
+row 0 lost in 6 of 20 samples).
+
+### Shortening it
+
+At ss_125 the old chain took 77 ps from WSEL_IN to WSEL0, 180 ps to EN and 252 ps to
+ENB, which turns NPD on. WWL reached half supply another 326 ps later, because NPD
+(0.4/0.13 um) pulled against PTU, whose gate GT = NAND(EN, ED) released only as EN
+fell, and against a word line of about 40 fF.
+
+The word line's load was measured by ramping WWL of 16 extracted za8t from an ideal
+source and integrating its current (a probe deck at ss_125, not committed). With WZ
+low, as at the end of a write of 1, it is 42.8 fF on the rise and 38.1 fF on the fall;
+with WZ high it is 22.3 fF. By hand, 16 N4 gates of 0.395 by 0.42 um at Cox = 15.4
+fF/um2 (toxo 2.24 nm in the kit's sg13g2_moslv_parm.lib) give 40.9 fF in inversion,
+plus about 5.6 fF of overlap, which agrees with the WZ-low figure to within the
+inversion-layer and poly depletion loss.
+
+Two changes bring the hold down:
+
+| device | before | after | why |
+|---|---|---|---|
+| PTU's gate GT | NAND(EN, ED) | NAND(WSEL, ED) | PTU lets go one gate before NPD pulls, so NPD never fights it |
+| NPD (wwl_n) | 0.4/0.13 um | 1.5/0.13 um | sized for the 40 fF line, ENB to WWL at half supply falls from 326 to 101 ps at ss_125 |
+| PEI (en_p) | 0.3/0.13 um | 0.6/0.13 um | drives NPD's larger gate |
+
+The logic is unchanged, because ED goes high only after EN has risen, and EN follows
+WSEL. These runs of whold at ss_125 were made on variants of sizes/periphery.json
+written by a probe script outside the repository:
+
+| variant | hold at ss_125 |
+|---|---|
+| before | 578.5 ps |
+| GT from WSEL alone | 568 ps |
+| NPD 1.0, PEI 0.6, GT from EN | 381 ps |
+| NPD 1.0, PEI 0.6, GT from WSEL | 371 ps |
+| NPD 1.2, PEI 0.6, GT from WSEL | 356.7 ps |
+| NPD 1.5, PEI 0.6, GT from WSEL (chosen) | 344.2 ps |
+| the chosen one with nor_n 0.3 | 345.1 ps |
+| NPD 2.0, PEI 0.6, NEI 0.45, GT from WSEL | 342.8 ps |
+| NPD 1.5, PEI 0.9, GT from WSEL | 334.0 ps |
+| NPD 2.0, PEI 0.9, GT from WSEL | 323.0 ps |
+
+Past 1.5 um a wider NPD buys little, and each extra micron adds drain capacitance to
+the word line and gate capacitance to ENB in every write, so we stopped there.
+
+### The hold at the corners
+
+`conserve bench whold --corner ff,ss,fs,sf,tt --netlist build/extracted`, with this
+commit's deck on the periphery of commit 741f35a (before) and of this commit (after):
+
+| corner | before | after | corner | before | after |
+|---|---|---|---|---|---|
+| ff_m40 | 354.4 ps | 218.3 ps | fs_m40 | 415.0 ps | 261.8 ps |
+| ff_27 | 364.9 ps | 223.5 ps | fs_27 | 428.1 ps | 269.9 ps |
+| ff_125 | 390.0 ps | 233.6 ps | fs_125 | 455.0 ps | 282.1 ps |
+| ss_m40 | 532.5 ps | 320.0 ps | sf_m40 | 454.6 ps | 264.1 ps |
+| ss_27 | 549.0 ps | 330.6 ps | sf_27 | 466.0 ps | 271.1 ps |
+| ss_125 | 578.5 ps | 344.2 ps | sf_125 | 492.0 ps | 282.8 ps |
+| tt_m40 | 430.3 ps | 260.3 ps | tt_125 | 468.1 ps | 280.1 ps |
+| tt_27 | 441.9 ps | 268.2 ps | | | |
+
+After the change the word of 0->1 writes sets the hold at every corner, 20 to 30 ps
+above the word of 1->0 writes. Before it, at ss_125, the word of 1->0 writes took 443 ps. Under mismatch (`conserve bench whold --corner
+ss_125,ss_27 --samples 40 --seed 0 --netlist build/extracted`, signoff's seeds 1 to 40):
+
+| corner | mean | sigma | worst sample |
+|---|---|---|---|
+| ss_125 | 343.2 ps | 6.44 ps | 359.6 ps (sample 3) |
+| ss_27 | 329.7 ps | 6.46 ps | 347.2 ps (sample 3) |
+
+The published hold is the worst sample plus 100 ps, rounded up to 5 ps: 460 ps. It
+is written once, as `hold_ps` in spec/za8t.toml [write], and `conserve bench-params`
+turns it into `t_hold` for the benches. rowpair and rdaw start the rise of WZ exactly
+t_hold after WSEL's half-supply crossing. Project row write_hold holds the 15 corners
+to at most 460 ps and write_hold_mc_worst the 80 samples at ss_125 and ss_27, and
+read_after_write_mc_worst samples rdaw 40 times at ss_125.
+
+### How late WZ may come
+
+tests/test_write_hold.py writes a word of 0->1 on the row pair at ss_125
+(tests/cases/wz_restore.sp, schematic za8t, committed periphery) and bisects the time
+from WSEL's half-supply crossing to the start of WZ's rise, to 5 ps. The latest restore
+that still loses the word is 237.2 ps. The test then checks that a restore 5 ps before the edge loses
+the word and one at the published 460 ps keeps it. The same deck on the extracted
+cells, run through `conserve.sim.run_point` from a probe script, lost all 16 cells at
+237.5 ps and none at 240.6 ps. The published hold therefore leaves about 220 ps over
+the edge at nominal ss_125. The edge lies about 100 ps before WWL0 reaches half supply
+(344 ps), so a WZ that rises while WWL is still on its way down can be survived, but
+not one that rises while WWL is high.
+
+### rdaw's cost
+
+rdaw aligns its read word lines on WWL0's fall and on the read drivers' own delays,
+which it measures in one transient and takes out of the next. Before, it required all
+four edges within 5 ps in total of their timing, which took three transients almost
+everywhere. It now accepts a run when each edge lies on the harder side of its timing
+by 0 to 20 ps (RWL0 and RWL1 early, both reads long) and aims at the middle of that
+window, so the second transient nearly always counts. It also runs with KLU, which
+gives the same figures in about four fifths of the time. On the new periphery at
+ss_125 with 20 samples (seed 1, extracted cells):
+
+| deck | transients a run | CPU a run | workers |
+|---|---|---|---|
+| commit 741f35a | 3 in all 20 | 15.9 s | 8 |
+| this commit | 2 in all 20 | 11.1 s | 6 |
+
+The CPU is the user time of `conserve bench rdaw` over the 20 runs. No cell was lost
+or changed in any of the 40 runs. whold takes 6.5 s a run with KLU (8.1 s without)
+and wtrip 11 s with the row pair's 32 cells drawn as instances of their own.
+
+### wtrip's row pair without m=
+
+wtrip's row pair held its 15 unwritten cells and the 16 cells of the other row as two
+instances with m=15 and m=16. ngspice can drop m= on a subcircuit, so they are now 31
+instances. `conserve bench wtrip --corner ss_m40,tt_27 --netlist build/extracted` on the
+periphery of commit 741f35a gives the same assist_level before and after: 0.9965 V at
+ss_m40 and 0.9805 V at tt_27. The two runs took 13.8 s of CPU before and 29.3 s after.
+On the new periphery the level is 0.9823 V at ss_m40 and 0.9681 V at tt_27.
+
 ## Energy
 
 The energy stand-in (`conserve bench energy_standin --assist recycle`) builds both 16x16
@@ -168,6 +303,9 @@ pairs of the chosen design, and writes a word into row 0. zero_ratio is the ZA t
 1->0 and 0->0 write energies over the 6T tile's. The run below is `conserve bench
 energy_standin --corner ff,ss,fs,sf,tt --assist recycle --jobs 6 --values` at commit
 f065d52 (the cells and periphery of the chosen design), with a 20 ps step.
+The figures of this section were made with the row pair as it was before the write's
+hold was shortened (NPD 0.4 um, PEI 0.3 um, PTU's gate from EN) and with the stand-in's
+own precharge hold of 0.5 ns, not the published 460 ps.
 
 | corner | ZA 1->0, fJ | ZA 0->0 | 6T 1->0 | 6T 0->0 | zero_ratio |
 |---|---|---|---|---|---|
