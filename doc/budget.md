@@ -61,6 +61,12 @@ while the re-size ran beside it. The cell-level sign-off thus takes more than th
 CPU-minutes that the architecture's 300 leave beside the tile benches' 220, and wtrip's
 row pair is the largest part of the growth.
 
+`.ci/run` on a clean clone of commit 8b3d89e, unpinned on the idle 8-core machine with
+an empty HOME, took 1026 s (17.1 minutes) and 115.3 CPU-minutes of user time: setup
+28 s, test 120 s, build 1 s, signoff 877 s (spec check 850 s, faults 26 s), margins
+0 s. That is 40 CPU-minutes more than the 75 measured before the tile work, and the
+tile benches' 220 would bring the total to about 335 against the limit of 300.
+
 In the run at 57b429b, DRC took 8 s, LVS and PEX 1 s each, and the spec check 488 s.
 The spec check's time per bench comes from the run folders' file times
 (build/signoff/za16x16/spec/BENCH/*, from the deck written to the last log written),

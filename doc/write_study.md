@@ -286,6 +286,26 @@ The CPU is the user time of `conserve bench rdaw` over the 20 runs. No cell was 
 or changed in any of the 40 runs. whold takes 6.5 s a run with KLU (8.1 s without)
 and wtrip 11 s with the row pair's 32 cells drawn as instances of their own.
 
+### Sign-off with the new row pair
+
+`.ci/run` on a clean clone of commit 8b3d89e ran `signoff run signoff/za16x16.toml`
+whole, with the same open rows as before (the tile rows not built yet). The row-pair
+rows on the extracted cells:
+
+| row | range over the 15 corners | worst | margin |
+|---|---|---|---|
+| write_hold | 218.3 to 344.2 ps | ss_125 | +17.98 sigma (6.44 ps), worst sample 359.6 ps |
+| assist_level | 0.959 to 0.986 V | ff_125 | +30.4 sigma at ff_125, worst sample 0.998 V at ss_m40 |
+| assist_floor | 0.553 to 0.686 V | sf_m40 | stretch |
+| assist_recovery | 0.346 to 0.596 ns | ss_125 | 104 ps inside 0.7 ns |
+| assist_leakage | 0.35 to 568 nA | ff_125 | stretch |
+| assist_flips | 0 | | |
+| read_after_write | 0, and 0 in 40 samples at tt_27 and 40 at ss_125 | | |
+
+write_trip_1to0 fell from 0.840 V to 0.837 V at ss_m40 and write_trip_0to1 from 0.768
+V to 0.758 V at sf_m40, because the switch now holds the cell about 14 mV lower. The
+whole table is in Margins in mismatch sigma.
+
 ### wtrip's row pair without m=
 
 wtrip's row pair held its 15 unwritten cells and the 16 cells of the other row as two
