@@ -3,6 +3,7 @@
 #   make setup      the Python venv (.venv) with the project installed
 #   make all        netlists and layouts from the committed sizes/
 #   make sizes      re-size into build/sizes/ (conserve size cell)
+#   make resize     re-size za8t from the committed sizes/ into build/sizes/ (TRIALS trials, SAMPLES samples, no equations stage)
 #   make accept     copy build/sizes/*.json into sizes/, build/doc/*.md into doc/
 #   make margins    margins in mismatch sigma of the last sign-off run (build/doc/margins.md)
 #   make signoff    signoff run signoff/za16x16.toml (only SIGNOFF PASS is signed off)
@@ -16,7 +17,7 @@ SPEC     = spec/za8t.toml
 
 flow: setup sizes all signoff
 
-.PHONY: flow setup all netlists layouts benches sizes accept margins signoff test clean energy-standin
+.PHONY: flow setup all netlists layouts benches sizes resize accept margins signoff test clean energy-standin
 .DEFAULT_GOAL := all
 
 setup: .venv/.done
@@ -43,6 +44,11 @@ build/benches/write.spice: $(SPEC) src/conserve/benchparams.py
 
 sizes: benches
 	$(CONSERVE) size cell --vdd 1.2 --spec $(SPEC) --out build/sizes
+
+TRIALS  ?= 24
+SAMPLES ?= 10
+resize: benches
+	$(CONSERVE) size cell --vdd 1.2 --spec $(SPEC) --from sizes --trials $(TRIALS) --samples $(SAMPLES) --out build/sizes
 
 accept:
 	@files=$$(ls build/sizes/*.json build/doc/*.md 2>/dev/null); \

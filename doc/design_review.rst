@@ -53,7 +53,7 @@ ours. A status names the run that settled it, or the issue that will.
      - medium
      - Generators write under ``build/``, ``make accept`` copies, optuna runs serially with a fixed seed.
      - ``conserve size cell`` run twice into two folders gives byte-equal sizes (sizing study)
-     - optuna runs one trial at a time with seed 1; two runs of ``conserve size cell`` at commit 47550ed gave byte-equal sizes; open: ``[[rebuilt]]`` and the re-size in CI (issue 10)
+     - optuna runs one trial at a time with seed 1; two runs of ``conserve size cell`` gave byte-equal sizes at commit 47550ed and again at 4584cf1, equal to the committed ones; CI does not re-size (architecture, section 9), so no ``[[rebuilt]]`` pairs the sizes
    * - DR7
      - Control edges from ideal sources leave their energy out, and the table's order mislabels 1->1.
      - high
@@ -77,7 +77,7 @@ ours. A status names the run that settled it, or the issue that will.
      - medium
      - Planted fault worst_swap with a re-size, and the pytest case on the reduction.
      - ``tests/test_spec.py`` (both orders); ``[[fault]]`` worst_swap
-     - pytest case done; fault open (issue 10)
+     - pytest case done; ``[[fault]]`` worst_swap re-sizes from the committed sizes (``make resize``) and is caught by spec:write_trip_1to0 (sizing study, section 11)
    * - C1
      - PCH_B raising BLB while WWL is still high writes the 1 back to 0.
      - high

@@ -357,3 +357,76 @@ def test_a_margin_just_under_the_guard_is_unmet():
 def test_missing_samples_fail(samples, message):
     with pytest.raises(SpecError, match=message):
         cell.mismatch_margins(_nominal(ss_m40=0.85, sf_m40=0.84), samples, _targets(), 2, 3.0)
+
+
+# ---- re-size from committed sizes (the worst_swap fault's build) ----------------------------------
+
+def test_a_resize_from_committed_sizes_takes_its_guard_from_them(tmp_path):
+    chosen = dataclasses.replace(spec.load(SPEC), refine_trials=12, refine_verify=3)
+    chosen = dataclasses.replace(chosen, corners=tuple(c for c in chosen.corners if c.name in ("ss_m40", "ff_125")))
+    sizer = _SyntheticSizer(chosen, tmp_path / "out", log=lambda line: None)
+    start = cell.za_devices(0.3, 0.2, 0.3, 0.4, 0.4, 0.3, 0.15)
+    # 3 sigma of 5 mV on top of the 40 mV read target: every trial that counts reads at least 55 mV
+    found = {"read_snm": {"worst_corner": "ss_m40", "corners": {"ss_m40": {"sigma": 5.0}}}}
+    devices, area_um2, result, _ = sizer.size_za8t_from(start, found, 8.7292, 6)
+    assert area_um2 <= cell.area("za8t", start) + 1e-9
+    assert sizer.meets(result)
+    assert min(v["read0"] for v in result.values()) >= 55 - 1e-9
+    assert sizer.models == {}        # no device model: the equations stage does not run
+
+
+def _committed(tmp_path, edit=None):
+    folder = tmp_path / "committed"
+    folder.mkdir()
+    for name in ("za8t", "ref6t"):
+        doc = json.loads((ROOT / f"sizes/{name}.json").read_text())
+        if edit:
+            edit(name, doc)
+        (folder / f"{name}.json").write_text(json.dumps(doc, indent=2) + "\n")
+    return folder
+
+
+def test_the_committed_sizes_hold_what_a_resize_needs(tmp_path):
+    docs = cell.committed(_committed(tmp_path))
+    assert docs["za8t"]["devices"]["N4"] == {"w": 0.395, "l": 0.42}
+    assert "sigma" in docs["za8t"]["mismatch"]["read_snm"]["corners"]["fs_125"]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda name, doc: doc.pop("mismatch", None), "holds no mismatch margins"),
+    (lambda name, doc: doc.update(unmet=["read_snm"]) if name == "za8t" else None, "marked unmet"),
+    (lambda name, doc: doc["mismatch"]["read_snm"].update(worst_corner="tt_27") if name == "za8t" else None,
+     "no sigma at its worst corner"),
+])
+def test_a_resize_from_unfit_sizes_fails(tmp_path, edit, message):
+    with pytest.raises(spec.SpecError, match=message):
+        cell.committed(_committed(tmp_path, edit))
+
+
+def test_a_resize_from_garbled_or_missing_sizes_fails(tmp_path):
+    folder = _committed(tmp_path)
+    (folder / "ref6t.json").write_text("{ not json")
+    with pytest.raises(spec.SpecError):
+        cell.committed(folder)
+    (folder / "ref6t.json").unlink()
+    with pytest.raises(spec.SpecError):
+        cell.committed(folder)
+
+
+@pytest.mark.parametrize("args, message", [
+    (["--vdd", "1.2", "--from", "tests/cases/no_such_folder"], "is no folder"),
+    (["--vdd", "1.2", "--from", "sizes", "--trials", "0"], "outside 1 .. 1000"),
+    (["--vdd", "1.2", "--from", "tests/cases"], "cannot read"),
+])
+def test_a_bad_resize_fails_with_one_line_and_writes_nothing(tmp_path, args, message):
+    done = _size(args, tmp_path / "out")
+    assert done.returncode != 0
+    lines = [line for line in done.stderr.splitlines() if line.strip()]
+    assert len(lines) == 1 and message in lines[0], done.stderr
+    assert sorted(p.name for p in (tmp_path / "out").iterdir()) == ["za8t.json"]
+
+
+def test_samples_below_two_fail_with_one_line(tmp_path):
+    done = _size(["--vdd", "1.2", "--from", "sizes", "--samples", "1"], tmp_path / "out")
+    lines = [line for line in done.stderr.splitlines() if line.strip()]
+    assert done.returncode != 0 and len(lines) == 1 and "outside 2 .. 10000" in lines[0], done.stderr

@@ -116,3 +116,50 @@ def test_senses_of_the_equations(model):
     assert equations.Cell("za8t", _with(POINT, N2=(0.6, 0.13), N3=(0.6, 0.13)), model).snm("read")[1] > \
         base.snm("read")[1]
     assert equations.Cell("za8t", _with(POINT, P2=(0.15, 0.3)), model).write_0to1(1.2) < base.write_0to1(1.2)
+
+
+def test_retention_against_the_drv_bench(model, work):
+    """The equation gives the static level of drv.sp; on the accepted za8t the restore confirms it
+    there, and the device model's subthreshold leaves the stored 1 about 50 mV low."""
+    accepted = json.loads((ROOT / "sizes/za8t.json").read_text())["devices"]
+    sim = evaluate.evaluate("za8t", accepted, WRITE, [CORNER], ("drv",), work / "drv_runs", jobs=1)[CORNER.name]
+    drv0, drv1 = equations.Cell("za8t", accepted, model).retention()
+    assert drv0 == pytest.approx(sim["drv0"][0] if isinstance(sim["drv0"], list) else sim["drv0"], abs=0.011)
+    _close(drv1, sim["drv1"][0] if isinstance(sim["drv1"], list) else sim["drv1"], 0.35)
+
+
+class _Lobes:
+    """Stands in for conserve.measure.snm: the lobes of a butterfly that retention() asks for, by its supply."""
+
+    def __init__(self, zero_closes, one_closes):
+        self.closes = (zero_closes, one_closes)
+
+    def lobes(self, curve_b, curve_a):
+        level = curve_b[-1][0]
+        zero, one = (level - close for close in self.closes)
+        return one, zero
+
+
+class _Cell(equations.Cell):
+    def __init__(self):
+        self.vdd = 1.2
+
+    def butterfly(self, mode, points=121, vsup=None):
+        return [(0.0, 0.0), (vsup, 0.0)], [(0.0, 0.0)]
+
+
+@pytest.mark.parametrize("zero_closes, one_closes, expected", [
+    (0.2, 0.3, (0.21, 0.31)),          # each lobe closes at its own level, in both orders
+    (0.3, 0.2, (0.31, 0.21)),
+    (0.205, 0.0, (0.21, 0.05)),        # just past a level; open at the floor gives the floor
+    (2.0, 0.2, (1.2, 0.21)),           # closed at the top gives the top
+])
+def test_retention_walks_the_drv_levels(monkeypatch, zero_closes, one_closes, expected):
+    monkeypatch.setattr(equations, "snmmod", _Lobes(zero_closes, one_closes))
+    assert _Cell().retention() == pytest.approx(expected, abs=1e-9)
+
+
+def test_the_drv_levels_are_the_decks():
+    levels = equations.drv_levels(1.2)
+    assert levels[:3] == [1.2, 1.15, 1.1] and levels[11:14] == [0.65, 0.6, 0.59] and levels[-1] == 0.05
+    assert len(levels) == 68

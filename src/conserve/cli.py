@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import dataclasses
 import os
 import shutil
 import subprocess
@@ -32,16 +33,33 @@ def size() -> None:
 @click.option("--vdd", type=float, required=True, help="core supply, V (the spec's)")
 @click.option("--spec", "spec_path", default="spec/za8t.toml", show_default=True)
 @click.option("--out", "out_dir", default="build/sizes", show_default=True)
-def size_cell(vdd: float, spec_path: str, out_dir: str) -> None:
+@click.option("--from", "start_dir", default=None,
+              help="re-size za8t from the committed sizes in this folder, with no equations stage; ref6t is kept")
+@click.option("--trials", type=int, default=None, help="optuna trials (default: the spec's refine.trials)")
+@click.option("--samples", type=int, default=None,
+              help="mismatch samples at each row's worst corners (default: the spec's corners.mc_samples)")
+def size_cell(vdd: float, spec_path: str, out_dir: str, start_dir: str | None, trials: int | None,
+              samples: int | None) -> None:
     """Size za8t and ref6t to the spec; writes OUT/za8t.json and OUT/ref6t.json and their netlists."""
     from . import spec as specmod
 
     spec = specmod.load(spec_path)
     if abs(vdd - spec.vdd) > 1e-9:
         raise SpecError(f"--vdd {vdd} differs from the spec's supply.vdd {spec.vdd}")
+    if trials is not None and not 1 <= trials <= 1000:
+        raise SpecError(f"--trials {trials} lies outside 1 .. 1000")
+    if samples is not None:
+        if not 2 <= samples <= 10000:
+            raise SpecError(f"--samples {samples} lies outside 2 .. 10000")
+        spec = dataclasses.replace(spec, mc_samples=samples)
+    if start_dir is not None and not Path(start_dir).is_dir():
+        raise SpecError(f"--from {start_dir} is no folder")
     from .sizing import cell as sizing
 
-    sizing.run(spec, Path(out_dir))
+    if start_dir is not None:
+        sizing.committed(Path(start_dir))          # bad start sizes fail before any run
+    sizing.run(spec, Path(out_dir), start_dir=Path(start_dir) if start_dir else None, trials=trials,
+               samples=samples)
 
 
 @size.command("check")

@@ -36,6 +36,11 @@ Steps (each ngspice run one thread, two runs at a time, corners in the spec's or
    row's worst corner by conserve.spec.worst, and za8t's mismatch margins) and OUT/za8t.spice,
    OUT/ref6t.spice, atomically, after everything has run.
 
+With --from DIR --trials N the command re-sizes za8t from the committed sizes in DIR:
+no device model and no equations stage, the start run at every corner, the guard bands
+from the mismatch margins recorded in DIR/za8t.json, then steps 4 and 5 with N trials;
+ref6t is written as committed. This is the build of the planted fault worst_swap.
+
 Every worst corner is picked by conserve.spec.worst. When no candidate meets
 every target, the least short one is still written, with the rows it misses
 under "unmet", and the command exits non-zero naming them.
@@ -299,15 +304,28 @@ class Sizer:
             f"{row} {v:.4g} at {c}" for row, (c, v) in ((r, row_worst(full, r)) for r in rows_in(full))))
 
         # screen corners and mismatch guard from the answer, then the trials
-        screen = refine.screen_corners(full, max(1, self.spec.mc_worst))
         guard = {}
         if self.spec.mc_worst:
             guard = refine.guard_bands(self.mismatch("za8t", answer, full), self.spec.mc_guard_sigma)
+        return self.refine_and_verify(answer, full, guard, ref_area, self.spec.refine_trials)
+
+    def size_za8t_from(self, start: dict, found: dict, ref_area: float, trials: int) -> tuple:
+        """size_za8t without the equations stage: the trials start from committed sizes, and the guard
+        bands come from the mismatch margins recorded with them (found, as a sizes file holds them)."""
+        self.log(f"size cell: za8t from {_brief(start)} area {area('za8t', start):.3f} um2")
+        full = self.run("za8t", start, self.corners, ("wtrip", "hold", "read"))
+        self.log("size cell: za8t start on the benches: " + ", ".join(
+            f"{row} {v:.4g} at {c}" for row, (c, v) in ((r, row_worst(full, r)) for r in rows_in(full))))
+        guard = refine.guard_bands(found, self.spec.mc_guard_sigma) if self.spec.mc_worst else {}
+        return self.refine_and_verify(start, full, guard, ref_area, trials)
+
+    def refine_and_verify(self, answer: dict, full: dict, guard: dict, ref_area: float, trials: int) -> tuple:
+        screen = refine.screen_corners(full, max(1, self.spec.mc_worst))
         bound = self.targets["cell_area_ratio"].bound * ref_area
         refiner = refine.Refiner(self, screen, guard, bound, self.spec.refine_seed)
-        refiner.study(answer, self.spec.refine_trials)
+        refiner.study(answer, trials)
         ranked = refiner.ranked()
-        self.log(f"size cell: za8t refinement: {self.spec.refine_trials} trials at "
+        self.log(f"size cell: za8t refinement: {trials} trials at "
                  + "; ".join(f"{bench} {', '.join(names)}" for bench, names in screen.items())
                  + f", {len(ranked)} met every guarded target there"
                  + (f", the first after {refiner.runs_to_met} ngspice runs" if refiner.runs_to_met else ""))
@@ -389,15 +407,54 @@ def document(cell: str, devices: dict, area_um2: float, result: dict, spec, foun
     return doc
 
 
-def run(spec, out_dir: Path, work: Path | None = None) -> dict:
-    """Size both cells and write OUT/{za8t,ref6t}.{json,spice}; returns {cell: document}."""
+def committed(start_dir: Path) -> dict:
+    """{cell: sizes document} of the committed za8t.json and ref6t.json in start_dir; za8t's must hold
+    its mismatch margins, from which a re-size takes its guard bands."""
+    docs = {}
+    for cell in ("za8t", "ref6t"):
+        path = Path(start_dir) / f"{cell}.json"
+        devices = nl.read_sizes(path)["devices"]
+        doc = json.loads(path.read_text())
+        if doc.get("unmet"):
+            raise SpecError(f"{path} is marked unmet; a re-size starts only from accepted sizes")
+        docs[cell] = dict(doc, devices=devices)
+    found = docs["za8t"].get("mismatch")
+    if not isinstance(found, dict) or not found:
+        raise SpecError(f"{Path(start_dir) / 'za8t.json'} holds no mismatch margins to take the guard bands from")
+    for row, m in found.items():
+        try:
+            float(m["corners"][m["worst_corner"]]["sigma"])
+        except (KeyError, TypeError, ValueError):
+            raise SpecError(f"{Path(start_dir) / 'za8t.json'}: the mismatch margin of {row} has no sigma "
+                            "at its worst corner") from None
+    return docs
+
+
+def run(spec, out_dir: Path, work: Path | None = None, start_dir: Path | None = None,
+        trials: int | None = None, samples: int | None = None) -> dict:
+    """Size both cells and write OUT/{za8t,ref6t}.{json,spice}; returns {cell: document}.
+
+    With start_dir, ref6t is kept as committed there and za8t is re-sized from its committed sizes
+    with trials trials and no equations stage (the worst_swap fault's build)."""
     start = time.time()
     sizer = Sizer(spec, Path(out_dir), work)
-    sizer.fit_models()
-    ref, ref_area, ref_result = sizer.size_ref6t()
-    za, za_area, za_result, za_mismatch = sizer.size_za8t(ref_area)
-    docs = {"za8t": document("za8t", za, za_area, za_result, spec, za_mismatch),
-            "ref6t": document("ref6t", ref, ref_area, ref_result, spec)}
+    if start_dir is None:
+        sizer.fit_models()
+        ref, ref_area, ref_result = sizer.size_ref6t()
+        za, za_area, za_result, za_mismatch = sizer.size_za8t(ref_area)
+        ref_doc = document("ref6t", ref, ref_area, ref_result, spec)
+    else:
+        kept = committed(start_dir)
+        ref_doc = kept["ref6t"]
+        ref_area = area("ref6t", ref_doc["devices"])
+        za, za_area, za_result, za_mismatch = sizer.size_za8t_from(
+            kept["za8t"]["devices"], kept["za8t"]["mismatch"], ref_area,
+            spec.refine_trials if trials is None else trials)
+    docs = {"za8t": document("za8t", za, za_area, za_result, spec, za_mismatch), "ref6t": ref_doc}
+    if start_dir is not None:
+        docs["za8t"]["generated_by"] += f" --from {Path(start_dir).as_posix()} --trials {spec.refine_trials if trials is None else trials}"
+    if samples is not None:
+        docs["za8t"]["generated_by"] += f" --samples {samples}"
     ratio = za_area / ref_area
     goal = spec.targets["cell_area_ratio"]
     misses = misses_of(docs, spec)

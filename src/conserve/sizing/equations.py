@@ -19,6 +19,9 @@ be compared with ngspice at one point (tests/test_sizing_equations.py):
 - butterfly(mode): both transfer curves from the device model, solved node by
   node; their largest squares (conserve.measure.snm.lobes, the post of the
   hold and read benches) are the hold and read SNM estimates.
+- retention(): going down the drv bench's supply levels, the lowest level
+  reached before the stored state's lobe of the hold butterfly at that supply
+  closes, for each state (the static half of drv.sp's data retention voltage).
 
 Every solve is a bisection on a monotone current balance (vectorised with
 numpy); no equation is fitted to the bench it predicts.
@@ -214,18 +217,57 @@ class Cell:
                     np.zeros_like(wwl), np.full_like(wwl, vsup))
         return self._first_crossing(wwl, target - qb)
 
-    def butterfly(self, mode: str, points: int = 121):
+    def butterfly(self, mode: str, points: int = 121, vsup: float | None = None):
         """(curve_b, curve_a) as the hold and read benches write them: [(q, qb)], forced node swept upward."""
         read = mode == "read"
-        v = np.linspace(0.0, self.vdd, points)
-        qb = self.qb_of(v, self.vdd, read=read)
-        q = self.q_of(v, self.vdd, read=read)
+        vsup = self.vdd if vsup is None else vsup
+        v = np.linspace(0.0, vsup, points)
+        qb = self.qb_of(v, vsup, read=read)
+        q = self.q_of(v, vsup, read=read)
         return list(zip(v, qb)), list(zip(q, v))
+
+    def retention(self, levels=None, points: int = 51) -> tuple:
+        """(level of the stored 0, of the stored 1) in V: going down the levels, the lowest one reached
+        before the state's lobe of the hold butterfly at that supply closes. A lobe open at the last
+        level gives that level, one closed at the first gives the first. Each state's level is found by
+        bisection over the list, which takes a lobe to close once on the way down."""
+        levels = drv_levels(self.vdd) if levels is None else list(levels)
+        known: dict = {}
+
+        def lobe(index: int, state: int) -> float:
+            if index not in known:
+                one, zero = snmmod.lobes(*self.butterfly("hold", points, levels[index]))
+                known[index] = (zero, one)
+            return known[index][state]
+
+        found = []
+        for state in (0, 1):
+            if lobe(0, state) <= 0:
+                found.append(levels[0])
+                continue
+            if lobe(len(levels) - 1, state) > 0:
+                found.append(levels[-1])
+                continue
+            open_, closed = 0, len(levels) - 1
+            while closed - open_ > 1:
+                middle = (open_ + closed) // 2
+                if lobe(middle, state) > 0:
+                    open_ = middle
+                else:
+                    closed = middle
+            found.append(levels[open_])
+        return found[0], found[1]
 
     def snm(self, mode: str) -> tuple:
         """(lobe of the stored 0, lobe of the stored 1) in mV, from the model's butterfly."""
         one, zero = snmmod.lobes(*self.butterfly(mode))
         return zero * 1e3, one * 1e3
+
+
+def drv_levels(vdd: float) -> list:
+    """The supply levels of benches/drv.sp: 50 mV steps down to 0.6 V, then 10 mV steps to 0.05 V."""
+    coarse = [round(vdd - 0.05 * k, 6) for k in range(100) if vdd - 0.05 * k > 0.6 + 1e-6]
+    return coarse + [round(0.6 - 0.01 * k, 6) for k in range(56)]
 
 
 def predict(cell: str, devices: dict, write: dict, model: DeviceModel) -> dict:
@@ -234,6 +276,7 @@ def predict(cell: str, devices: dict, write: dict, model: DeviceModel) -> dict:
     hold0, hold1 = c.snm("hold")
     read0, read1 = c.snm("read")
     out = {"hold0": hold0, "hold1": hold1, "read0": read0, "read1": read1}
+    out["drv0"], out["drv1"] = c.retention()
     if cell == "za8t":
         va = write["assist_vdd"]
         out["w1to0"] = c.write_1to0(write["pulse_ns"] * 1e-9, va)

@@ -57,8 +57,12 @@ def row_worst(result: dict, row: str) -> tuple:
 
 
 def worst_corners(result: dict, row: str, count: int) -> list:
-    """The row's count worst corners, worst first; equal figures keep the order of result."""
-    values = row_values(result, row)
-    order = list(values)
-    sign = 1.0 if ROWS[row][1] == "max" else -1.0
-    return sorted(order, key=lambda name: (-sign * values[name], order.index(name)))[:count]
+    """The row's count worst corners, worst first, each picked by conserve.spec.worst among those
+    left; equal figures keep the order of result."""
+    left = row_values(result, row)
+    picked = []
+    while left and len(picked) < count:
+        corner, _ = specmod.worst(left, ROWS[row][1])
+        picked.append(corner)
+        left = {name: value for name, value in left.items() if name != corner}
+    return picked

@@ -37,6 +37,7 @@ mismatch sigma at its worst corner, and CI prints the same table.
 ## Commands
 
     conserve size cell --vdd 1.2 --spec spec/za8t.toml   # build/sizes/za8t.json, ref6t.json
+    conserve size cell --vdd 1.2 --from sizes --trials 24 --samples 10   # za8t re-sized from sizes/, no equations (make resize)
     conserve size check --sizes sizes/ref6t.json          # each predicted figure against its sign-off bench
     conserve netlist za8t                                 # build/netlist/za8t.spice (LVS schematic)
     conserve layout cell za8t                             # build/gds/za8t.gds
@@ -44,6 +45,7 @@ mismatch sigma at its worst corner, and CI prints the same table.
     conserve bench wtrip --corner ss_m40 --samples 40 --seed 0   # seed 0: sign-off's seeds 1..40
     conserve bench energy_standin --corner ff,ss,fs,sf,tt --assist recycle   # write energies of both tiles' stand-ins
     conserve bench rowpair_split --corner tt_27            # one row pair's zero write, split by part
+    conserve bench whold --corner ss_125 --netlist build/extracted   # the write's hold, WSEL to WWL at half supply
     conserve signoff                                      # signoff run signoff/za16x16.toml, passed through
     conserve margins                                      # margins in mismatch sigma of the last sign-off run
 

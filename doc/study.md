@@ -330,9 +330,40 @@ tests/cases/sizing_point_za8t.json). The tolerances are:
 | hold SNM | 10 % |
 | read SNM and the read disturb level | 30 % |
 | write trips | 15 % |
+| retention, stored 1 (accepted za8t) | 35 % |
 
 Run: `PYTHONPATH=src .venv/bin/python -m pytest tests/test_sizing_equations.py`,
 7 passed (recorded in commit 7cab67e).
+
+### Retention
+
+The retention equation follows the static half of drv.sp. For a stored state s
+the data retention level is
+
+    V_ret(s) = min { V_k : L_s(V_j) > 0 for every level V_j >= V_k }
+
+where V_k runs over the drv bench's supply levels (1.2 V down to 0.6 V in 50 mV
+steps, then down to 0.05 V in 10 mV steps) and L_s(V) is the lobe of state s in
+the hold butterfly at supply V, the side of the largest square that fits
+between the two transfer curves (conserve.measure.snm.lobes). Each curve comes
+from the device model by a current balance at every forced node voltage: Q from
+I_P1(QB) = I_N1(QB) with the supply at V, and QB from I_P2(Q) = I_N2,N3(Q) with
+WS at V and the tail node T solved in between. The level is found by bisection
+over the list, which takes each lobe to close once on the way down. predict
+gives it as drv0 and drv1, so the equations' answer carries a retention row
+beside the others. The bench adds a transient restore, which on the accepted
+za8t confirms the static level, so the two compare directly.
+
+At tt_27 the equation gives 0.05 V (the floor) for the stored 0 and 0.13 V for
+the stored 1 on the accepted za8t, against 0.05 V and 0.18 V on drv.sp. At fs_125,
+the row's worst corner, it gives 0.23 V against 0.27 V, and on the sizes of
+tests/cases/sizing_point_za8t.json 0.07 V against 0.13 V at tt_27 and 0.16 V
+against 0.22 V at fs_125 (a probe script that fits the model and runs drv.sp,
+not committed). The equation runs 40 to 60 mV low. We have not traced the
+offset; the device model is fitted at biases up to 1.2 V, and its subthreshold
+tail at a 0.2 V supply is the likely source. The retention target (at most 0.5 V with its guard) lies far above
+either figure, so the row steers nothing yet. tests/test_sizing_equations.py
+holds the stored-1 level of the accepted za8t within 35 % of drv.sp.
 
 Across the attempts the equations run optimistic on the read SNM of the stored
 1 (by about 15 mV) and on write_trip_1to0 with an assist at ss_m40 (0.80 V
@@ -586,9 +617,46 @@ processes while a sign-off run shared the machine). It wrote the same devices fo
 cells. Its log counts 14 of 40 trials meeting at the screen corners, the first after
 427 runs. The za8t predictions moved to 0.758 V at sf_m40 (+7.57 sigma) and 0.822 V at
 ss_m40 (+5.39 sigma), the other rows and ref6t are unchanged, and the file was
-accepted. This re-size was run in one folder only.
+accepted. This re-size was run in one folder only. `make sizes` was then run
+twice at once, in two clones of commit 4584cf1 (the accepted sizes), with the
+re-sizes of section 11 on other cores. Both wrote build/sizes files that are
+byte-equal to each other and to the committed sizes/za8t.json and sizes/ref6t.json
+(1043 ngspice runs each, 3045 s and 3036 s on 2 processes, 79.7 and 79.3 CPU-minutes).
 
 Note that the sizing runs the schematic cell, whose wtrip holds the cell at the
 row pair's level as the schematic reads it, 0.07 V above the extracted figure at
 the ss and sf corners (Write study, section How wtrip uses the level). The
 sizing's write trips are therefore pessimistic against sign-off's.
+
+## 11. Re-size from committed sizes and the worst_swap fault
+
+`conserve size cell --from sizes --trials N --samples M` (`make resize`, TRIALS 24 and
+SAMPLES 10 by default) re-sizes za8t from the committed sizes without the device model
+and the equations stage. The start runs at every corner, the guard bands come from
+the mismatch margins recorded in sizes/za8t.json, and the refinement and its
+verification then run as in a full re-size, with M samples at each row's worst
+corners. ref6t is written as committed. A run takes about 350 to 500 ngspice runs,
+against 1043 for the full re-size.
+
+The planted fault worst_swap (tests/faults/worst_swap.patch) swaps min and max in
+conserve.spec.worst, which every worst corner of the sizing goes through, the screen
+corners (conserve.sizing.rows.worst_corners) included. Its build is `make resize
+accept && make -B netlists layouts`. Both short runs below were made in clones of the
+working tree of this change, while two full re-sizes used four of the other cores.
+
+| run | screen corners (hold; read; wtrip) | met at the screen | written za8t | runs, time |
+|---|---|---|---|---|
+| without the patch | ff_125, fs_125; fs_125, ff_125; ss_m40, sf_m40, sf_27 | 8 of 24 | the committed one, 10.728 um2 | 502, 1243 s on 2 processes (34.5 CPU-minutes) |
+| with the patch | ss_m40, sf_m40; sf_m40, ss_m40; ff_125, fs_125, fs_27 | 20 of 24 | P1 0.15/0.245, N1 0.335/0.135, N2 = N3 0.32, N4 0.245/0.225, RB 0.155, 9.827 um2 | 349, 829 s on 2 processes (23.3 CPU-minutes) |
+
+Without the patch the smallest trial that met at the screen (P1 0.15/0.135, N1
+0.32/0.325, N2 = N3 0.305, N4 0.33/0.46, RB 0.225) held every corner but gave
+write_trip_0to1 only +2.15 sigma at sf_125 under mismatch, so the next one, the
+committed cell, was verified and written (write_trip_1to0 0.8215 V at ss_m40 on the
+schematic, +5.35 sigma). With the patch every reduction picks the best corner, and the
+written cell's own log shows write_trip_1to0 at 0.511 V at ff_125. On its extracted
+netlist (`conserve bench wtrip --corner ss,sf --netlist build/extracted` in the
+patched clone) write_trip_1to0 is 1.014 V at ss_m40, 0.920 V at ss_27 and 0.948 V at
+sf_m40, past the limit of 0.9 V, so the fault names spec:write_trip_1to0. The guard
+bands did not save the best-corner cell, because they sit on top of the best corners'
+figures too.
