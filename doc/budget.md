@@ -67,6 +67,17 @@ an empty HOME, took 1026 s (17.1 minutes) and 115.3 CPU-minutes of user time: se
 0 s. That is 40 CPU-minutes more than the 75 measured before the tile work, and the
 tile benches' 220 would bring the total to about 335 against the limit of 300.
 
+Commit fba0f19 adds the planted fault worst_swap, whose build re-sizes za8t from the
+committed sizes (`make resize accept && make -B netlists layouts`, 24 trials, 10
+samples). `.ci/run` on a clean clone of it, unpinned on the idle machine, took 1832 s
+(30.5 minutes) and 140.5 CPU-minutes: setup 24 s, test 123 s, build 1 s, signoff 1683 s
+(spec check 853 s, faults 830 s for both faults), margins 1 s. The fault's re-size alone
+took 349 ngspice runs, 829 s and 23.3 CPU-minutes on 2 processes in a clone where other
+re-sizes shared the machine (sizing study, section 11). With the tile benches' 220
+CPU-minutes the total would be about 360 against 300, so the cell-level stages have to
+shrink before the tile benches land: wtrip's row pair, the worst_swap re-size and the
+tests are the largest parts.
+
 In the run at 57b429b, DRC took 8 s, LVS and PEX 1 s each, and the spec check 488 s.
 The spec check's time per bench comes from the run folders' file times
 (build/signoff/za16x16/spec/BENCH/*, from the deck written to the last log written),

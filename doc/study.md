@@ -660,3 +660,8 @@ patched clone) write_trip_1to0 is 1.014 V at ss_m40, 0.920 V at ss_27 and 0.948 
 sf_m40, past the limit of 0.9 V, so the fault names spec:write_trip_1to0. The guard
 bands did not save the best-corner cell, because they sit on top of the best corners'
 figures too.
+
+The short run without the patch is run again at each accepted re-size, with `make
+resize` in a clone of the accepted sizes, and must again write a cell that passes
+write_trip_1to0; otherwise the fault would show a weakness of the short run rather than
+of the reduction.
