@@ -221,8 +221,12 @@ def _size(args, out):
     (["--vdd", "1.2", "--spec", "tests/cases/none_such_spec.toml"], "cannot read spec"),
     (["--vdd", "1.2", "--spec", "tests/cases/sizing_garbled_spec.toml"], "not valid TOML"),
     (["--vdd", "1.0", "--spec", "spec/za8t.toml"], "differs from the spec"),
+    (["--vdd", "1.2", "--from", "tests/cases/no_such_folder"], "is no folder"),
+    (["--vdd", "1.2", "--from", "sizes", "--trials", "0"], "outside 1 .. 1000"),
+    (["--vdd", "1.2", "--from", "sizes", "--samples", "1"], "outside 2 .. 10000"),
+    (["--vdd", "1.2", "--from", "tests/cases"], "cannot read"),
 ])
-def test_bad_spec_fails_with_one_line_and_writes_nothing(tmp_path, args, message):
+def test_bad_input_fails_with_one_line_and_writes_nothing(tmp_path, args, message):
     done = _size(args, tmp_path / "out")
     assert done.returncode != 0
     lines = [line for line in done.stderr.splitlines() if line.strip()]
@@ -411,22 +415,3 @@ def test_a_resize_from_garbled_or_missing_sizes_fails(tmp_path):
     (folder / "ref6t.json").unlink()
     with pytest.raises(spec.SpecError):
         cell.committed(folder)
-
-
-@pytest.mark.parametrize("args, message", [
-    (["--vdd", "1.2", "--from", "tests/cases/no_such_folder"], "is no folder"),
-    (["--vdd", "1.2", "--from", "sizes", "--trials", "0"], "outside 1 .. 1000"),
-    (["--vdd", "1.2", "--from", "tests/cases"], "cannot read"),
-])
-def test_a_bad_resize_fails_with_one_line_and_writes_nothing(tmp_path, args, message):
-    done = _size(args, tmp_path / "out")
-    assert done.returncode != 0
-    lines = [line for line in done.stderr.splitlines() if line.strip()]
-    assert len(lines) == 1 and message in lines[0], done.stderr
-    assert sorted(p.name for p in (tmp_path / "out").iterdir()) == ["za8t.json"]
-
-
-def test_samples_below_two_fail_with_one_line(tmp_path):
-    done = _size(["--vdd", "1.2", "--from", "sizes", "--samples", "1"], tmp_path / "out")
-    lines = [line for line in done.stderr.splitlines() if line.strip()]
-    assert done.returncode != 0 and len(lines) == 1 and "outside 2 .. 10000" in lines[0], done.stderr

@@ -56,8 +56,6 @@ def size_cell(vdd: float, spec_path: str, out_dir: str, start_dir: str | None, t
         raise SpecError(f"--from {start_dir} is no folder")
     from .sizing import cell as sizing
 
-    if start_dir is not None:
-        sizing.committed(Path(start_dir))          # bad start sizes fail before any run
     sizing.run(spec, Path(out_dir), start_dir=Path(start_dir) if start_dir else None, trials=trials,
                samples=samples)
 

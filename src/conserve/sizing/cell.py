@@ -437,6 +437,7 @@ def run(spec, out_dir: Path, work: Path | None = None, start_dir: Path | None = 
     With start_dir, ref6t is kept as committed there and za8t is re-sized from its committed sizes
     with trials trials and no equations stage (the worst_swap fault's build)."""
     start = time.time()
+    trials = spec.refine_trials if trials is None else trials
     sizer = Sizer(spec, Path(out_dir), work)
     if start_dir is None:
         sizer.fit_models()
@@ -448,11 +449,10 @@ def run(spec, out_dir: Path, work: Path | None = None, start_dir: Path | None = 
         ref_doc = kept["ref6t"]
         ref_area = area("ref6t", ref_doc["devices"])
         za, za_area, za_result, za_mismatch = sizer.size_za8t_from(
-            kept["za8t"]["devices"], kept["za8t"]["mismatch"], ref_area,
-            spec.refine_trials if trials is None else trials)
+            kept["za8t"]["devices"], kept["za8t"]["mismatch"], ref_area, trials)
     docs = {"za8t": document("za8t", za, za_area, za_result, spec, za_mismatch), "ref6t": ref_doc}
     if start_dir is not None:
-        docs["za8t"]["generated_by"] += f" --from {Path(start_dir).as_posix()} --trials {spec.refine_trials if trials is None else trials}"
+        docs["za8t"]["generated_by"] += f" --from {Path(start_dir).as_posix()} --trials {trials}"
     if samples is not None:
         docs["za8t"]["generated_by"] += f" --samples {samples}"
     ratio = za_area / ref_area

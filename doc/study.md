@@ -653,7 +653,7 @@ Without the patch the smallest trial that met at the screen (P1 0.15/0.135, N1
 0.32/0.325, N2 = N3 0.305, N4 0.33/0.46, RB 0.225) held every corner but gave
 write_trip_0to1 only +2.15 sigma at sf_125 under mismatch, so the next one, the
 committed cell, was verified and written (write_trip_1to0 0.8215 V at ss_m40 on the
-schematic, +5.35 sigma). With the patch every reduction picks the best corner, and the
+schematic, +5.35 sigma, in the log of `make resize` without the patch). With the patch every reduction picks the best corner, and the
 written cell's own log shows write_trip_1to0 at 0.511 V at ff_125. On its extracted
 netlist (`conserve bench wtrip --corner ss,sf --netlist build/extracted` in the
 patched clone) write_trip_1to0 is 1.014 V at ss_m40, 0.920 V at ss_27 and 0.948 V at
