@@ -283,8 +283,11 @@ ss_125 with 20 samples (seed 1, extracted cells):
 | this commit | 2 in all 20 | 11.1 s | 6 |
 
 The CPU is the user time of `conserve bench rdaw` over the 20 runs. No cell was lost
-or changed in any of the 40 runs. whold takes 6.5 s a run with KLU (8.1 s without)
-and wtrip 11 s with the row pair's 32 cells drawn as instances of their own.
+or changed in any of the 40 runs. Single ngspice runs on the extracted cells, timed
+one after another on the idle machine, give whold at ss_125 6.5 s with KLU and 7.8 s
+without, and wtrip at tt_27 11.6 to 11.9 s with the row pair's 32 cells drawn as
+instances of their own, against 4.8 to 4.9 s with m= (next section). KLU does not
+speed wtrip up, so wtrip runs without it.
 
 ### Sign-off with the new row pair
 
