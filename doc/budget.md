@@ -44,14 +44,15 @@ transients to align its reads).
 The write's hold (write study, section The write's hold) adds bench whold at the 15
 corners and on 40 samples at ss_125 and ss_27 (95 runs), and rdaw's 40 samples at ss_125.
 It also draws wtrip's row pair as 32 instances of za8t where two of them carried m=15 and
-m=16. Single ngspice runs on the extracted cells, timed while a 2-process re-size shared
-the machine, gave these user times:
+m=16. Single ngspice runs on the extracted cells gave these user times (wtrip at tt_27
+and whold at ss_125 timed one after another on the idle machine, rdaw at ss_125 sample
+10001 while a 2-process re-size shared it):
 
 | bench | runs | per run before | per run after |
 |---|---|---|---|
-| wtrip | 295 | 6 to 9 s (m= on the pair's cells) | 12 to 14 s (31 instances) |
+| wtrip | 295 | 4.8 to 4.9 s (m= on the pair's cells) | 11.6 to 11.9 s (31 instances) |
 | whold | 95 | (new) | 6.5 s with KLU, 7.8 s without |
-| rdaw | 95 | 15.9 s (3 transients) | 9 to 10 s (2 transients, KLU) |
+| rdaw | 95 | 12.5 to 13 s without KLU | 9 to 10 s (2 transients, KLU) |
 
 KLU gives the same figures as the default solver on rdaw, whold and wtrip. It was kept
 where it is faster and left out of wtrip, whose 22 single-cell search runs it slowed.
