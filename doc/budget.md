@@ -52,7 +52,7 @@ and whold at ss_125 timed one after another on the idle machine, rdaw at ss_125 
 |---|---|---|---|
 | wtrip | 295 | 4.8 to 4.9 s (m= on the pair's cells) | 11.6 to 11.9 s (31 instances) |
 | whold | 95 | (new) | 6.5 s with KLU, 7.8 s without |
-| rdaw | 95 | 12.5 to 13 s without KLU | 9 to 10 s (2 transients, KLU) |
+| rdaw | 95 | 15.9 s (3 transients, the mean of a 20-sample sweep, write study) | 9 to 10 s (2 transients, KLU), 12.5 to 13 s without KLU |
 
 KLU gives the same figures as the default solver on rdaw, whold and wtrip. It was kept
 where it is faster and left out of wtrip, whose 22 single-cell search runs it slowed.
