@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from conserve import spec as specmod
-from conserve.sizing import cell as cellmod, evaluate, refine
+from conserve.sizing import cell as cellmod, energy, evaluate, refine
 from conserve.spec import SpecError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -96,6 +96,7 @@ class FakeSizer:
     def __init__(self):
         self.corners = [specmod.corner("ss_m40"), specmod.corner("ff_125")]
         self.targets = SPEC.targets
+        self.spec = SPEC
         self.counter = evaluate.Counter()
 
     def run(self, cell, devices, corners, benches):
@@ -142,6 +143,20 @@ def test_ranked_is_least_area_first_whatever_the_trial_order():
         assert [d for _, d in refiner.ranked()] == [small, large]
     refiner.trials = [(bound + 1.0, a_small, small, {}), (a_large, a_large, large, {})]
     assert [d for _, d in refiner.ranked()] == [large]
+
+
+def test_equal_areas_rank_by_the_zero_write_energy_in_both_orders():
+    """Two trials of one area (stated equal here) differ only in N3, whose WS gate the
+    energy estimate counts: the narrower ranks first whatever the trial order."""
+    refiner = refine.Refiner(FakeSizer(), {}, {}, 20.0, 1)
+    lean = cellmod.za_devices(0.3, 0.2, 0.13, 0.3, 0.4, 0.2, 0.15)
+    wide = cellmod.za_devices(0.3, 0.2, 0.13, 0.3, 0.4, 0.25, 0.15)
+    assert energy.zero_write(lean, 1.2)["zero"] < energy.zero_write(wide, 1.2)["zero"]
+    for order in ((lean, wide), (wide, lean)):
+        refiner.trials = [(10.0, 10.0, d, {}) for d in order]
+        assert [d for _, d in refiner.ranked()] == [lean, wide]
+        assert [d for _, d in refiner.ranked(by_energy=False)] == sorted(
+            order, key=lambda d: json.dumps(d, sort_keys=True))
 
 
 def test_the_refinement_does_not_import_the_sizing():

@@ -9,7 +9,8 @@ import pytest
 from conserve import sim, spec
 from conserve.netlist import periphery
 from conserve.spec import SpecError
-from conserve.standin import energy, rowsplit
+from conserve.sizing import energy as sizing_energy
+from conserve.standin import rowsplit
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = periphery.read_sizes(ROOT / "sizes/periphery.json")
@@ -95,19 +96,26 @@ def test_run_fails_on_a_missing_figure(monkeypatch, tmp_path):
         rowsplit.run(spec.corner("tt_27"), "e00", SIZES, write, cell, SIZES["nwell"]["za8t"], tmp_path)
 
 
-def test_ws_share_is_the_line_charge_at_tt_27(tmp_path):
-    """The WS driver's draw in a zero write against 16 C_WS VDD^2, C_WS from a ramp on the same cells.
-
-    The schematic cell is used, because pytest runs before extraction. The driver also
-    charges its own drains and takes some crowbar current, so the split's figure lies
-    above the line's C V^2.
-    """
+@pytest.fixture(scope="module")
+def schematic_split(tmp_path_factory):
+    """rowpair_split at tt_27 on the schematic cell, because pytest runs before extraction."""
     cell = ROOT / "build/netlist/za8t.spice"
     if not cell.is_file():
         pytest.fail("build/netlist/za8t.spice is missing: run make netlists")
+    table = rowsplit.sweep([spec.corner("tt_27")], jobs=2, cells_dir=cell.parent,
+                           runs=tmp_path_factory.mktemp("split"))
+    return table[0][1]
+
+
+def test_ws_share_is_the_line_charge_at_tt_27(tmp_path, schematic_split):
+    """The WS driver's draw in a zero write against 16 C_WS VDD^2, C_WS from a ramp on the same cells.
+
+    The driver also charges its own drains and takes some crowbar current, so the split's
+    figure lies above the line's C V^2.
+    """
+    cell = ROOT / "build/netlist/za8t.spice"
     corner = spec.corner("tt_27")
-    table = rowsplit.sweep([corner], jobs=1, cells_dir=cell.parent, runs=tmp_path / "split")
-    ws = table[0][1]["e00"]["ws"]
+    ws = schematic_split["e00"]["ws"]
 
     lines = ["* WS capacitance of 16 za8t, row stored 0", f".include {cell}", ".option noinit", ".csparam vsup={vdd}",
              "vws WS 0 pwl(0 0 0.2n 0 2.2n {vdd})", "vdd VDD 0 {vdd}", "vbl BL 0 {vdd}"]
@@ -120,3 +128,22 @@ def test_ws_share_is_the_line_charge_at_tt_27(tmp_path):
     c_ws = sim.run_point("ws_cap", corner, None, ROOT / "build/netlist", tmp_path / "ws", deck=deck)["c_ws_ff"][-1]
     hand = c_ws * corner.vdd ** 2
     assert 1.0 * hand < ws < 1.3 * hand, (ws, hand, c_ws)
+
+
+def test_sizing_energy_estimate_against_the_split_at_tt_27(schematic_split):
+    """conserve.sizing.energy without the row wire against the split on the schematic cell.
+
+    WS and QB count the gate area in full, so they lie above the split, but within twice
+    it. WWL counts N4's overlap only and leaves out its gate-to-bulk charge in depletion,
+    so it lies below, but above half. QB is what a word of flips adds: the 1->0 write's
+    supply and BLB draw less the 0->0 write's.
+    """
+    devices = json.loads((ROOT / "sizes/za8t.json").read_text())["devices"]
+    estimate = sizing_energy.zero_write(devices, spec.corner("tt_27").vdd, wire=False)
+    e10, e00 = schematic_split["e10"], schematic_split["e00"]
+    split = {"ws": e00["ws"], "wwl": e00["wwl_vr"],
+             "qb": e10["total"] + e10["blb"] - e00["total"] - e00["blb"]}
+    ratio = {part: estimate[part] / split[part] for part in split}
+    assert 1.0 < ratio["ws"] < 2.0, ratio
+    assert 1.0 < ratio["qb"] < 2.0, ratio
+    assert 0.5 < ratio["wwl"] < 1.0, ratio

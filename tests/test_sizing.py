@@ -174,7 +174,8 @@ def test_document_is_deterministic_and_names_each_rows_worst_corner():
     assert doc["predicted"]["write_trip_1to0"] == {"figure": 0.869, "corner": "ss_m40"}
     assert doc["predicted"]["read_snm"] == {"figure": 45.8, "corner": "ff_125"}
     assert doc["predicted"]["retention"] == {"figure": 0.22, "corner": "ff_125"}
-    assert set(doc) == {"cell", "generated_by", "devices", "area_um2", "write", "predicted"}
+    assert set(doc) == {"cell", "generated_by", "devices", "area_um2", "write", "predicted", "energy_fj"}
+    assert doc["energy_fj"]["zero"] == pytest.approx(doc["energy_fj"]["e00"] + doc["energy_fj"]["e10"], abs=0.02)
 
 
 # ---- runner and figures: missing or garbled input ------------------------------------------------
@@ -225,6 +226,8 @@ def _size(args, out):
     (["--vdd", "1.2", "--from", "sizes", "--trials", "0"], "outside 1 .. 1000"),
     (["--vdd", "1.2", "--from", "sizes", "--samples", "1"], "outside 2 .. 10000"),
     (["--vdd", "1.2", "--from", "tests/cases"], "cannot read"),
+    (["--vdd", "1.2", "--seed", "-1"], "outside 0 .. 2^32 - 1"),
+    (["--vdd", "1.2", "--seed", str(2 ** 32)], "outside 0 .. 2^32 - 1"),
 ])
 def test_bad_input_fails_with_one_line_and_writes_nothing(tmp_path, args, message):
     done = _size(args, tmp_path / "out")

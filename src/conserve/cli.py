@@ -38,8 +38,9 @@ def size() -> None:
 @click.option("--trials", type=int, default=None, help="optuna trials (default: the spec's refine.trials)")
 @click.option("--samples", type=int, default=None,
               help="mismatch samples at each row's worst corners (default: the spec's corners.mc_samples)")
+@click.option("--seed", type=int, default=None, help="seed of the TPE sampler (default: the spec's refine.seed)")
 def size_cell(vdd: float, spec_path: str, out_dir: str, start_dir: str | None, trials: int | None,
-              samples: int | None) -> None:
+              samples: int | None, seed: int | None) -> None:
     """Size za8t and ref6t to the spec; writes OUT/za8t.json and OUT/ref6t.json and their netlists."""
     from . import spec as specmod
 
@@ -52,12 +53,16 @@ def size_cell(vdd: float, spec_path: str, out_dir: str, start_dir: str | None, t
         if not 2 <= samples <= 10000:
             raise SpecError(f"--samples {samples} lies outside 2 .. 10000")
         spec = dataclasses.replace(spec, mc_samples=samples)
+    if seed is not None:
+        if not 0 <= seed < 2 ** 32:
+            raise SpecError(f"--seed {seed} lies outside 0 .. 2^32 - 1")
+        spec = dataclasses.replace(spec, refine_seed=seed)
     if start_dir is not None and not Path(start_dir).is_dir():
         raise SpecError(f"--from {start_dir} is no folder")
     from .sizing import cell as sizing
 
     sizing.run(spec, Path(out_dir), start_dir=Path(start_dir) if start_dir else None, trials=trials,
-               samples=samples)
+               samples=samples, seed=seed)
 
 
 @size.command("check")

@@ -28,7 +28,8 @@ Steps (each ngspice run one thread, two runs at a time, corners in the spec's or
    run the screen benches at the screen corners. A trial meets when every row
    lies inside its guarded target and mc_guard_sigma sigma inside its limit,
    and scores its area, else the area goal plus its shortfall. The refine.verify
-   smallest trials that met run at every corner, then on drv.sp, then on the
+   smallest trials that met (ties in area broken by the zero-write energy that
+   conserve.sizing.energy estimates from the sizes) run at every corner, then on drv.sp, then on the
    mismatch samples at each row's worst corners (every limit on each sample
    and the worst corner's figure mc_guard_sigma sigma inside the limit); the
    first that holds is the result.
@@ -61,7 +62,7 @@ from scipy.optimize import brentq
 from .. import netlist as nl
 from .. import spec as specmod
 from ..spec import SpecError
-from . import devmodel, equations, evaluate, refine
+from . import devmodel, energy, equations, evaluate, refine
 from .rows import (BENCH_OF, GRID_UM, ROW_SCALE, ROWS, ZA_FIXED, area, row_values, row_worst, snap,
                    snap_up, worst_corners, za_devices)
 
@@ -325,6 +326,10 @@ class Sizer:
         refiner = refine.Refiner(self, screen, guard, bound, self.spec.refine_seed)
         refiner.study(answer, trials)
         ranked = refiner.ranked()
+        by_area = refiner.ranked(by_energy=False)
+        moved = sum(1 for one, other in zip(ranked, by_area) if one[1] != other[1])
+        self.log(f"size cell: za8t energy term: {moved} of {len(ranked)} trials that met change place against "
+                 f"the order by area alone; the first {'changes' if ranked[:1] != by_area[:1] else 'stays'}")
         self.log(f"size cell: za8t refinement: {trials} trials at "
                  + "; ".join(f"{bench} {', '.join(names)}" for bench, names in screen.items())
                  + f", {len(ranked)} met every guarded target there"
@@ -344,6 +349,8 @@ class Sizer:
                 result[name].update(drv[name])
             if not self.meets(result):
                 continue
+            self.log(f"size cell: za8t {_brief(devices)} meets every row at every corner, "
+                     f"{self.counter.runs} ngspice runs so far")
             if not self.spec.mc_worst:
                 return devices, a, result, {}
             found = self.mismatch("za8t", devices, result)
@@ -400,6 +407,8 @@ def document(cell: str, devices: dict, area_um2: float, result: dict, spec, foun
         "write": {k: spec.write[k] for k in specmod.WRITE_KEYS},
         "predicted": predicted(result),
     }
+    if cell == "za8t":
+        doc["energy_fj"] = {part: round(value, 2) for part, value in energy.zero_write(devices, spec.vdd).items()}
     if found:
         doc["mismatch"] = {row: {"worst_corner": m["worst_corner"], "margin_sigma": round(m["margin_sigma"], 2),
                                  "corners": {c: {k: round(v, 4) for k, v in f.items()} for c, f in m["corners"].items()}}
@@ -431,7 +440,7 @@ def committed(start_dir: Path) -> dict:
 
 
 def run(spec, out_dir: Path, work: Path | None = None, start_dir: Path | None = None,
-        trials: int | None = None, samples: int | None = None) -> dict:
+        trials: int | None = None, samples: int | None = None, seed: int | None = None) -> dict:
     """Size both cells and write OUT/{za8t,ref6t}.{json,spice}; returns {cell: document}.
 
     With start_dir, ref6t is kept as committed there and za8t is re-sized from its committed sizes
@@ -455,6 +464,8 @@ def run(spec, out_dir: Path, work: Path | None = None, start_dir: Path | None = 
         docs["za8t"]["generated_by"] += f" --from {Path(start_dir).as_posix()} --trials {trials}"
     if samples is not None:
         docs["za8t"]["generated_by"] += f" --samples {samples}"
+    if seed is not None:
+        docs["za8t"]["generated_by"] += f" --seed {seed}"
     ratio = za_area / ref_area
     goal = spec.targets["cell_area_ratio"]
     misses = misses_of(docs, spec)
@@ -473,6 +484,8 @@ def run(spec, out_dir: Path, work: Path | None = None, start_dir: Path | None = 
         nl.write_atomic(Path(out_dir) / name, text)
     sizer.log(f"size cell: za8t {za_area:.3f} um2, ref6t {ref_area:.3f} um2, cell_area_ratio {ratio:.3f} "
               f"(goal {goal.bound:g}): {'met' if goal.margin(ratio) >= 0 else 'UNMET'}")
+    sizer.log("size cell: za8t zero-write estimate of a 16-cell word, fJ: "
+              + ", ".join(f"{part} {value:.1f}" for part, value in docs["za8t"]["energy_fj"].items()))
     for cell, doc in docs.items():
         for row, p in doc["predicted"].items():
             target = spec.targets[ROWS[row][2]]

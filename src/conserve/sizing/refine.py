@@ -8,6 +8,7 @@ import math
 import optuna
 
 from .. import spec as specmod
+from . import energy
 from . import rows as rowmod
 
 # Search space of za8t, um: (low, high) on the 5 nm grid. P1, P2 and RA stay at their
@@ -111,11 +112,16 @@ class Refiner:
         found.optimize(self.objective, n_trials=trials, n_jobs=1)
         return found
 
-    def ranked(self) -> list:
-        """Trials that met every guarded target at the screen corners, least area first, ties by JSON text."""
+    def ranked(self, by_energy: bool = True) -> list:
+        """Trials that met every guarded target at the screen corners, least area first, then (by_energy)
+        the least estimated zero-write energy (conserve.sizing.energy), then by JSON text."""
         met = {json.dumps(d, sort_keys=True): (a, d) for value, a, d, r in self.trials
                if r is not None and value <= self.bound + 1e-9}
-        return [met[k] for k in sorted(met, key=lambda k: (met[k][0], k))]
+
+        def key(text):
+            a, d = met[text]
+            return (a, energy.zero_write(d, self.sizer.spec.vdd)["zero"] if by_energy else 0.0, text)
+        return [met[k] for k in sorted(met, key=key)]
 
 
 def screen_corners(result: dict, count: int) -> dict:

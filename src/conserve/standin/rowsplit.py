@@ -22,7 +22,7 @@ LOGIC = "logic"
 TAPS = {"wwl_vr": ("PFD0", "VFD"), "share": ("PSW", "VSH")}
 PATTERNS = {"e10": (1, 0), "e00": (0, 0)}
 END_LIMIT_MV = 1.0
-FIGURES = ("total", *PARTS, LOGIC, *TAPS, "vr_low")
+FIGURES = ("total", *PARTS, LOGIC, *TAPS, "blb", "vr_low")
 
 
 def split_subckt(sizes: dict) -> str:
@@ -71,7 +71,7 @@ def deck(sizes: dict, write: dict, cell: Path, well: dict, pattern: str, step_ps
                   f".ic v(xr1c{c}.q)={'{vdd}' if c % 2 else '0'} v(xr1c{c}.qb)={'0' if c % 2 else '{vdd}'}"]
     span = f"from=0.3n to={end:.6g}n"
     lines += [".control", "save i(vsupply) " + " ".join(f"i(v{p})" for p in parts)
-              + " " + " ".join(f"i(v.xpair.{source.lower()})" for _, source in TAPS.values()) + " v(VR)",
+              + " " + " ".join(f"i(v.xpair.{source.lower()})" for _, source in TAPS.values()) + " i(vblb) v(VR)",
               f"tran {step_ps:g}p {stop_ns(end + 0.05, step_ps):.6g}n 0 {step_ps:g}p",
               f"meas tran q_total integ i(vsupply) {span}", "let total = -q_total * vsup * 1e15", "print total"]
     for part in parts:
@@ -79,7 +79,8 @@ def deck(sizes: dict, write: dict, cell: Path, well: dict, pattern: str, step_ps
     for tap, (_, source) in TAPS.items():
         lines += [f"meas tran q_{tap} integ i(v.xpair.{source.lower()}) {span}",
                   f"let {tap} = q_{tap} * vsup * 1e15", f"print {tap}"]
-    lines += [f"meas tran vr_low min v(VR) {span}", "print vr_low",
+    lines += [f"meas tran q_blb integ i(vblb) {span}", "let blb = -q_blb * vsup * 1e15", "print blb",
+              f"meas tran vr_low min v(VR) {span}", "print vr_low",
               f"meas tran vr_end find v(VR) at={end:.6g}n", "let end_mv = (vsup - vr_end) * 1000", "print end_mv",
               "let errors = 0"]
     for c in range(COLS):
