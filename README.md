@@ -38,13 +38,14 @@ mismatch sigma at its worst corner, and CI prints the same table.
 
     conserve size cell --vdd 1.2 --spec spec/za8t.toml   # build/sizes/za8t.json, ref6t.json
     conserve size cell --vdd 1.2 --from sizes --trials 24 --samples 10   # za8t re-sized from sizes/, no equations (make resize)
+    conserve size cell --vdd 1.2 --seed 2 --out build/s2/sizes   # another seed of the TPE sampler
     conserve size check --sizes sizes/ref6t.json          # each predicted figure against its sign-off bench
     conserve netlist za8t                                 # build/netlist/za8t.spice (LVS schematic)
     conserve layout cell za8t                             # build/gds/za8t.gds
     conserve bench hold --corner ff,ss,fs,sf,tt           # a process name runs its three temperatures
     conserve bench wtrip --corner ss_m40 --samples 40 --seed 0   # seed 0: sign-off's seeds 1..40
     conserve bench energy_standin --corner ff,ss,fs,sf,tt --assist recycle   # write energies of both tiles' stand-ins
-    conserve bench rowpair_split --corner tt_27            # one row pair's zero write, split by part
+    conserve bench rowpair_split --corner tt_27            # one row pair's zero write, split by part, and BLB's draw
     conserve bench whold --corner ss_125 --netlist build/extracted   # the write's hold, WSEL to WWL at half supply
     conserve signoff                                      # signoff run signoff/za16x16.toml, passed through
     conserve margins                                      # margins in mismatch sigma of the last sign-off run
@@ -64,6 +65,11 @@ the floated pair supply), `none` (an always-on header), `held` (an ideal 0.9 V
 source, a bench-only reference) or a SPICE file that defines `.subckt assist VR EN
 VDD VSS`. `--sizes` takes another periphery sizes file, as the write study's energy
 attempts in study/energy do.
+
+The sizing study compares the tool with plain optuna TPE, which draws the same
+variables from a random start and runs every trial at all 15 corners:
+`python -m conserve.sizing.compare --seed 1 --trials 40 --out build/compare/plain_s1`
+(about 60 ngspice runs a trial inside the area goal).
 
 Bad input (a missing or garbled spec or
 sizes file, an unknown corner or cell) ends with one error line and a non-zero

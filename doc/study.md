@@ -552,9 +552,9 @@ and under mismatch, and the first that holds is the result.
 
 The sigma guard is what the corner targets alone lacked. The grid of the earlier
 tool wrote a candidate that met every guarded target at the corners and then
-failed under mismatch (Write study, section conserve size cell). The objective
-holds no energy yet, because the energy stand-in needs each candidate's
-extracted cell (pending todo:tool:size_cell_energy).
+failed under mismatch (Write study, section conserve size cell). Among trials of
+equal area, the one with the lower zero-write energy estimate is verified first
+(section 12).
 
 ### The first runs
 
@@ -665,3 +665,57 @@ The short run without the patch is run again at each accepted re-size, with `mak
 resize` in a clone of the accepted sizes, and must again write a cell that passes
 write_trip_1to0; otherwise the fault would show a weakness of the short run rather than
 of the reduction.
+
+## 12. The zero-write energy term
+
+The energy stand-in needs each candidate's extracted cell, so the tool estimates
+the energy of a zero write from the sizes instead (src/conserve/sizing/energy.py).
+A zero write swings a word's WS line and WWL line once, and a 1->0 write also
+lifts QB of every cell from 0 to the supply. Each part is 16 C VDD^2 for a
+16-cell word:
+
+| part | C of one cell |
+|---|---|
+| WS | Cox W3 L3 + 2 Cov W3 + c_wire x |
+| WWL | 2 Cov W4 + c_wire x |
+| QB | gates of P1 and N1, drains of P2, N2, N4 and RB, and the overlaps to Q counted twice |
+
+Cox is eps_ox over toxo and Cov is eps_ox lov over toxovo plus cfrw, from the
+kit's sg13g2_moslv_parm.lib with pre_layout = 1 (15.41 fF/um2 and 0.653 fF/um a
+side for the nMOS). The drains are the schematic's, W by z1 = 0.34 um, with the
+junction parameters cjorbot, cjorsti and cjorgat at zero bias. x is the cell's
+drawn width from the layout generator's footprint (3.395 um for the accepted
+za8t) and c_wire = 0.2952 fF/um the Metal3 row line of Budget, section The array.
+Only N4's overlap counts on WWL, because WZ is high in a zero write, so QB is at
+the supply by the end of the write and N4 has no channel. WS and QB count the
+gate area in full, which leaves out the threshold and poly depletion, so they
+are upper figures. e00 = WS + WWL is a 0->0 word, e10 = e00 + QB a 1->0 word,
+and the tool's figure is their sum, the pair of writes that
+write_energy_zero_ratio adds up.
+
+The estimate is compared with `conserve bench rowpair_split --corner tt_27`, which
+now also integrates the draw of the BLB source. The QB part of the split is what
+a word of flips adds, the 1->0 write's supply and BLB draw less the 0->0 write's.
+Both columns below are at tt_27 for the accepted za8t, at commit 447a62d. The
+schematic run is the one of tests/test_rowsplit.py, which holds each ratio on the
+side of 1 that the table shows and within a factor of 2.
+
+| part, fJ | estimate, drawn wire | split, extracted cell | ratio | estimate, no wire | split, schematic cell | ratio |
+|---|---|---|---|---|---|---|
+| WS (0->0 word) | 39.5 | 47.6 | 0.83 | 16.4 | 10.7 | 1.53 |
+| WWL (0->0 word) | 35.0 | 33.9 | 1.03 | 11.9 | 18.9 | 0.63 |
+| QB (16 flips) | 96.4 | 73.0 | 1.32 | 96.4 | 59.3 | 1.63 |
+| the pair of writes | 245.3 | 234.1 | 1.05 | 153.0 | 116.0 | 1.32 |
+
+On the extracted cell the drawn WS line weighs more than the 0.2952 fF/um of a
+plain Metal3 wire, because RWL runs 0.21 um from it and its risers drop to the
+lower band, and the WWL line less. On the schematic, WWL lies under the split
+because N4's gate also couples to the bulk in depletion, which the estimate
+leaves out.
+
+The tool holds the estimate after every row and the area. The refinement still
+scores a trial by its area when it meets, so the TPE sampler takes the same path
+as before, and the estimate only orders trials of equal area before they are
+verified. The command logs how many of the trials that met changed place against
+the order by area alone, and whether the first changed. The sizes document now
+holds the estimate of the written za8t under energy_fj.
