@@ -79,6 +79,10 @@ CPU-minutes the total would be about 360 against 300, so the cell-level stages h
 shrink before the tile benches land: wtrip's row pair, the worst_swap re-size and the
 tests are the largest parts.
 
+`.ci/run` on a clean clone of commit 3f85f74 (the write's hold, with rdaw under
+mismatch at ss_125), unpinned on the 8-core machine with an empty HOME, took 32.1
+minutes and 140.7 CPU-minutes of user time. Its stages were not timed apart.
+
 In the run at 57b429b, DRC took 8 s, LVS and PEX 1 s each, and the spec check 488 s.
 The spec check's time per bench comes from the run folders' file times
 (build/signoff/za16x16/spec/BENCH/*, from the deck written to the last log written),
@@ -96,12 +100,13 @@ summed over each bench's runs while signoff's parallel runs shared the two cores
 drv spends its time in the butterfly scan over 66 supply levels and in its restore
 transient. wtrip runs 24 transient writes of a 5 ns pulse.
 
-Three stages are not in either run yet:
+These stages are not part of CI:
 
 | stage | cost | how it was measured |
 |---|---|---|
 | sizing rebuild (`make sizes`) | 2022 s on 2 processes, 1043 ngspice runs, with 40 optuna trials and the mismatch check (commit 47550ed); the equations' answer alone takes about 15 minutes of Python | twice, the command's own count, on cores 0-1 and 2-3 at once, while a sign-off run used 2 to 7 for part of the time |
-| planted faults other than n4_narrow | not measured | |
+| sizing rebuild at commit 447a62d | about 6030 s on 2 processes and 99.9 and 98.7 CPU-minutes, 1043 ngspice runs | twice at once in two clones, while two more sizing runs used four other cores |
+| planted faults of the tile (n3_bypass, poly_spacing) | not built | |
 | tile benches | 60 to 118 min on 2 cores (estimate below) | stand-in array, below |
 
 ## Tile benches on a stand-in array

@@ -623,6 +623,13 @@ re-sizes of section 11 on other cores. Both wrote build/sizes files that are
 byte-equal to each other and to the committed sizes/za8t.json and sizes/ref6t.json
 (1043 ngspice runs each, 3045 s and 3036 s on 2 processes, 79.7 and 79.3 CPU-minutes).
 
+The energy term of section 12 (commit 447a62d) adds energy_fj to the sizes document.
+`make sizes` was run twice at once in two clones of 447a62d, while other sizing runs
+used four more cores. Both wrote build/sizes files that are byte-equal to each other
+(1043 ngspice runs each, about 6030 s on 2 processes, 99.9 and 98.7 CPU-minutes). They
+hold the same devices and figures as the committed files, and differ from them only by
+the new energy_fj, which commit 78bc1f9 then added to sizes/za8t.json.
+
 Note that the sizing runs the schematic cell, whose wtrip holds the cell at the
 row pair's level as the schematic reads it, 0.07 V above the extracted figure at
 the ss and sf corners (Write study, section How wtrip uses the level). The
@@ -719,3 +726,10 @@ as before, and the estimate only orders trials of equal area before they are
 verified. The command logs how many of the trials that met changed place against
 the order by area alone, and whether the first changed. The sizes document now
 holds the estimate of the written za8t under energy_fj.
+
+So far the term has moved nothing. With seed 1 (`make sizes` at commit 447a62d, both
+folders) 0 of the 14 trials that met changed place, and the first stayed. With `conserve
+size cell --vdd 1.2 --spec spec/za8t.toml --seed 2` and `--seed 3` at the same commit,
+0 of 13 and 0 of 19 changed place, and the first stayed. Trials that meet rarely tie
+in area on the 5 nm grid, and only a tie lets the estimate reorder them. The accepted
+sizes are therefore the ones that the area alone picks.

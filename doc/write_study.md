@@ -469,8 +469,9 @@ The grid was then replaced by an optuna refinement with a 3 sigma guard (Sizing
 study, section optuna refinement). At commit 47550ed that tool did not return c10_c2
 either, but a smaller cell of the same kind (short P1, a longer N1 than its answer),
 which holds every row after extraction and is now accepted (section The accepted
-cell). The sizing holds no energy target yet, because the stand-in needs extracted
-cells of each candidate (todo:tool:size_cell_energy).
+cell). The stand-in needs extracted cells of each candidate, so the sizing ranks
+trials of equal area by an energy estimate from the sizes instead (Sizing study,
+section The zero-write energy term).
 
 ## Forms of the assist that were tried
 
