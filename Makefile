@@ -4,6 +4,7 @@
 #   make all        netlists and layouts from the committed sizes/
 #   make sizes      re-size into build/sizes/ (conserve size cell)
 #   make resize     re-size za8t from the committed sizes/ into build/sizes/ (TRIALS trials, SAMPLES samples, no equations stage)
+#   make column     size the column's sense amplifier and fix the RSEL-to-SAE delay (build/sizes/column.json)
 #   make accept     copy build/sizes/*.json into sizes/, build/doc/*.md into doc/
 #   make margins    margins in mismatch sigma of the last sign-off run (build/doc/margins.md)
 #   make signoff    signoff run signoff/za16x16.toml (only SIGNOFF PASS is signed off)
@@ -12,12 +13,12 @@
 PYTHON  ?= python3
 PY      ?= .venv/bin/python
 CONSERVE = PYTHONPATH=src $(PY) -m conserve
-CELLS    = za8t ref6t
+CELLS    = za8t ref6t senseamp
 SPEC     = spec/za8t.toml
 
 flow: setup sizes all signoff
 
-.PHONY: flow setup all netlists layouts benches sizes resize accept margins signoff test clean energy-standin
+.PHONY: flow setup all netlists layouts benches sizes resize column accept margins signoff test clean energy-standin
 .DEFAULT_GOAL := all
 
 setup: .venv/.done
@@ -32,15 +33,22 @@ netlists: $(CELLS:%=build/netlist/%.spice)
 build/netlist/%.spice: sizes/%.json src/conserve/netlist/templates/%.spice.j2 src/conserve/netlist/__init__.py
 	$(CONSERVE) netlist $* --sizes $< --out $@
 
+build/netlist/senseamp.spice: sizes/column.json src/conserve/netlist/templates/senseamp.spice.j2 src/conserve/netlist/__init__.py
+	$(CONSERVE) netlist senseamp --sizes $< --out $@
+
 layouts: $(CELLS:%=build/gds/%.gds)
+build/gds/senseamp.gds: sizes/column.json sizes/za8t.json $(wildcard src/conserve/layout/*.py src/conserve/layout/cells/*.py)
+	$(CONSERVE) layout cell senseamp --sizes $< --out $@
 build/gds/%.gds: sizes/%.json $(wildcard src/conserve/layout/*.py src/conserve/layout/cells/*.py)
 	$(CONSERVE) layout cell $* --sizes $< --out $@
 
-benches: build/benches/write.spice build/benches/periphery.spice
+benches: build/benches/write.spice build/benches/periphery.spice build/benches/read.spice
 build/benches/periphery.spice: sizes/periphery.json src/conserve/netlist/periphery.py $(wildcard src/conserve/netlist/templates/*.spice.j2)
 	$(CONSERVE) netlist periphery --sizes $< --out $@
 build/benches/write.spice: $(SPEC) src/conserve/benchparams.py
 	$(CONSERVE) bench-params --spec $(SPEC) --out $@
+build/benches/read.spice: sizes/column.json src/conserve/benchparams.py
+	$(CONSERVE) bench-params --column $< --out $@
 
 sizes: benches
 	$(CONSERVE) size cell --vdd 1.2 --spec $(SPEC) --out build/sizes
@@ -49,6 +57,12 @@ TRIALS  ?= 24
 SAMPLES ?= 10
 resize: benches
 	$(CONSERVE) size cell --vdd 1.2 --spec $(SPEC) --from sizes --trials $(TRIALS) --samples $(SAMPLES) --out build/sizes
+
+build/extracted/za8t.spice: build/gds/za8t.gds build/netlist/za8t.spice
+	signoff extract signoff/za16x16.toml za8t
+
+column: build/benches/write.spice build/benches/periphery.spice build/extracted/za8t.spice
+	$(CONSERVE) size column --rows 16 --bits 16 --out build/sizes
 
 accept:
 	@files=$$(ls build/sizes/*.json build/doc/*.md 2>/dev/null); \
@@ -68,7 +82,8 @@ energy-standin: all
 	signoff extract signoff/za16x16.toml za8t ref6t
 	$(CONSERVE) bench energy_standin --corner ff,ss,fs,sf,tt --assist $(ASSIST)
 
-test: benches netlists
+# the column bench's hand check reads the extracted za8t
+test: benches netlists build/extracted/za8t.spice
 	PYTHONPATH=src $(PY) -m pytest -q
 
 clean:

@@ -95,7 +95,7 @@ ours. A status names the run that settled it, or the issue that will.
      - medium
      - One RSEL-to-SAE delay in the committed column sizes, used by swing, access and march.
      - column sizes; swing, access and march benches
-     - open (todo:case:one_sae_delay)
+     - delay fixed: 740 ps in sizes/column.json (``make column``), written into build/benches/read.spice; swing, access and march not built (todo:predict:column_split)
    * - WA1
      - A held 0.9 V row draws current through N4 and P2 for the whole pulse: zero_ratio 0.41 at ff_125.
      - high
@@ -149,4 +149,7 @@ cells is compared with the expected contents, and every mismatch is added to
 
 C3, sense enable. One minimum RSEL-to-SAE delay is fixed in the committed column
 sizes. The swing, access and march benches use exactly that delay, and the
-datasheet and Liberty view publish it.
+datasheet and Liberty view publish it. `conserve size column` sets it to the worst RSEL-to-split
+time of its column bench over the 15 corners, 611.4 ps at ss_125, plus 20 %, which
+gives 740 ps (The column's sense amplifier, section The RSEL-to-SAE delay). `conserve bench-params
+--column` writes it into build/benches/read.spice for every bench that reads.

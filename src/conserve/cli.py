@@ -14,6 +14,10 @@ import click
 from .spec import SpecError
 
 
+# Cells whose sizes live in a file of several cells
+SIZES_OF = {"senseamp": "sizes/column.json"}
+
+
 def _fail(message: str) -> None:
     click.echo(f"conserve: error: {message}", err=True)
     sys.exit(2)
@@ -65,6 +69,23 @@ def size_cell(vdd: float, spec_path: str, out_dir: str, start_dir: str | None, t
                samples=samples, seed=seed)
 
 
+@size.command("column")
+@click.option("--rows", type=int, required=True, help="cells on one bitline pair")
+@click.option("--bits", type=int, required=True, help="columns on one word line")
+@click.option("--spec", "spec_path", default="spec/za8t.toml", show_default=True)
+@click.option("--out", "out_dir", default="build/sizes", show_default=True)
+@click.option("--jobs", type=int, default=2, show_default=True)
+def size_column(rows: int, bits: int, spec_path: str, out_dir: str, jobs: int) -> None:
+    """Size the column's sense amplifier and fix the RSEL-to-SAE delay; writes OUT/column.json."""
+    from . import spec as specmod
+    from .sizing import column
+
+    spec = specmod.load(spec_path)
+    if jobs < 1:
+        raise SpecError(f"--jobs {jobs} is below 1")
+    column.run(spec, rows, bits, Path(out_dir), jobs=jobs)
+
+
 @size.command("check")
 @click.option("--sizes", "sizes_paths", multiple=True, required=True,
               help="a sizes file with a predicted table (conserve size cell); may be given again")
@@ -103,8 +124,8 @@ def netlist_cmd(cell: str, sizes_path: str | None, out_path: str | None) -> None
         return
     if cell not in netlist.TOPOLOGY:
         raise SpecError(f"unknown cell {cell!r}; cells: {', '.join(netlist.TOPOLOGY)}")
-    sizes_path = sizes_path or f"sizes/{cell}.json"
-    made = netlist.write(sizes_path, out_path or f"build/netlist/{cell}.spice")
+    sizes_path = sizes_path or SIZES_OF.get(cell, f"sizes/{cell}.json")
+    made = netlist.write(sizes_path, out_path or f"build/netlist/{cell}.spice", cell)
     if made != cell:
         raise SpecError(f"{sizes_path} holds sizes of {made}, not {cell}")
 
@@ -122,17 +143,23 @@ def layout_cell(cell: str, sizes_path: str | None, out_path: str | None) -> None
     """Draw CELL from its sizes and the kit's rule table."""
     from .layout import cells as generators
 
-    generators.build(cell, sizes_path or f"sizes/{cell}.json", out_path or f"build/gds/{cell}.gds")
+    generators.build(cell, sizes_path or SIZES_OF.get(cell, f"sizes/{cell}.json"), out_path or f"build/gds/{cell}.gds")
 
 
 @cli.command("bench-params")
 @click.option("--spec", "spec_path", default="spec/za8t.toml", show_default=True)
-@click.option("--out", "out_path", default="build/benches/write.spice", show_default=True)
-def bench_params(spec_path: str, out_path: str) -> None:
-    """Write the write-pulse parameters that every writing bench includes."""
+@click.option("--column", "column_path", default=None,
+              help="write the RSEL-to-SAE delay of this column sizes file instead (default out build/benches/read.spice)")
+@click.option("--out", "out_path", default=None, help="default build/benches/write.spice")
+def bench_params(spec_path: str, column_path: str | None, out_path: str | None) -> None:
+    """Write the write-pulse parameters that every writing bench includes, or the read timing."""
     from . import benchparams, spec as specmod
+    from .netlist import write_atomic
 
-    benchparams.write(specmod.load(spec_path), out_path)
+    if column_path is not None:
+        write_atomic(out_path or "build/benches/read.spice", benchparams.read_text(column_path))
+        return
+    benchparams.write(specmod.load(spec_path), out_path or "build/benches/write.spice")
 
 
 @cli.command("bench")

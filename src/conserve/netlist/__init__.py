@@ -36,13 +36,43 @@ TOPOLOGY = {
         "A2": ("BLB", "WL", "QB", "VSS", NMOS),
     },
 }
-PORTS = {"za8t": "BL BLB RWL WWL WS VDD VSS", "ref6t": "BL BLB WL VDD VSS"}
+# Buffered latch sense amplifier (reference thesis, section 3.4, figure 5). M5 (SAE low)
+# feeds the cross-coupled load M3 M4; the input pair M1 M2 holds X1 and X2 low while SAE is
+# high. IDLE = NOR(X1, X2) enables two equal tristate inverters, A from X1 onto DOUT and B from
+# X2 onto DOUTB, and a weak latch holds DOUT between reads. B loads X2 exactly as A loads X1,
+# because the latch's decision follows any difference in the loads of its two nodes.
+TOPOLOGY["senseamp"] = {
+    "M1": ("X1", "BL", "VSS", "VSS", NMOS),
+    "M2": ("X2", "BLB", "VSS", "VSS", NMOS),
+    "M3": ("X1", "X2", "TOP", "VDD", PMOS),
+    "M4": ("X2", "X1", "TOP", "VDD", PMOS),
+    "M5": ("TOP", "SAE", "VDD", "VDD", PMOS),
+    "NA": ("IDLE", "X1", "VSS", "VSS", NMOS),
+    "NB": ("IDLE", "X2", "VSS", "VSS", NMOS),
+    "PA": ("O", "X1", "VDD", "VDD", PMOS),
+    "PB": ("IDLE", "X2", "O", "VDD", PMOS),
+    "PEA": ("EA", "IDLE", "VDD", "VDD", PMOS),
+    "PDA": ("DOUT", "X1", "EA", "VDD", PMOS),
+    "NDA": ("DOUT", "X1", "VSS", "VSS", NMOS),
+    "PEB": ("EB", "IDLE", "VDD", "VDD", PMOS),
+    "PDB": ("DOUTB", "X2", "EB", "VDD", PMOS),
+    "NDB": ("DOUTB", "X2", "VSS", "VSS", NMOS),
+    "NKA": ("DOUTB", "DOUT", "VSS", "VSS", NMOS),
+    "PKA": ("DOUTB", "DOUT", "VDD", "VDD", PMOS),
+    "NKB": ("DOUT", "DOUTB", "VSS", "VSS", NMOS),
+    "PKB": ("DOUT", "DOUTB", "VDD", "VDD", PMOS),
+}
+PORTS = {"za8t": "BL BLB RWL WWL WS VDD VSS", "ref6t": "BL BLB WL VDD VSS", "senseamp": "BL BLB SAE DOUT VDD VSS"}
+# A sizes file of several cells ({"cell": NAME, CELL: {"devices": ...}, ...}) and the cells it holds
+GROUPS = {"column": ("senseamp",)}
 GRID_UM = 0.005
 W_MIN_UM, L_MIN_UM = 0.15, 0.13
 
 
-def read_sizes(path: str | Path) -> dict:
-    """A sizes file, checked: every device of its cell, on the 5 nm grid, at least minimum size."""
+def read_sizes(path: str | Path, cell: str | None = None) -> dict:
+    """A sizes file, checked: every device of its cell, on the 5 nm grid, at least minimum size.
+
+    A file of several cells (GROUPS) gives {"cell": cell, "devices": ...} of the cell asked."""
     path = Path(path)
     try:
         data = json.loads(path.read_text())
@@ -50,9 +80,15 @@ def read_sizes(path: str | Path) -> dict:
         raise SpecError(f"cannot read sizes {path}: {error.strerror or error}") from None
     except json.JSONDecodeError as error:
         raise SpecError(f"sizes {path} is not valid JSON: {error.msg} at line {error.lineno}") from None
+    group = data.get("cell") if isinstance(data, dict) else None
+    if group in GROUPS:
+        if cell not in GROUPS[group]:
+            raise SpecError(f"sizes {path} hold the cells {', '.join(GROUPS[group])}, not {cell}")
+        part = data.get(cell)
+        data = {"cell": cell, "devices": part.get("devices") if isinstance(part, dict) else None}
     cell = data.get("cell") if isinstance(data, dict) else None
     if cell not in TOPOLOGY:
-        raise SpecError(f"sizes {path} names no known cell (za8t or ref6t)")
+        raise SpecError(f"sizes {path} names no known cell ({', '.join(TOPOLOGY)})")
     devices = data.get("devices")
     if not isinstance(devices, dict) or set(devices) != set(TOPOLOGY[cell]):
         raise SpecError(f"sizes {path} must give exactly the devices {', '.join(TOPOLOGY[cell])}")
@@ -95,7 +131,7 @@ def write_atomic(path: str | Path, text: str) -> None:
         raise
 
 
-def write(sizes_path: str | Path, out_path: str | Path) -> str:
-    sizes = read_sizes(sizes_path)
+def write(sizes_path: str | Path, out_path: str | Path, cell: str | None = None) -> str:
+    sizes = read_sizes(sizes_path, cell)
     write_atomic(out_path, render(sizes, str(sizes_path)))
     return sizes["cell"]

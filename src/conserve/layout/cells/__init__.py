@@ -21,9 +21,9 @@ from ...spec import SpecError
 from .. import connect
 from .. import rules as rulesmod
 from ..draw import Canvas
-from . import ref6t, za8t
+from . import ref6t, senseamp, za8t
 
-GENERATORS = {"za8t": za8t.draw, "ref6t": ref6t.draw}
+GENERATORS = {"za8t": za8t.draw, "ref6t": ref6t.draw, "senseamp": senseamp.draw}
 
 
 def _check_sizes(cell: str, sizes: dict) -> None:
@@ -63,7 +63,7 @@ def connectivity(cell: str, sizes: dict) -> list:
 def build(cell: str, sizes_path: str | Path, out_path: str | Path) -> Path:
     """Draw CELL from SIZES_PATH and write OUT_PATH (GDS), atomically, if its drawn nets are
     the intended ones."""
-    sizes = read_sizes(sizes_path)
+    sizes = read_sizes(sizes_path, cell)
     if sizes["cell"] != cell:
         raise SpecError(f"{sizes_path} holds sizes of {sizes['cell']}, not {cell}")
     canvas = draw(cell, sizes)

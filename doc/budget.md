@@ -97,6 +97,14 @@ summed over each bench's runs while signoff's parallel runs shared the two cores
 | leak (stretch) | 15 | 3 s | 0.21 s |
 | hold6t, read6t, wtrip6t (stretch, ref6t) | 15 each | 5 s, 5 s, 24 s | 0.34, 0.34, 1.6 s |
 
+The sense amplifier adds two benches. In a run of `signoff run signoff/za16x16.toml
+--only spec` on the working tree of its change, timed the same way, offset took 40
+runs (the samples at tt_27) and 322 s summed, 8.1 s a run, because each sample
+bisects the input difference in 14 steps after checking both ends, 16 transients in all. sensetime took 15 runs and 20 s.
+Its DRC, LVS and extraction add a few seconds. `make test` also extracts za8t once
+(`signoff extract`, for the column bench's hand check), and `conserve size column`
+(388 ngspice runs, 868 s on 2 processes) runs outside CI, as the cell sizing does.
+
 drv spends its time in the butterfly scan over 66 supply levels and in its restore
 transient. wtrip runs 24 transient writes of a 5 ns pulse.
 

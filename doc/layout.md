@@ -1,4 +1,4 @@
-# Layout of the bitcells za8t and ref6t
+# Layout of the bitcells za8t and ref6t and of the sense amplifier
 
 za8t and ref6t are drawn in the same style, under the kit's ordinary rules and
 with the same tie scheme, so that their pitch ratio is a fair cell_area_ratio.
@@ -160,6 +160,192 @@ diffusion. Before, it ended at the bottom edge of the gap pad, which covers only
 the right part of a long N1 because the pad sits at the contact left of the Q
 strap. With the generator before the fix, the kit's deck gave Gat.c for
 N1 0.52/0.37 and 0.44/0.355, two of the sweep's random sizes.
+
+## The sense amplifier
+
+The sense amplifier `senseamp` sits below the column and is exactly one column
+pitch wide. Its generator (`src/conserve/layout/cells/senseamp.py`) draws za8t
+from `sizes/za8t.json` each time it runs and takes the width and the x of BL
+and BLB from that drawing, so the amplifier follows the bitcell when the
+bitcell is re-sized. At the committed za8t sizes the pitch is 3.395 um, BLB is
+at x = 0.38 um and BL at x = 3.14 um. BL and BLB run on Metal2 from the top
+edge, where the column's bitlines abut them, down to the input pair.
+
+### Floorplan
+
+The top edge is drawn like the bitcell's bottom edge, with a VSS rail on a
+substrate tie and the pSD reaching the edge. Under an unmirrored row 0 the
+two rails and implants merge and the two ties face each other at the diffusion
+spacing, as between two bitcells. The bottom edge carries a VDD rail on a well
+tie, with the NWell reaching the edge. From top to bottom the cell contains:
+
+| band | contents |
+|---|---|
+| VSS rail | substrate tie along the top edge |
+| input pair | M2 and M1 (gates BLB and BL), horizontal gates |
+| NOR pull-down | `IDLE \|NA\| VSS \|NB\| IDLE` |
+| tristate pull-down | `DOUT \|NDA\| VSS \|NDB\| DOUTB` |
+| keeper | `DOUT \|NKB\| VSS \|NKA\| DOUTB`, the NWell edge, `DOUT \|PKB\| VDD \|PKA\| DOUTB` on the same two polys |
+| tristate pull-up | `DOUT \|PDA\| EA \|PEA\| VDD \|PEB\| EB \|PDB\| DOUTB`, with one poly bridge for the two IDLE gates |
+| NOR pull-up | `VDD \|PA\| O \|PB\| IDLE` |
+| VDD rail | well tie across the cell |
+| load pair | M4 and M3 (gates X1 and X2), horizontal gates |
+| enable | M5 (gate SAE), horizontal gates |
+| VDD rail | well tie along the bottom edge |
+
+The logic is drawn in strips of vertical gates, like the bitcells. The two
+pairs and M5 have horizontal gates instead, so a wide device folds into
+fingers across the pitch and a long one only adds height. The keeper is a
+small latch drawn the bitcell way: its two inverters share their polys across
+the NWell edge, and the cross coupling is two Metal1 wires in the gap between
+the wells. EA, EB and O are not contacted.
+
+Each band is drawn on its own and then placed against the bands before it,
+from the top edge down, as tightly as the kit's spacings allow. The generator
+moves a band until every pair of shapes on the same layer (and poly to
+diffusion, poly contact to diffusion, contact to poly) keeps its rule,
+Euclidean at the corners, and until the NWell and pSD that the PMOS need keep
+off the NMOS and the ties. Gate pads and wires inside a band are placed the
+same way. A strip is centred on the axis (below) and moved sideways only if it
+would not fit otherwise. The tristate pull-up falls back to two rows, A above
+B, where one row does not fit the pitch (unequal widths of PEA and PDA, or
+lengths past about 0.33 um).
+
+Everything is laid out about a vertical axis midway between BL and BLB
+(x = 1.76 um), with the A side (X1, DOUT) to the left and the B side (X2,
+DOUTB) to the right.
+
+### Metal plan
+
+| layer | use |
+|---|---|
+| Metal1 | contacts, straps, gate pad bars and short wires, the VSS rail (top edge), the VDD rails (the middle well tie and the bottom edge) |
+| Metal2 | BL and BLB, and seven vertical tracks 0.41 um apart, symmetric about the axis |
+| Metal3 | SAE, one line across the cell, so that the sense amplifiers of a word share it |
+
+| track x (um) | input pair and logic | load pair and enable |
+|---|---|---|
+| 0.53 | DOUT (logic only) | |
+| 0.94 | X1 | X1 |
+| 1.35 | IDLE | VDD |
+| 1.76 | VSS (NMOS), VDD (PMOS) | TOP |
+| 2.17 | IDLE | VDD |
+| 2.58 | X2 | X2 |
+| 2.99 | DOUTB (logic only) | |
+
+Every Metal2 shape other than BL and BLB keeps at least Mn_b from the top
+edge, whatever the column's bottom cell draws there. The VSS track therefore
+drops onto a tab below the rail rather than onto the rail itself.
+
+| port | layer | where |
+|---|---|---|
+| BL, BLB | Metal2 | x = 3.14 and 0.38 um, from the top edge to the input pair |
+| SAE | Metal3 | a line across the cell in the enable band |
+| DOUT | Metal2 | the track at x = 0.53 um through the logic |
+| VDD | Metal1 | the rail along the bottom edge |
+| VSS | Metal1 | the rail along the top edge |
+
+X1, X2, TOP, IDLE and DOUTB carry text labels on their Metal2 tracks, and EA,
+EB and O on their diffusion (as T in za8t), so the extracted netlist keeps the
+schematic's names.
+
+### The matched pairs
+
+M1/M2 and M3/M4 are drawn the same way. Both devices of a pair sit in one
+diffusion centred on the axis, with horizontal gates of the same width and
+length. Each device is made of groups of two fingers around a drain row of its
+own, and the groups share source rows (VSS for the input pair, TOP for the
+load pair). In each group one finger has its source above and the other below,
+so both devices carry current in both directions alike, and every finger has
+a source row on one side and a drain row on the other. With one group per
+device the order is A B. From two groups on it is A B B A A B ..., which puts
+the two centroids together. The fewest groups whose pads still fit the pitch
+are used. A pair narrower than 0.3 um (fingers under 0.15 um) is drawn as one
+finger each, in two diffusions drawn alike.
+
+The gate pads of one device are on the left and those of the other on the
+right, and each drain row leaves on the side opposite its own device's pads.
+In the input pair, M2's pads go left to BLB and its drain (X2) right to the X2
+track, and M1's mirror them. In the load pair the left side holds only X1 (M4's
+gates and M3's drains, on one Metal1 bar) and the right side only X2. The X1
+and X2 tracks run over the same length, and so do BL and BLB, so that each
+input passes the opposite side's track alike. The logic that loads X1 mirrors
+the logic on X2 (NA/NB, NDA/NDB, PDA/PDB, PA/PB), except the NOR pull-up,
+whose series order (PA at VDD, PB at IDLE) is the schematic's. The pairs have
+no dummy fingers. Their outer rows are source rows, and what lies beyond them
+differs (the substrate tie above the input pair, the NOR below it).
+
+At the provisional sizes M1 and M2 have two fingers of 0.2/0.4 um each (M2
+nearer the column), M3 and M4 two fingers of 2.0/0.3 um each (M4 nearer the
+logic), and M5 four fingers of 2.0/0.3 um. After extraction (the pex netlist
+of the run below, its capacitors summed per net by a throwaway script) X1
+carries 6.11 fF of wiring and X2 6.33 fF. About half of the difference is to
+VDD (1.45 against 1.55 fF), because with the order A B the X2 drain row of the
+load pair lies nearer the middle well tie. BL couples 0.40 fF to X2 and BLB
+0.34 fF to X1.
+
+### Footprint
+
+The sizes are provisional: `tests/cases/column_sizes.json` is hand-written
+test input, not a sizing result, until the sizing tool writes
+`sizes/column.json`. At those sizes the cell is 3.395 um x 19.27 um,
+65.42 um2. The footprint follows M1 and M3 as below (from `footprint()`, each
+row the provisional sizes with one change).
+
+| change | width x height (um) |
+|---|---|
+| none (provisional) | 3.395 x 19.27 |
+| M3 = M4 2.0/0.3, M5 4.0/0.3 | 3.395 x 17.91 |
+| M3 = M4 6.0/0.3, M5 12.0/0.3 | 3.395 x 22.67 |
+| M3 = M4 10.0/0.3, M5 20.0/0.3 | 3.395 x 27.46 |
+| M1 = M2 0.3/0.3 | 3.395 x 18.87 |
+| M1 = M2 0.8/0.8 | 3.395 x 20.63 |
+| every device 0.15/0.195 | 3.395 x 14.185 |
+
+The generator draws widths from 0.15 to 10 um (M5 to 20 um) and lengths up to
+1 um. Past that it stops with one line, for example `senseamp: M5 w = 25 um
+is past the generator's range (w at most 20 um)`. Within the range a logic
+strip can still be too wide for the pitch (the keeper at lengths past about
+0.79 um, the NOR pull-up past about 0.95 um), and then it stops with one line
+naming the strip.
+
+### Building and sign-off
+
+Until `sizes/column.json` exists, both views are built by hand from the
+provisional sizes:
+
+    PYTHONPATH=src .venv/bin/python -m conserve netlist senseamp --sizes tests/cases/column_sizes.json
+    PYTHONPATH=src .venv/bin/python -m conserve layout cell senseamp --sizes tests/cases/column_sizes.json
+    signoff run signoff/za16x16.toml --only drc,lvs,pex -j 2 --out build/signoff-sa
+
+With this generator and the provisional sizes, the run gave
+`PASS drc 3 of 3`, `PASS lvs 6 of 6` and `PASS pex 3 of 3`. For senseamp the
+items were "no violation", "19 devices and 6 ports match" and "23.34 fF and
+121 resistors of wiring", with the figure `senseamp.area_um2=65.422`. za8t and
+ref6t passed in the same run, and their GDS, written before and after this
+work, are the same (KLayout XOR empty on every layer; only the GDS date
+records differ). `signoff extract signoff/za16x16.toml senseamp` writes
+build/extracted/senseamp.spice.
+
+Besides this run, the provisional sizes and 38 other size sets were each
+built with the connectivity check, checked with the kit's deck (`run_drc.py
+--no_density`, which includes `sg13g2_maximal`) and matched with `signoff
+extract signoff/za16x16.toml senseamp`. The other sets were the M1 and M3
+variants of the table, all devices at 0.15/0.13 and at 0.15/0.195, the pairs
+and M5 at 1 um length, wide logic, short and mixed keepers, and 24 random sets
+from Python `random.Random(20261225)` (M1 = M2 at W 0.15 to 2 um and L 0.195
+to 1 um, M3 = M4 at W 0.3 to 8 um, M5 twice as wide with its own L, the logic
+at W up to 1 to 3 um and L 0.195 to 0.3 um, the keeper at L up to 0.7 um, all
+on the 5 nm grid). All 39 drew, connected as meant, passed the deck and
+matched. As a control, a layout with M1 = M2 0.8/0.8 against the provisional
+schematic made `signoff extract` exit 1 with the size mismatch. Three
+senseamps side by side (unmirrored, mirrored, unmirrored) with a za8t on each,
+its VSS rail on the amplifier's, passed the kit's deck.
+
+Not run: the specification's benches on the extracted amplifier, density and
+antenna rules, and the abutment of the bottom edge, which waits for the cell
+below it. The sweep and the abutment check were throwaway scripts under
+build/, not committed.
 
 ## Design rules
 
