@@ -733,3 +733,53 @@ size cell --vdd 1.2 --spec spec/za8t.toml --seed 2` and `--seed 3` at the same c
 0 of 13 and 0 of 19 changed place, and the first stayed. Trials that meet rarely tie
 in area on the 5 nm grid, and only a tie lets the estimate reorder them. The accepted
 sizes are therefore the ones that the area alone picks.
+
+## 13. This tool against plain TPE
+
+We ran plain optuna TPE beside the tool, with the same simulator, benches, grid
+and targets, to see what the equations and the screen corners buy.
+`python -m conserve.sizing.compare --seed N --trials 40 --out build/compare/plain_sN`
+(src/conserve/sizing/compare.py) draws P1's length, N1, N2 = N3, N4 and RB's width
+from a random start, with no equations and no screen. A trial outside the area goal
+scores without a run, as in the refinement. Every other trial runs wtrip, hold, read
+and drv at all 15 corners. The first trial that meets every guarded target there is
+run on the spec's mismatch samples at each row's two worst corners, the tool's own
+check, and the search stops at the first that holds. ref6t's area is read from the
+committed sizes, which costs no run. The tool is `conserve size cell --vdd 1.2 --spec
+spec/za8t.toml --seed N` (`make sizes` for seed 1). Its count is that of the whole
+command, the device model (15 runs) and ref6t (45) included. It stops at the
+first verified trial that holds under mismatch, so its count is also the number of
+runs to its design. All runs used the code of commit 447a62d (the sizing and
+compare.py have not changed since), on 2 processes each, with up to four such runs
+sharing the 8-core machine.
+
+| seed | tool: runs | tool: za8t written | plain: runs | plain: trial that held | plain: area | plain / tool |
+|---|---|---|---|---|---|---|
+| 1 | 1043 | 10.728 um2 (the accepted cell) | 2380 | 19 | 11.104 um2 | 2.28 |
+| 2 | 1062 | 10.869 um2 | 1020 | 12 | 11.169 um2 | 0.96 |
+| 3 | 1050 | 10.625 um2 | 1380 | 15 | 10.834 um2 | 1.31 |
+
+With seeds 2 and 3 the tool spent 662 and 690 runs up to its first verification at
+every corner, and 400 and 360 more on the mismatch samples of that design, which
+held. The log of seed 1 was not kept, so its split is not known. The refinement met
+the guarded targets at the screen corners with 14, 13 and 19 of 40 trials, the
+first after 427, 483 and 455 runs.
+
+Plain TPE got there with each seed within its 40 trials. It pays the mismatch
+check (about 400 runs) for every trial that meets at the corners, and several of
+them failed it. With seed 1, trials 4, 6 and 13 met at every corner but gave
+write_trip_0to1 only +1.77, +2.49 and +2.32 sigma, and trial 19 was the first
+that held (6442 s on 2 processes). With seed 3, trial 14 gave read SNM +2.93 sigma
+and trial 15 held (5468 s). With seed 2, the first trial that met at the corners,
+trial 12, also held (3716 s).
+
+So the tool needs fewer runs with seeds 1 and 3 (2.28 and 1.31 times fewer) and
+slightly more with seed 2 (0.96). Its count hardly moves with the seed, because it
+always runs the equations' answer, 40 screened trials and one verification, while
+plain TPE's count depends on how many near misses it meets on the way. The tool
+also writes the smaller cell with every seed (10.625 to 10.869 um2, against 10.834
+to 11.169 um2), because it verifies the least area of its 40 trials, where plain
+TPE stops at the first design that holds. The three seeds of the tool wrote three
+different cells, and each holds every cell row on the schematic. The tool's
+equations stage adds about 15 minutes of Python to its wall time (seed 3: 3287 s
+in all).
