@@ -119,12 +119,23 @@ def test_missing_values_file_fails(tmp_path):
     ("row,where,value,unit,netlist\nhold_snm,ff_125,nan,mV,layout\n", "not finite"),
     ("row,where,value,unit,netlist\nhold_snm,ff_125,300,mV\n", "4 fields where 5 belong"),
     ("row,where,value,unit,netlist\nhold_snm,nokit,300,mV,layout\n", "is no corner or sample"),
+    ('row,where,value,unit,netlist\nsense_offset_mean,"tt_27, median of 40 samples",-4,mV,layout\n',
+     "is no corner or sample"),
+    ('row,where,value,unit,netlist\nsense_offset_sigma,"tt_27, sigma of 40 samples",abc,mV,layout\n', "is not a number"),
 ])
 def test_garbled_values_file_fails(tmp_path, text, message):
     path = tmp_path / "values.csv"
     path.write_text(text)
     with pytest.raises(MarginError, match=message):
         margins.read_values(path)
+
+
+def test_a_statistic_over_samples_is_read_and_not_kept(tmp_path):
+    """signoff prints a row with a statistic (sense_offset_mean) as one figure at its corner."""
+    path = tmp_path / "values.csv"
+    path.write_text('row,where,value,unit,netlist\nsense_offset_mean,"tt_27, mean of 40 samples",-4.05,mV,layout\n'
+                    "hold_snm,ff_125,300,mV,layout\n")
+    assert margins.read_values(path) == {"hold_snm": {"ff_125": {0: [300.0]}}}
 
 
 def test_sigma_agrees_with_numpy_on_a_signoff_run():

@@ -27,6 +27,8 @@ the limit. The worst sample and the count past the limit cover every sampled row
 the same figure (the typical-process rows and the worst-corner rows).
 """
 _WHERE = re.compile(r"^([a-z]{2}_(?:m40|27|125))(?: sample (\d+))?$")
+# a row with a statistic over its samples (sense_offset_mean, sense_offset_sigma) gives one figure
+_STATISTIC = re.compile(r"^[a-z]{2}_(?:m40|27|125), (?:mean|sigma) of \d+ samples$")
 
 
 class MarginError(SpecError):
@@ -125,7 +127,7 @@ def read_values(path: str | Path) -> dict:
             raise MarginError(f"values file {path} line {number}: {len(fields)} fields where {len(HEADER)} belong")
         row, where, value = fields[0], fields[1], fields[2]
         match = _WHERE.match(where)
-        if not match:
+        if not match and not _STATISTIC.match(where):
             raise MarginError(f"values file {path} line {number}: {where!r} is no corner or sample")
         try:
             number_value = float(value)
@@ -133,6 +135,9 @@ def read_values(path: str | Path) -> dict:
             raise MarginError(f"values file {path} line {number}: {value!r} is not a number") from None
         if not math.isfinite(number_value):
             raise MarginError(f"values file {path} line {number}: a value that is not finite")
+        if not match:
+            # a statistic has no samples to take a margin from; it is read and checked, not kept
+            continue
         sample = int(match[2] or 0)
         found.setdefault(row, {}).setdefault(match[1], {}).setdefault(sample, []).append(number_value)
     if len(lines) < 2:
