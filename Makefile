@@ -4,7 +4,7 @@
 #   make all        netlists and layouts from the committed sizes/
 #   make sizes      re-size into build/sizes/ (conserve size cell)
 #   make resize     re-size za8t from the committed sizes/ into build/sizes/ (TRIALS trials, SAMPLES samples, no equations stage)
-#   make column     size the column's sense amplifier and fix the RSEL-to-SAE delay (build/sizes/column.json)
+#   make column     size the column periphery and fix the RSEL-to-SAE delay (build/sizes/column.json)
 #   make accept     copy build/sizes/*.json into sizes/, build/doc/*.md into doc/
 #   make margins    margins in mismatch sigma of the last sign-off run (build/doc/margins.md)
 #   make signoff    signoff run signoff/za16x16.toml (only SIGNOFF PASS is signed off)
@@ -13,7 +13,7 @@
 PYTHON  ?= python3
 PY      ?= .venv/bin/python
 CONSERVE = PYTHONPATH=src $(PY) -m conserve
-CELLS    = za8t ref6t senseamp
+CELLS    = za8t ref6t senseamp colza col6t
 SPEC     = spec/za8t.toml
 
 flow: setup sizes all signoff
@@ -35,10 +35,18 @@ build/netlist/%.spice: sizes/%.json src/conserve/netlist/templates/%.spice.j2 sr
 
 build/netlist/senseamp.spice: sizes/column.json src/conserve/netlist/templates/senseamp.spice.j2 src/conserve/netlist/__init__.py
 	$(CONSERVE) netlist senseamp --sizes $< --out $@
+build/netlist/colza.spice: sizes/column.json src/conserve/netlist/templates/colza.spice.j2 src/conserve/netlist/__init__.py
+	$(CONSERVE) netlist colza --sizes $< --out $@
+build/netlist/col6t.spice: sizes/column.json src/conserve/netlist/templates/col6t.spice.j2 src/conserve/netlist/__init__.py
+	$(CONSERVE) netlist col6t --sizes $< --out $@
 
 layouts: $(CELLS:%=build/gds/%.gds)
 build/gds/senseamp.gds: sizes/column.json sizes/za8t.json $(wildcard src/conserve/layout/*.py src/conserve/layout/cells/*.py)
 	$(CONSERVE) layout cell senseamp --sizes $< --out $@
+build/gds/colza.gds: sizes/column.json sizes/za8t.json $(wildcard src/conserve/layout/*.py src/conserve/layout/cells/*.py)
+	$(CONSERVE) layout cell colza --sizes $< --out $@
+build/gds/col6t.gds: sizes/column.json sizes/ref6t.json $(wildcard src/conserve/layout/*.py src/conserve/layout/cells/*.py)
+	$(CONSERVE) layout cell col6t --sizes $< --out $@
 build/gds/%.gds: sizes/%.json $(wildcard src/conserve/layout/*.py src/conserve/layout/cells/*.py)
 	$(CONSERVE) layout cell $* --sizes $< --out $@
 
@@ -60,8 +68,10 @@ resize: benches
 
 build/extracted/za8t.spice: build/gds/za8t.gds build/netlist/za8t.spice
 	signoff extract signoff/za16x16.toml za8t
+build/extracted/ref6t.spice: build/gds/ref6t.gds build/netlist/ref6t.spice
+	signoff extract signoff/za16x16.toml ref6t
 
-column: build/benches/write.spice build/benches/periphery.spice build/extracted/za8t.spice
+column: build/benches/write.spice build/benches/periphery.spice build/extracted/za8t.spice build/extracted/ref6t.spice
 	$(CONSERVE) size column --rows 16 --bits 16 --out build/sizes
 
 accept:

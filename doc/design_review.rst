@@ -65,7 +65,7 @@ ours. A status names the run that settled it, or the issue that will.
      - high
      - Energy in the sizing objective; pull-up and write driver act only where a bitline must move.
      - energy stand-in bench (Write study, section Energy)
-     - open: zero_ratio 0.460 to 0.559 over the 15 corners on the stand-in; the energy rows wait for the tiles (step 5)
+     - open: zero_ratio 0.460 to 0.559 over the 15 corners on the stand-in; the energy rows wait for the tiles (step 5). The column periphery (colza) keeps PCH through a write and moves no column line in a 0->0 word: 0.23 fJ from the column supply for four columns at tt_27, against 233.9 fJ for a word of 1s, and up to 3.4 fC over leakage at ff_125 (The column periphery, section The zero-aware write of 0)
    * - DR9
      - An out-of-reach project row had no route to a release.
      - medium
@@ -151,5 +151,5 @@ C3, sense enable. One minimum RSEL-to-SAE delay is fixed in the committed column
 sizes. The swing, access and march benches use exactly that delay, and the
 datasheet and Liberty view publish it. `conserve size column` sets it to the worst RSEL-to-split
 time of its column bench over the 15 corners, 611.4 ps at ss_125, plus 20 %, which
-gives 740 ps (The column's sense amplifier, section The RSEL-to-SAE delay). `conserve bench-params
+gives 740 ps (The column periphery, section The RSEL-to-SAE delay). `conserve bench-params
 --column` writes it into build/benches/read.spice for every bench that reads.

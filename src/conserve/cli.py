@@ -15,7 +15,7 @@ from .spec import SpecError
 
 
 # Cells whose sizes live in a file of several cells
-SIZES_OF = {"senseamp": "sizes/column.json"}
+SIZES_OF = {"senseamp": "sizes/column.json", "colza": "sizes/column.json", "col6t": "sizes/column.json"}
 
 
 def _fail(message: str) -> None:
@@ -75,15 +75,18 @@ def size_cell(vdd: float, spec_path: str, out_dir: str, start_dir: str | None, t
 @click.option("--spec", "spec_path", default="spec/za8t.toml", show_default=True)
 @click.option("--out", "out_dir", default="build/sizes", show_default=True)
 @click.option("--jobs", type=int, default=2, show_default=True)
-def size_column(rows: int, bits: int, spec_path: str, out_dir: str, jobs: int) -> None:
-    """Size the column's sense amplifier and fix the RSEL-to-SAE delay; writes OUT/column.json."""
+@click.option("--from", "start_dir", default=None,
+              help="keep the sense amplifier and its delay from DIR/column.json and size only the periphery")
+def size_column(rows: int, bits: int, spec_path: str, out_dir: str, jobs: int, start_dir: str | None) -> None:
+    """Size the column's sense amplifier, fix the RSEL-to-SAE delay and size both tiles' column
+    periphery; writes OUT/column.json."""
     from . import spec as specmod
     from .sizing import column
 
     spec = specmod.load(spec_path)
     if jobs < 1:
         raise SpecError(f"--jobs {jobs} is below 1")
-    column.run(spec, rows, bits, Path(out_dir), jobs=jobs)
+    column.run(spec, rows, bits, Path(out_dir), jobs=jobs, start_dir=Path(start_dir) if start_dir else None)
 
 
 @size.command("check")

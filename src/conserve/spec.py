@@ -85,12 +85,15 @@ class Spec:
     refine_trials: int = 0
     refine_seed: int = 1
     refine_verify: int = 1
+    column: dict | None = None
 
 
 WRITE_KEYS = ("pulse_ns", "edge_ps", "ws_lead_ps", "ws_lag_ps", "settle_ns", "assist_vdd")
 # The write's published hold ([write] hold_ps): a property of the row pair, not of a sizing candidate,
 # so it is not among the keys that the sizing records and checks.
 HOLD_KEY = "hold_ps"
+# [column]: the targets of the column periphery's sizing (conserve size column), (low, high) each
+COLUMN_KEYS = {"restore_ps": (50, 10000), "restore_mv": (1, 200), "we_lead_ps": (10, 5000), "wz_mv": (1, 600)}
 TARGET_KEYS = ("hold_snm_mv", "read_snm_mv", "write_trip_0to1_v", "write_trip_1to0_v", "retention_v", "cell_area_ratio")
 
 
@@ -166,8 +169,16 @@ def load(path: str | Path) -> Spec:
               for key, low, default in (("trials", 0, 0), ("seed", 0, 1), ("verify", 1, 1))}
     if any(value != int(value) for value in counts.values()):
         raise SpecError("refine.trials, refine.seed and refine.verify must be whole numbers")
+    column = data.get("column")
+    if column is not None:
+        if not isinstance(column, dict):
+            raise SpecError(f"spec {path}: [column] must be a table")
+        unknown = set(column) - set(COLUMN_KEYS)
+        if unknown:
+            raise SpecError(f"column has unknown entries: {', '.join(sorted(unknown))}")
+        column = {key: _number(column, key, "column", low, high) for key, (low, high) in COLUMN_KEYS.items()}
     return Spec(path, vdd, corners, int(samples), mc_corners, write, targets, int(worst_count), guard_sigma, int(seed),
-                int(counts["trials"]), int(counts["seed"]), int(counts["verify"]))
+                int(counts["trials"]), int(counts["seed"]), int(counts["verify"]), column)
 
 
 def worst(values: dict, sense: str) -> tuple:

@@ -11,7 +11,7 @@ The trace reads the layers the way an extractor of this kit reads them:
   n+ diffusion in the NWell (Activ & NWell - pSD) is a well tie, joined to the NWell;
   p+ diffusion outside the NWell (Activ & pSD - NWell) is a substrate tie, joined to the
   substrate (the cell's box outside the NWell);
-  GatPoly; Cont joins diffusion or poly to Metal1; Via1, Via2 join Metal1-Metal2-Metal3.
+  GatPoly; Cont joins diffusion or poly to Metal1; Via1, Via2, Via3 join Metal1 up to Metal4.
 Pin shapes (Metal1.pin ...) count as their metal. This is a check of the generator's
 drawing, not an LVS: it knows no devices, only where each net's shapes must be.
 """
@@ -29,6 +29,8 @@ CONDUCTORS = {
     "Metal3": ("Metal3.drawing", "Metal3.pin"),
     "Via1": ("Via1.drawing",),
     "Via2": ("Via2.drawing",),
+    "Metal4": ("Metal4.drawing", "Metal4.pin"),
+    "Via3": ("Via3.drawing",),
     "Cont": ("Cont.drawing",),
     "GatPoly": ("GatPoly.drawing",),
 }
@@ -37,6 +39,7 @@ MARK_REGION = {
     "Metal1.drawing": "Metal1", "Metal1.text": "Metal1", "Metal1.pin": "Metal1",
     "Metal2.drawing": "Metal2", "Metal2.text": "Metal2", "Metal2.pin": "Metal2",
     "Metal3.drawing": "Metal3", "Metal3.text": "Metal3", "Metal3.pin": "Metal3",
+    "Metal4.drawing": "Metal4", "Metal4.text": "Metal4", "Metal4.pin": "Metal4",
     "Cont.drawing": "Cont", "GatPoly.drawing": "GatPoly", "Activ.drawing": "sd",
     "NWell.drawing": "NWell", "substrate": "sub",
 }
@@ -73,6 +76,7 @@ def trace(canvas: Canvas) -> tuple:
         l2n.connect(regions[name])
     for a, b in (("sd", "Cont"), ("GatPoly", "Cont"), ("Cont", "Metal1"), ("Metal1", "Via1"),
                  ("Via1", "Metal2"), ("Metal2", "Via2"), ("Via2", "Metal3"),
+                 ("Metal3", "Via3"), ("Via3", "Metal4"),
                  ("welltap", "sd"), ("welltap", "NWell"), ("subtap", "sd"), ("subtap", "sub")):
         l2n.connect(regions[a], regions[b])
     l2n.extract_netlist()

@@ -62,9 +62,52 @@ TOPOLOGY["senseamp"] = {
     "NKB": ("DOUT", "DOUTB", "VSS", "VSS", NMOS),
     "PKB": ("DOUT", "DOUTB", "VDD", "VDD", PMOS),
 }
-PORTS = {"za8t": "BL BLB RWL WWL WS VDD VSS", "ref6t": "BL BLB WL VDD VSS", "senseamp": "BL BLB SAE DOUT VDD VSS"}
+# Column periphery of one column (architecture, section 2). The pull-up PBL PBLB with the
+# equaliser PEQ (thesis, section 3.6, figure 7B) is on while PCB is low. The column gate makes
+# PCB = NAND(PCH, MB) with MB = NAND(WE, MOVING), so the pull-up lets go only in a write that
+# moves this column's bitline. colza: MOVING is DIN, and the zero-aware driver (thesis, section
+# 5.3.2) pulls WZ = BLB low only to write a 1. col6t: MOVING is tied high, and the differential
+# driver pulls BLB low for a 1 and BL low for a 0. WE is at the foot of every stack, so that a
+# write that moves nothing (DIN low on colza) only pulls the inner nodes to VSS and takes no
+# charge from VDD.
+_PULLUP_AND_GATE = {
+    "PBL": ("BL", "PCB", "VDD", "VDD", PMOS),
+    "PBLB": ("BLB", "PCB", "VDD", "VDD", PMOS),
+    "PEQ": ("BL", "PCB", "BLB", "VDD", PMOS),
+    "PM1": ("MB", "WE", "VDD", "VDD", PMOS),
+    "PM2": ("MB", "MOVING", "VDD", "VDD", PMOS),
+    "NM1": ("MB", "MOVING", "SM", "VSS", NMOS),
+    "NM2": ("SM", "WE", "VSS", "VSS", NMOS),
+    "PP1": ("PCB", "PCH", "VDD", "VDD", PMOS),
+    "PP2": ("PCB", "MB", "VDD", "VDD", PMOS),
+    "NP1": ("PCB", "PCH", "SP", "VSS", NMOS),
+    "NP2": ("SP", "MB", "VSS", "VSS", NMOS),
+}
+
+
+def _column_cell(moving: str, driver: dict) -> dict:
+    cell = {name: tuple(moving if net == "MOVING" else net for net in conn)
+            for name, conn in _PULLUP_AND_GATE.items()}
+    cell.update(driver)
+    return cell
+
+
+TOPOLOGY["colza"] = _column_cell("DIN", {
+    "NW1": ("BLB", "DIN", "SW", "VSS", NMOS),
+    "NW2": ("SW", "WE", "VSS", "VSS", NMOS),
+})
+TOPOLOGY["col6t"] = _column_cell("VDD", {
+    "PI": ("DINB", "DIN", "VDD", "VDD", PMOS),
+    "NI": ("DINB", "DIN", "VSS", "VSS", NMOS),
+    "NW1": ("BLB", "DIN", "SW", "VSS", NMOS),
+    "NW2": ("SW", "WE", "VSS", "VSS", NMOS),
+    "NW3": ("BL", "DINB", "SX", "VSS", NMOS),
+    "NW4": ("SX", "WE", "VSS", "VSS", NMOS),
+})
+PORTS = {"za8t": "BL BLB RWL WWL WS VDD VSS", "ref6t": "BL BLB WL VDD VSS", "senseamp": "BL BLB SAE DOUT VDD VSS",
+         "colza": "BL BLB PCH WE DIN VDD VSS", "col6t": "BL BLB PCH WE DIN VDD VSS"}
 # A sizes file of several cells ({"cell": NAME, CELL: {"devices": ...}, ...}) and the cells it holds
-GROUPS = {"column": ("senseamp",)}
+GROUPS = {"column": ("senseamp", "colza", "col6t")}
 GRID_UM = 0.005
 W_MIN_UM, L_MIN_UM = 0.15, 0.13
 

@@ -33,6 +33,7 @@ from .. import netlist as nl
 from .. import sim
 from .. import spec as specmod
 from ..netlist import periphery
+from . import colperiph
 from ..spec import SpecError
 
 ROOT = sim.ROOT
@@ -276,22 +277,69 @@ def committed_delay(worst_ps: float, margin: float = MARGIN) -> int:
 
 
 def run(spec, rows: int, bits: int, out_dir: Path, work: Path | None = None, log=print,
-        jobs: int = JOBS) -> dict:
-    """Size the column's sense amplifier, find its offset and the RSEL-to-SAE delay; writes OUT/column.json."""
+        jobs: int = JOBS, start_dir: Path | None = None) -> dict:
+    """Size the column's sense amplifier (or keep it from START_DIR/column.json), find its offset and
+    the RSEL-to-SAE delay, then size both tiles' column periphery; writes OUT/column.json."""
     from ..layout.cells import footprint
 
     if not ROWS_RANGE[0] <= rows <= ROWS_RANGE[1]:
         raise SpecError(f"--rows {rows} lies outside {ROWS_RANGE[0]} .. {ROWS_RANGE[1]}")
     if not BITS_RANGE[0] <= bits <= BITS_RANGE[1]:
         raise SpecError(f"--bits {bits} lies outside {BITS_RANGE[0]} .. {BITS_RANGE[1]}")
-    cell = ROOT / "build/extracted/za8t.spice"
-    if not cell.is_file():
-        raise SpecError(f"extracted cell {cell} is missing: run signoff extract signoff/za16x16.toml za8t")
+    if spec.column is None:
+        raise SpecError(f"spec {spec.path} has no [column] table of the periphery's targets")
+    cells = {leaf: ROOT / f"build/extracted/{leaf}.spice" for leaf in ("za8t", "ref6t")}
+    for path in cells.values():
+        if not path.is_file():
+            raise SpecError(f"extracted cell {path} is missing: run signoff extract signoff/za16x16.toml za8t ref6t")
+    kept = None
+    if start_dir is not None:
+        kept = read(Path(start_dir) / "column.json")
+        if kept.get("rows") != rows or kept.get("bits") != bits:
+            raise SpecError(f"{Path(start_dir) / 'column.json'} was sized for {kept.get('rows')} rows and "
+                            f"{kept.get('bits')} bits, not {rows} and {bits}")
+    work = (Path(work) if work else Path(out_dir).parent / "sizing_column").resolve()
+    start = time.time()
+    if kept is None:
+        doc, runs = size_senseamp(spec, rows, bits, cells["za8t"], work, log, jobs)
+    else:
+        doc = {key: kept[key] for key in SENSEAMP_KEYS}
+        doc["generated_by"] = f"conserve size column --rows {rows} --bits {bits} --from {Path(start_dir).as_posix()}"
+        runs = 0
+        log(f"size column: the sense amplifier and the RSEL-to-SAE delay ({doc['rsel_to_sae_ps']} ps) kept from "
+            f"{Path(start_dir) / 'column.json'}")
+
+    # the column periphery of both tiles, on the committed amplifier
+    amp = _netlist_folder(doc["senseamp"]["devices"], work) / "netlist/senseamp.spice"
+    doc["periphery"] = {"targets": dict(spec.column)}
+    for tile, leaf in (("colza", "za8t"), ("col6t", "ref6t")):
+        _, height = footprint(leaf, nl.read_sizes(ROOT / f"sizes/{leaf}.json"))
+        column = colperiph.Column(tile, rows, cells[leaf], amp, height, spec, work, jobs)
+        devices = colperiph.size(column, log)
+        found = colperiph.bench(column, devices, log=log)
+        runs += column.runs
+        doc[tile] = {"devices": devices}
+        doc["periphery"][tile] = found
+        log(f"size column: {tile} " + ", ".join(f"{name} {size['w']:g}/{size['l']:g}" for name, size in devices.items()
+                                                if name in ("PBL", "PEQ", "PP1", "NW1")) + f"; {column.runs} ngspice runs")
+    doc["predicted"].update(colperiph.predicted(doc["periphery"]))
+    nl.write_atomic(Path(out_dir) / "column.json", json.dumps(doc, indent=2) + "\n")
+    log(f"size column: {runs} ngspice runs, {time.time() - start:.0f} s on {jobs} processes")
+    return doc
+
+
+# The amplifier's part of a column sizes file, which --from keeps
+SENSEAMP_KEYS = ("cell", "generated_by", "rows", "bits", "senseamp", "candidates", "offset", "split_target_mv", "read",
+                 "rsel_to_sae_ps", "delay_margin", "worst_read", "predicted")
+
+
+def size_senseamp(spec, rows: int, bits: int, cell: Path, work: Path, log, jobs: int) -> tuple:
+    """(document, ngspice runs) of the sense amplifier's part: candidates, offset, column bench, delay."""
+    from ..layout.cells import footprint
+
     sizes = periphery.read_sizes(ROOT / "sizes/periphery.json")
     za = nl.read_sizes(ROOT / "sizes/za8t.json")
     width_um, height_um = footprint("za8t", za)
-    work = (Path(work) if work else Path(out_dir).parent / "sizing_column").resolve()
-    start = time.time()
     by_name = {c.name: c for c in spec.corners}
     typical = by_name["tt_27"]
     seeds = [spec.mc_seed * 10_000 + k for k in range(1, spec.mc_samples + 1)]
@@ -379,9 +427,8 @@ def run(spec, rows: int, bits: int, out_dir: Path, work: Path | None = None, log
         "predicted": {"bitline_split_mv": {"figure": round(split, 2), "corner": split_corner,
                                            "at_rsel_to_sae_ps": delay}},
     }
-    nl.write_atomic(Path(out_dir) / "column.json", json.dumps(doc, indent=2) + "\n")
-    log(f"size column: {runs} ngspice runs, {time.time() - start:.0f} s on {jobs} processes")
-    return doc
+    log(f"size column: the sense amplifier's part took {runs} ngspice runs")
+    return doc, runs
 
 
 MISMATCH_LIB = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"

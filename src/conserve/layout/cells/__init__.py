@@ -21,9 +21,10 @@ from ...spec import SpecError
 from .. import connect
 from .. import rules as rulesmod
 from ..draw import Canvas
-from . import ref6t, senseamp, za8t
+from . import colperiph, ref6t, senseamp, za8t
 
-GENERATORS = {"za8t": za8t.draw, "ref6t": ref6t.draw, "senseamp": senseamp.draw}
+GENERATORS = {"za8t": za8t.draw, "ref6t": ref6t.draw, "senseamp": senseamp.draw,
+              "colza": colperiph.draw_colza, "col6t": colperiph.draw_col6t}
 
 
 def _check_sizes(cell: str, sizes: dict) -> None:

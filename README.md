@@ -40,7 +40,8 @@ mismatch sigma at its worst corner, and CI prints the same table.
     conserve size cell --vdd 1.2 --from sizes --trials 24 --samples 10   # za8t re-sized from sizes/, no equations (make resize)
     conserve size cell --vdd 1.2 --seed 2 --out build/s2/sizes   # another seed of the TPE sampler
     conserve size check --sizes sizes/ref6t.json          # each predicted figure against its sign-off bench
-    conserve size column --rows 16 --bits 16               # the sense amplifier, its offset, the RSEL-to-SAE delay (make column)
+    conserve size column --rows 16 --bits 16               # sense amplifier, offset, RSEL-to-SAE delay, pull-up and write drivers (make column)
+    conserve size column --rows 16 --bits 16 --from sizes  # the same, the amplifier's part kept from sizes/column.json
     conserve netlist za8t                                 # build/netlist/za8t.spice (LVS schematic)
     conserve layout cell za8t                             # build/gds/za8t.gds
     conserve bench hold --corner ff,ss,fs,sf,tt           # a process name runs its three temperatures
@@ -84,7 +85,7 @@ writes its best candidate marked unmet and exits non-zero, naming the rows it mi
     src/conserve/             the tool: spec, sim, netlist, layout, sizing, measure, margins
     benches/                  ngspice decks that sign-off and `conserve bench` run, and their post script
     signoff/za16x16.toml      the sign-off configuration; signoff/pending holds the open items
-    doc/                      review table, sizing study, write study, sense amplifier, margins, layout, budget
+    doc/                      review table, sizing study, write study, column periphery, margins, layout, budget
     study/energy/             periphery sizes of the write study's energy attempts
     tools/budget/             the stand-in tile's budget scripts
     tests/                    pytest; tests/cases (own inputs), tests/fixtures, tests/faults (planted bugs)

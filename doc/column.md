@@ -1,4 +1,4 @@
-# The column's sense amplifier
+# The column periphery
 
 Each column reads through one buffered latch sense amplifier, the circuit of the
 reference thesis (section 3.4, figure 5). The input pair M1 M2 sits on BL and BLB,
@@ -25,7 +25,7 @@ X1 and X2 as much as on the bitlines. In probe runs at tt_27 without mismatch
 of 126.7 mV, and the two equal tristates brought it to about 1 mV. The keeper
 latch is our addition as well. The thesis leaves DOUT floating between reads.
 
-## Sizing
+## Sizing the sense amplifier
 
 The thesis gives three rules of thumb, which conserve.sizing.column checks on
 every sizes file it reads or writes:
@@ -216,9 +216,157 @@ through two pMOS in series (PEA and PDA, 0.6/0.195 each) and down through one nM
 bring the rise near the fall. We leave the logic as it is until read_access_time
 has a bench, which will show whether the 372 ps at ss_125 matter.
 
-## Layout
+## Layout of the sense amplifier
 
 src/conserve/layout/cells/senseamp.py draws the amplifier at the za8t column pitch
 (3.395 um), one amplifier a column, 19.27 um high, 65.42 um2, clean in the kit's
 DRC, LVS and extraction of `signoff run --only drawn`. Layout of the bitcells za8t and
 ref6t and of the sense amplifier, section The sense amplifier, gives its floorplan.
+
+## Pull-up, column gate and write drivers
+
+Above row 15 each column has its pull-up, its column gate and its write driver,
+one cell a column: colza on za16x16 and col6t on ref6t16x16. The pull-up is the
+switchable one of the reference thesis (section 3.6, figure 7B), PBL and PBLB from
+VDD to the bitlines and the equaliser PEQ across them, all on PCB (active low). The
+column gate makes PCB = NAND(PCH, MB) with MB = NAND(WE, MOVING). PCH stays
+asserted through a write, so a column lets its pull-up go exactly when WE and
+MOVING are high, and only then does its driver pull a bitline.
+
+| cell | MOVING | write driver | what a write of 0 does |
+|---|---|---|---|
+| colza | DIN | NW1 (gate DIN) over NW2 (gate WE) from BLB = WZ to VSS, the zero-aware driver of the thesis (section 5.3.2) | nothing moves: PCB stays low, the driver stays off |
+| col6t | tied high | NW1 over NW2 pulls BLB for a 1, NW3 (gate DINB, from the inverter PI NI) over NW4 pulls BL for a 0 | BL is pulled low, as a 6T write must |
+
+| port | direction | use |
+|---|---|---|
+| BL, BLB | inout | the column's bitlines (BLB is WZ on za16x16) |
+| PCH | in | precharge, active high, asserted except during a read |
+| WE | in | write enable |
+| DIN | in | the column's data |
+| VDD, VSS | supply | |
+
+WE sits at the foot of every stack, so that in a column that writes 0 it only
+pulls the inner nodes SM and SW to ground and never connects them to a bitline.
+tests/test_colperiph.py runs the truth table of both cells at tt_27 (all eight
+PCH, WE and DIN) with the bitlines tied to the supply through 20 kohm, and checks
+PCB and which bitline is pulled.
+
+## Sizing the periphery
+
+The periphery's targets are written in spec/za8t.toml [column]:
+
+| target | value | corner |
+|---|---|---|
+| restore: both bitlines within restore_mv of the supply, after WE falls | 20 mV within 1000 ps | ss_125 |
+| write line: the moved bitline at the far cell below wz_mv, after WE rises | 60 mV within 200 ps | every corner |
+
+The restore window stands for the time that a cycle leaves between a write and
+the next access. The 200 ps is the lead of WE before WSEL in the row-pair benches,
+so that the far cell sees a low WZ before its word line rises, as in the write-trip
+rows. `conserve size column` sizes the driver first (both stack devices equal,
+from 0.3 um up) with the pull-up at 0.5 um, then the pull-up (from 0.3 um up) with
+that driver. The equaliser is 0.6 times the pull-up, the devices of the gate that
+drives PCB grow with the pull-up (half its width, at least 0.3 um), and the other
+logic stays at 0.3 um. Each candidate runs on one column of 16 extracted cells with
+the Metal2 bitline, the candidate at the top and the sense amplifier at the bottom,
+the far cell next to the amplifier.
+
+| stack width | colza: WZ below 60 mV at ss_125 | col6t: the later of BL and BLB |
+|---|---|---|
+| 0.3 um | 901.1 ps | 536.4 ps |
+| 0.6 um | 473.0 ps | 303.3 ps |
+| 1.0 um | 294.6 ps | 205.8 ps |
+| 1.2 um | 251.3 ps | 182.3 ps (chosen) |
+| 1.5 um | 208.8 ps | |
+| 2.0 um | 167.3 ps (chosen) | |
+
+ss_125 was the worst corner for every width. The zero-aware driver must be wider
+because WZ also carries the drains of the 16 N4 devices. The pull-up met the
+restore at 0.4 um on colza (867.8 ps, 0.3 um gave 1061.4 ps) and at the least
+width tried, 0.3 um, on col6t (662.8 ps).
+
+| device | colza | col6t |
+|---|---|---|
+| PBL, PBLB | 0.4/0.13 | 0.3/0.13 |
+| PEQ | 0.24/0.13 | 0.18/0.13 |
+| PM1, PM2, NM1, NM2, PP1, PP2, NP1, NP2 | 0.3/0.13 | 0.3/0.13 |
+| NW1, NW2 (and NW3, NW4 on col6t) | 2.0/0.13 | 1.2/0.13 |
+| PI, NI | | 0.6/0.13, 0.3/0.13 |
+
+The amplifier's part was kept from the committed sizes for this run
+(`conserve size column --rows 16 --bits 16 --from sizes`, 444 ngspice runs, 630 s
+on 3 processes), and the file was accepted. The whole command, which repeats the
+amplifier's part as well, was not run on this version.
+
+## The periphery bench
+
+The same column then runs a whole write at every corner: WE rises, WS of the far
+cell's row falls 200 ps later and WWL rises after the spec's ws_lead (WL on
+ref6t), the far cell's supply sits at assist_vdd during the 5 ns pulse on za8t, WE
+falls hold_ps after the word line, and the pull-up restores the bitlines. Each
+write flips the far cell, and every other cell of the column stores the written
+value. Word lines and the written row's supply are ideal sources. Every write of a
+1 and of a 0 left the far cell in its new state at all 15 corners on both tiles.
+
+| corner | colza write 1: WZ fall | colza write 1: restore | col6t: WZ fall, 1 / 0 | col6t: restore, 1 / 0 |
+|---|---|---|---|---|
+| tt_27 | 126.5 ps | 667.7 ps | 124.6 / 130.6 ps | 517.5 / 516.7 ps |
+| ff_m40 | 109.1 ps | 498.2 ps | 107.7 / 112.0 ps | 387.2 / 386.7 ps |
+| ss_m40 | 139.1 ps | 756.5 ps | 138.4 / 146.1 ps | 585.1 / 584.0 ps |
+| ss_125 | 160.9 ps | 868.1 ps | 158.0 / 165.3 ps | 674.9 / 673.9 ps |
+| sf_125 | 150.7 ps | 647.1 ps | 148.0 / 153.0 ps | 503.8 / 503.1 ps |
+
+sizes/column.json holds every corner. The worst are at ss_125: the precharge time
+868.1 ps on colza and 674.9 ps on col6t, and the write line's fall 160.9 ps and
+165.3 ps. A write of 0 on colza needs no restore, because no line moved.
+
+### The zero-aware write of 0
+
+A word of four colza columns writes 0 into cells that hold 0, and the charge from
+the column supply over the write is compared with that of the same word with
+nothing switching (WE low, no row written), which is leakage alone.
+
+| corner | the 0->0 write | leakage alone | over leakage |
+|---|---|---|---|
+| tt_27 | 0.195 fC | 0.008 fC | 0.187 fC |
+| ss_m40 | 0.003 fC | 0.001 fC | 0.003 fC |
+| ff_125 | 5.043 fC | 1.618 fC | 3.424 fC |
+| fs_125 | 2.441 fC | 0.587 fC | 1.854 fC |
+| tt_125 | 1.611 fC | 0.334 fC | 1.277 fC |
+
+No column line moves, but the write is not free of charge beyond static leakage.
+At ff_125 the 3.42 fC over leakage is 1.8 % of the column charge of a word of 1s
+(195 fC at tt_27). Four more runs at ff_125 split it (made by hand from the
+bench's deck, not committed): with the row written and WE held low the column
+supply took 3.33 fC, with WE pulsed and no assist on the row 4.78 fC, and with
+neither WE nor assist 3.07 fC. So about 1.7 fC comes with WE and about 1.5 to 1.7 fC
+with the row's own write, with or without the assist. We have not taken either part
+further. The WE part is consistent with the inner nodes SW and SM, which WE pulls to
+ground at each write and which leakage from the bitline refills, and a 2 um stack
+makes SW large. A driver of one device on AND(WE, DIN) would have no such node, but
+the architecture keeps the thesis's stack, so this stays a finding.
+
+### Energy by supply
+
+At tt_27, per word of four columns, in fJ. The column supply feeds the periphery
+and the amplifiers, the cells' supply every cell but the written row, whose own
+supply and word lines are the bench's sources. WE and DIN are the control inputs,
+which the tile's control buffers will drive from VDDP.
+
+| write | column supply | cells | WE | DIN |
+|---|---|---|---|---|
+| colza, word of 0->1 | 233.9 | 0.03 | 7.70 | 1.26 |
+| colza, word of 1->0 | 10.6 | 0.04 | 1.83 | 0 |
+| colza, word of 0->0 | 0.23 | 0.04 | 1.83 | 0 |
+| col6t, word of 1 | 154.7 | 12.4 | 6.34 | 0.60 |
+| col6t, word of 0 | 154.0 | 10.3 | 6.21 | 0 |
+
+The window runs from 50 ps before WE rises to the end of the restore, the same for
+both tiles. The energy stand-in put 20.1 fJ of a 16-column 0->0 word into the
+columns at tt_27 (Write study, section Energy), when PCH_B was toggled in every
+write. With PCH held, four columns take 0.23 fJ, about 0.9 fJ for 16. A word of 1s
+costs the ZA column more than a 6T word, because WZ carries the N4 drains and the
+driver is wider. The 1->0 word's 10.6 fJ is the QB charge of the flipping cells,
+which comes from WZ through N4. These figures are predictions of the column bench.
+The tile's energy bench holds the rows that count.

@@ -1,4 +1,4 @@
-# Layout of the bitcells za8t and ref6t and of the sense amplifier
+# Layout of the bitcells za8t and ref6t, the sense amplifier and the column periphery
 
 za8t and ref6t are drawn in the same style, under the kit's ordinary rules and
 with the same tie scheme, so that their pitch ratio is a fair cell_area_ratio.
@@ -347,6 +347,183 @@ antenna rules, and the abutment of the bottom edge, which waits for the cell
 below it. The sweep and the abutment check were throwaway scripts under
 build/, not committed.
 
+## The column periphery
+
+Each tile has one more cell per column, drawn above row 15: `colza` for
+za16x16 and `col6t` for ref6t16x16. Both hold the bitline pull-up PBL and PBLB
+with the equaliser PEQ, the column gate that makes PCB (two NAND2, MB =
+NAND(WE, MOVING) and PCB = NAND(PCH, MB)) and the write driver. In colza
+MOVING is DIN and the driver is the zero-aware pair NW1 NW2 on BLB. In col6t
+MOVING is tied to VDD, an inverter PI NI makes DINB, and the driver pulls BLB
+(NW1 NW2) or BL (NW3 NW4). The schematics are `TOPOLOGY["colza"]` and
+`TOPOLOGY["col6t"]`, and the generator (`src/conserve/layout/cells/colperiph.py`)
+reads its strips from them, so a change of series order there (for example WE
+moved to the foot of every stack) is drawn without editing the generator.
+
+Like the sense amplifier, each cell draws its bitcell from the committed sizes
+(`sizes/za8t.json`, `sizes/ref6t.json`) every time and takes the width and the
+x of BL and BLB from that drawing. Rows alternate in mirror from an
+unmirrored row 0, so row 15 shows its bottom edge at the top of the array. The
+bottom edge of the periphery is therefore drawn like the sense amplifier's
+top edge, with the VSS rail on a substrate tie and the pSD reaching the edge,
+and BL and BLB enter on Metal2 there at the bitcell's x.
+
+### Floorplan
+
+All devices have vertical gates, so a wide device only makes its strip
+taller and the pitch is spent on gate lengths alone. From the bottom edge up:
+
+| band | contents |
+|---|---|
+| VSS rail | substrate tie along the bottom edge, with the VSS stack up to Metal4 |
+| write driver | colza `BLB \|NW1\| SW \|NW2\| VSS`, col6t `BL \|NW3\| SX \|NW4\| VSS \|NW2\| SW \|NW1\| BLB`, VSS strapped down to the rail |
+| driver pads | one pad per gate (col6t: one poly bridge for NW4 and NW2), wired to the DIN, WE and DINB tracks, and the DIN and WE lines |
+| equaliser | `BL \|PEQ\| BLB` in col6t, `BLB \|PEQ\| BL` in colza, whose BLB is on the left (NWell from here) |
+| PCB bridge | one poly bar under PBL and PBLB that PEQ's gate runs up to, with its pad on the PCB track |
+| pull-up | `BL \|PBL\| VDD \|PBLB\| BLB` (mirrored in colza), VDD strapped up |
+| VDD rail | well tie across the cell, with the VDD stack |
+| gate of MB, P | colza `VDD \|PM2\| MB \|PM1\| VDD`, col6t `DINB \|PI\| VDD \|PM1\| MB \|PM2\| VDD`, VDD strapped down |
+| gap | MB (and DINB) wires, the pads of the shared gates (NWell ends here) |
+| gate of MB, N | colza `MB \|NM1\| SM \|NM2\| VSS`, col6t `DINB \|NI\| VSS \|NM2\| SM \|NM1\| MB`, VSS strapped up |
+| VSS rail | substrate tie across the cell, with the VSS stack |
+| gate of PCB, N | `PCB \|NP1\| SP \|NP2\| VSS`, VSS strapped down |
+| gap | PCB wires, the PCH pad with its riser to the PCH line, the MB pad (NWell from here) |
+| gate of PCB, P | `VDD \|PP1\| PCB \|PP2\| VDD`, VDD strapped up |
+| VDD rail | well tie along the top edge, the NWell reaching the edge |
+
+The two gates of MB and PCB are drawn like standard cells: the N and the P
+strip of a gate face each other across a gap and share one poly per input, so
+each input needs one pad and the strips of a row meet the rails directly. In
+col6t the always-off PM2 and the always-on NM1 share a poly that runs down
+through the P strip to a pad on the middle VDD rail. An inner node (SW, SX, SM,
+SP) is left uncontacted between gates of equal width and contacted between
+gates of unequal width, where a diffusion step would need more room than a
+contact. Where the N and the P gate of one poly differ in length, the poly in
+the gap has the longer length and steps down Gat_d past the shorter gate's
+strip, and the pads keep Gat_b off that step.
+
+Each band is placed against the ones below with the sense amplifier's rule
+engine, and in each gap the wires from the strip below come first, then the
+pads, then the wires to the strip above. The wires on each side are ordered
+so that no stub from a strip crosses another wire, and the generator stops
+with one line if no order exists.
+
+### Metal plan
+
+| layer | use |
+|---|---|
+| Metal1 | contacts, straps, pad wires, gap wires, the four rails |
+| Metal2 | BL and BLB from the bottom edge to the pull-up, and vertical tracks 0.41 um apart |
+| Metal3 | PCH, WE and DIN, one line across the cell each, so that a row of these cells shares them |
+| Metal4 | two straps, VSS from the bottom rail to the middle VSS rail and VDD from the middle VDD rail to the top one |
+
+The pitch leaves room for five Metal2 tracks between the bitlines of za8t and
+four between those of ref6t. Up to the pull-up these carry DIN, WE, PCB and,
+in col6t, DINB, which fills all four. Above the pull-up, where the bitlines
+end, the positions beside the bitlines are free as well. Because every
+inner track is taken where the driver and the pull-up sit, the VSS rails are
+joined on Metal4, and the VDD rails too. Their stacks (Via1 to Via3, on
+square landings) sit where no track passes.
+
+| track | colza x (um) | col6t x (um) |
+|---|---|---|
+| DIN | 0.94 | 1.595 |
+| WE | 1.35 | 1.185 |
+| DINB | | 0.775 |
+| PCB | 2.17 | 2.005 |
+| MB | 2.99 | 2.415 |
+| PCH riser | 2.58 | 0.775 (above DINB's end) |
+| VDD stack | 1.76 | 0.365 |
+| VSS stack | 1.145 | 0.98 |
+
+| port | layer | where |
+|---|---|---|
+| BL, BLB | Metal2 | the bitcell's x (colza 3.14 and 0.38 um, col6t 0.255 and 2.525 um), from the bottom edge |
+| PCH, WE, DIN | Metal3 | lines across the cell |
+| VSS | Metal1 | the rail along the bottom edge |
+| VDD | Metal1 | the rail along the top edge |
+
+MB, PCB and DINB carry text labels on their tracks, and the inner nodes on
+their diffusion or contact, so the extracted netlist keeps the schematic's
+names.
+
+### Pitch and area
+
+At the provisional sizes (`tests/cases/column_sizes.json`: PBL and PBLB
+0.5/0.13, PEQ and the gates 0.3/0.13, the drivers 0.8/0.13, col6t's PI
+0.6/0.13 and NI 0.3/0.13) the cells are:
+
+| cell | width x height (um) | area (um2) |
+|---|---|---|
+| colza | 3.395 x 11.44 | 38.84 |
+| col6t | 2.78 x 12.185 | 33.87 |
+
+| change | colza (um) | col6t (um) |
+|---|---|---|
+| every device 0.15/0.13 | 3.395 x 10.425 | 2.78 x 11.135 |
+| drivers 3.0/0.13 | 3.395 x 13.64 | 2.78 x 14.385 |
+| PBL and PBLB 2.0/0.13 | 3.395 x 12.94 | 2.78 x 13.685 |
+
+The generator draws widths up to 5 um and lengths up to 1 um and stops with
+one line past that, for example `colza: NW1 w = 5.05 um is past the
+generator's range (w at most 5 um)`. Within that range a strip can still be
+too wide for the pitch, and then it stops with one line naming the strip
+(`col6t: the write driver is 2.58 um wide and does not fit in the 2.78 um
+pitch`). With every device at one length, colza fits up to 0.85 um (the
+pull-up stops it at 0.9 um). col6t is much tighter, because its driver has
+four gates in a row and its gate of MB three columns. It fits every device up
+to 0.23 um, and all four drivers at 0.8 um width up to 0.28 um. A driver whose
+two series devices differ in width needs a contact between them and fits
+somewhat shorter lengths.
+
+### Building and sign-off
+
+Until the sizing tool writes colza and col6t into `sizes/column.json`, both
+views are built by hand from the provisional sizes:
+
+    PYTHONPATH=src .venv/bin/python -m conserve netlist colza --sizes tests/cases/column_sizes.json --out build/netlist/colza.spice
+    PYTHONPATH=src .venv/bin/python -m conserve layout cell colza --sizes tests/cases/column_sizes.json --out build/gds/colza.gds
+    signoff run signoff/za16x16.toml --only drawn -v --out build/signoff-colperiph
+
+and the same for col6t. With this generator the run gave `PASS drc 5 of 5`,
+`PASS lvs 10 of 10` and `PASS pex 5 of 5`. For colza the items were "no
+violation", "13 devices and 7 ports match" and "11.04 fF and 57 resistors of
+wiring", for col6t "no violation", "17 devices and 7 ports match" and "13.57
+fF and 84 resistors of wiring", with the figures `colza.area_um2=38.839` and
+`col6t.area_um2=33.874`.
+
+Besides this run, 43 size sets that draw were each built with the connectivity check,
+checked with the kit's deck (`run_drc.py --no_density`, which includes
+`sg13g2_maximal`) and matched with `signoff extract signoff/za16x16.toml CELL`.
+Per cell they were the provisional sizes, every device at 0.15/0.13, every
+length at 0.15 to 0.5 um (colza) or 0.15 to 0.2 um (col6t), wide drivers,
+wide pull-ups, every device 5 um wide, mixed sizes and 12 random sets from
+Python `random.Random` (W 0.15 to 3 um, L 0.13 to 0.25 um for colza and to
+0.18 um for col6t, on the 5 nm grid). All 43 passed the deck and matched.
+col6t refused 7 more sets with the one line above (every length at 0.25 um or
+more, a 0.4 um driver, and three random sets whose drivers were too wide),
+and colza one (every length at 1 um). As a control, a planted Metal1 and poly sliver gave
+three DRC items, and a mixed-size col6t layout against the provisional
+schematic made `signoff extract` exit 1 with the size mismatch.
+
+The sizes that `conserve size column` has since written into
+`sizes/column.json` (drivers 2.0/0.13 in colza and 1.2/0.13 in col6t, pull-ups
+0.4/0.13 and 0.3/0.13, the gates 0.3/0.13) were built by `make` and passed
+the same run, with colza 3.395 um x 12.585 um (42.73 um2, 11.19 fF of wiring)
+and col6t 2.78 um x 12.385 um (34.43 um2, 13.65 fF).
+
+The abutment was checked with a stack of three columns (unmirrored, mirrored
+in x, unmirrored), each with row 14 and a mirrored row 15 of its bitcell under
+the periphery cell, for both tiles, at the provisional sizes and at those of
+`sizes/column.json`. Every stack passed the kit's deck with no item, and the
+ties of row 15 and of the periphery face each other at the diffusion spacing,
+as between two bitcells.
+
+Not run: the column benches on the extracted cells, density and antenna
+rules, and an LVS of a whole column. The sweep and the stacks were throwaway
+scripts under build/, not committed. The provisional sizes are hand-written
+test input, not a sizing result.
+
 ## Design rules
 
 Every width, space and enclosure comes from `sg13g2_tech_default.json` by name,
@@ -381,7 +558,7 @@ port and inner-net labels. The check traces the drawing with klayout.db
 (LayoutToNetlist). Diffusion outside the gates is source and drain, n+
 diffusion in the NWell is a well tie joined to the NWell, and p+ diffusion
 outside it is a substrate tie joined to the substrate. Cont, Metal1, Via1,
-Metal2, Via2 and Metal3 are connected in that order. A name found on two traced
+Metal2, Via2, Metal3, Via3 and Metal4 are connected in that order. A name found on two traced
 nets is an open, two names on one traced net are a short, and a mark on no
 shape is an error.
 
