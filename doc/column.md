@@ -321,6 +321,23 @@ sizes/column.json holds every corner. The worst are at ss_125: the precharge tim
 868.1 ps on colza and 674.9 ps on col6t, and the write line's fall 160.9 ps and
 165.3 ps. A write of 0 on colza needs no restore, because no line moved.
 
+The sizing and this bench run the schematic periphery. The same deck was run by
+hand on the extracted colza and col6t of `signoff run signoff/za16x16.toml --only
+drawn` (at tt_27 and ss_125, not committed), and the drawn cells are slower:
+
+| cell, figure at ss_125 | schematic | extracted | target |
+|---|---|---|---|
+| colza, WZ fall | 160.9 ps | 186.9 ps | 200 ps |
+| colza, restore | 868.1 ps | 970.9 ps | 1000 ps |
+| col6t, BLB fall / BL fall | 158.0 / 165.3 ps | 217.2 / 215.8 ps | 200 ps |
+| col6t, restore | 674.9 ps | 858.6 ps | 1000 ps |
+
+The drawn col6t misses the write line's target by 17 ps, and the drawn colza meets
+both targets with little to spare. The wiring of the drawn cells (11.2 fF in
+colza, 13.7 fF in col6t) and the drain areas of the long driver strips load the
+bitlines. The sizing has to check its pick on the drawn cell, and this is open
+in signoff/pending.
+
 ### The zero-aware write of 0
 
 A word of four colza columns writes 0 into cells that hold 0, and the charge from
