@@ -65,7 +65,7 @@ ours. A status names the run that settled it, or the issue that will.
      - high
      - Energy in the sizing objective; pull-up and write driver act only where a bitline must move.
      - energy stand-in bench (Write study, section Energy)
-     - open: zero_ratio 0.460 to 0.559 over the 15 corners on the stand-in; the energy rows wait for the tiles (step 5). The column periphery (colza) keeps PCH through a write and moves no column line in a 0->0 word: 0.23 fJ from the column supply for four columns at tt_27, against 233.9 fJ for a word of 1s, and up to 3.4 fC over leakage at ff_125 (The column periphery, section The zero-aware write of 0)
+     - open: zero_ratio 0.460 to 0.559 over the 15 corners on the stand-in; the energy rows wait for the tiles (step 5). The column periphery (colza) keeps PCH through a write and moves no column line in a 0->0 word: 0.40 fJ from the column supply for four columns at tt_27, against 277.2 fJ for a word of 1s, and up to 3.19 fC over leakage at ff_125 (The column periphery, section The zero-aware write of 0)
    * - DR9
      - An out-of-reach project row had no route to a release.
      - medium

@@ -96,14 +96,16 @@ def test_a_written_state_just_past_each_rail_band(q, din, written):
 
 class FakeColumn:
     """A column whose WZ fall time and restore time follow the widths: fall = 400 / driver ps,
-    restore = 320 / pull-up ps, for every corner and DIN."""
+    restore = 320 / pull-up ps, for every corner and DIN, times `slower` on the drawn cell."""
 
-    def __init__(self, tile="colza"):
-        self.tile, self.spec, self.runs = tile, SPEC, 0
+    def __init__(self, tile="colza", slower=1.0):
+        self.tile, self.spec, self.runs, self.slower = tile, SPEC, 0, slower
 
-    def run(self, devices, points):
+    def run(self, devices, points, drawn=False):
         self.runs += len(points)
-        return [{"wz_ps": [400 / devices["NW1"]["w"]], "restore_ps": [320 / devices["PBL"]["w"]]} for _ in points]
+        scale = self.slower if drawn else 1.0
+        return [{"wz_ps": [scale * 400 / devices["NW1"]["w"]], "restore_ps": [scale * 320 / devices["PBL"]["w"]]}
+                for _ in points]
 
 
 def test_size_takes_the_least_width_that_meets_each_target():
@@ -112,9 +114,21 @@ def test_size_takes_the_least_width_that_meets_each_target():
     assert devices["PBL"]["w"] == 0.4          # 320 / 0.3 = 1067 > 1000, 320 / 0.4 = 800 meets
 
 
+def test_a_drawn_cell_that_misses_steps_each_width_up():
+    """Drawn 1.3 times slower: the driver needs 400 x 1.3 / w <= 200, so 2.6 um, the next width 3.0;
+    the pull-up 320 x 1.3 / w <= 1000, so 0.416 um, the next width 0.5."""
+    devices = colperiph.size(FakeColumn(slower=1.3), log=lambda line: None)
+    assert devices["NW1"]["w"] == 3.0 and devices["PBL"]["w"] == 0.5
+
+
+def test_a_drawn_cell_that_never_meets_fails():
+    with pytest.raises(SpecError, match="widest driver tried"):
+        colperiph.size(FakeColumn(slower=2.0), log=lambda line: None)
+
+
 def test_size_fails_when_no_width_meets():
     class Slow(FakeColumn):
-        def run(self, devices, points):
+        def run(self, devices, points, drawn=False):
             return [{"wz_ps": [1e6], "restore_ps": [1.0]} for _ in points]
     with pytest.raises(SpecError, match="no driver width"):
         colperiph.size(Slow(), log=lambda line: None)
@@ -122,7 +136,7 @@ def test_size_fails_when_no_width_meets():
 
 def test_a_run_that_printed_no_fall_counts_as_never_reached():
     class Never(FakeColumn):
-        def run(self, devices, points):
+        def run(self, devices, points, drawn=False):
             return [{"restore_ps": [1.0]} for _ in points]
     with pytest.raises(SpecError, match="no driver width"):
         colperiph.size(Never(), log=lambda line: None)

@@ -8,7 +8,9 @@ its top and the sense amplifier at its bottom. The driver comes first: the least
 whose WZ (BLB, and BL for col6t) falls below [column] wz_mv at the far cell within we_lead_ps of
 WE at every corner. Then the pull-up: the least width that restores both bitlines to within
 restore_mv of the supply within restore_ps of WE falling, at ss_125. The column gate that drives
-PCB grows with the pull-up; the rest of the logic keeps small fixed sizes.
+PCB grows with the pull-up; the rest of the logic keeps small fixed sizes. The pick is then drawn
+by its layout generator, extracted with `signoff extract` and run again; a width whose drawn cell
+misses steps up until both targets hold. The bench runs the drawn cell.
 """
 
 from __future__ import annotations
@@ -17,6 +19,7 @@ import concurrent.futures
 import hashlib
 import json
 import math
+import subprocess
 from pathlib import Path
 
 from .. import netlist as nl
@@ -175,17 +178,54 @@ class Column:
                         nl.render({"cell": self.tile, "devices": devices}, "a sizing candidate", "conserve size column"))
         return folder
 
-    def run(self, devices: dict, points: list) -> list:
-        """Figures of each (corner, case) in points; a case is a dict of deck()'s keywords."""
+    def extracted(self, devices: dict) -> Path:
+        """The candidate drawn by its layout generator and extracted with `signoff extract`: the
+        netlist with the drawn wiring's parasitics."""
+        from ..layout import cells as generators
+
         folder = self.netlist(devices)
+        found = folder / "drawn" / f"{self.tile}.spice"
+        if found.is_file():
+            return found
+        nl.write_atomic(folder / "column.json", json.dumps({"cell": "column", self.tile: {"devices": devices}}) + "\n")
+        generators.build(self.tile, folder / "column.json", folder / f"{self.tile}.gds")
+        config = folder / "extract.toml"
+        config.write_text(f'include = "signoff/za16x16.limits.toml"\nname = "candidate"\n\n[library]\n'
+                          f'cells = ["{self.tile}"]\nlayout = "{folder}/{{cell}}.gds"\n'
+                          f'schematic = "{folder}/{{cell}}.spice"\nparasitics = "rc"\n\n[[cell]]\n'
+                          f'name = "{self.tile}"\nports = "{nl.PORTS[self.tile]}"\n')
+        try:
+            done = subprocess.run(["signoff", "extract", str(config), self.tile, "--out", str(folder / "extract"),
+                                   "--to", str(folder / "drawn")], cwd=sim.ROOT, capture_output=True, text=True)
+        except FileNotFoundError:
+            raise SpecError("signoff is not on PATH: the candidate's layout cannot be extracted") from None
+        if done.returncode or not found.is_file():
+            last = (done.stderr.strip() or done.stdout.strip() or "no output").splitlines()[-1]
+            raise SpecError(f"signoff extract of the candidate {self.tile} in {folder} failed: {last}")
+        return found
+
+    def run(self, devices: dict, points: list, drawn: bool = False) -> list:
+        """Figures of each (corner, case) in points; a case is a dict of deck()'s keywords. drawn runs
+        the candidate's extracted layout in place of its schematic."""
+        folder = self.netlist(devices)
+        periphery = self.extracted(devices) if drawn else folder / f"{self.tile}.spice"
+        view = "drawn_" if drawn else ""
+
+        def tag_of(case):
+            return view + "_".join(f"{key}{int(value)}" for key, value in sorted(case.items()))
+
+        # each deck written once, before the runs that read it
+        for _, case in points:
+            deck_path = folder / f"{tag_of(case)}.sp"
+            text = deck(self.tile, self.rows, self.cell, periphery, self.senseamp, self.height_um, self.spec, **case)
+            if not deck_path.is_file() or deck_path.read_text() != text:
+                nl.write_atomic(deck_path, text)
 
         def one(point):
             corner, case = point
-            tag = "_".join(f"{key}{int(value)}" for key, value in sorted(case.items()))
-            deck_path = folder / f"{tag}.sp"
-            deck_path.write_text(deck(self.tile, self.rows, self.cell, folder / f"{self.tile}.spice", self.senseamp,
-                                      self.height_um, self.spec, **case))
-            return sim.run_point(self.tile, corner, None, folder, folder / f"{tag}_{corner.name}", deck=deck_path)
+            tag = tag_of(case)
+            return sim.run_point(self.tile, corner, None, folder, folder / f"{tag}_{corner.name}",
+                                 deck=folder / f"{tag}.sp")
 
         with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
             found = list(pool.map(one, points))
@@ -249,7 +289,30 @@ def size(column: Column, log=print) -> dict:
     if chosen is None:
         raise SpecError(f"{column.tile}: no pull-up width up to {PULLUP_W[-1]:g} um restores the bitlines within "
                         f"{targets['restore_ps']:g} ps at ss_125")
-    return devices_of(column.tile, chosen, driver_w)
+    pullup_w = chosen
+
+    # the pick drawn and extracted: the drawn wiring loads the bitlines, so a width that misses
+    # there steps up to the next one, and the check repeats
+    while True:
+        devices = devices_of(column.tile, pullup_w, driver_w)
+        found = column.run(devices, drive + restore, drawn=True)
+        k, wz = worst_of([_figure(v, "wz_ps") for v in found[:len(drive)]])
+        j, back = worst_of([_figure(v, "restore_ps") for v in found[len(drive):]])
+        log(f"size column: {column.tile} drawn with pull-up {pullup_w:g} um, driver {driver_w:g} um: WZ after "
+            f"{wz:.1f} ps at {drive[k][0].name}, restore {back:.1f} ps at ss_125")
+        if wz <= targets["we_lead_ps"] and back <= targets["restore_ps"]:
+            return devices
+        if wz > targets["we_lead_ps"]:
+            driver_w = _next(DRIVER_W, driver_w, column.tile, "driver")
+        if back > targets["restore_ps"]:
+            pullup_w = _next(PULLUP_W, pullup_w, column.tile, "pull-up")
+
+
+def _next(widths: tuple, width: float, tile: str, what: str) -> float:
+    larger = [w for w in widths if w > width + 1e-9]
+    if not larger:
+        raise SpecError(f"{tile}: the drawn cell misses its target with the widest {what} tried, {width:g} um")
+    return larger[0]
 
 
 def flipped(q_v: float, din: int, vdd: float) -> bool:
@@ -266,7 +329,7 @@ def bench(column: Column, devices: dict, word: int = 4, log=print) -> dict:
     vdd = spec.vdd
     corners = list(spec.corners)
     writes = [(c, {"din": d, "write_cell": True}) for c in corners for d in (1, 0)]
-    found = column.run(devices, writes)
+    found = column.run(devices, writes, drawn=True)
     per_corner = {c.name: {} for c in corners}
     for (corner, case), values in zip(writes, found):
         d = case["din"]
@@ -280,7 +343,7 @@ def bench(column: Column, devices: dict, word: int = 4, log=print) -> dict:
     if column.tile == "colza":
         zero = [(c, {"din": 0, "write_cell": True, "flip": False, "columns": word}) for c in corners]
         still = [(c, {"din": 0, "write_cell": False, "we_on": False, "columns": word}) for c in corners]
-        moving, quiet = column.run(devices, zero), column.run(devices, still)
+        moving, quiet = column.run(devices, zero, drawn=True), column.run(devices, still, drawn=True)
         result["zero_word"] = {c.name: {"write_fc": round(_figure(a, "vcol_fc"), 4), "leak_fc": round(_figure(b, "vcol_fc"), 4)}
                                for c, a, b in zip(corners, moving, quiet)}
 
@@ -289,7 +352,7 @@ def bench(column: Column, devices: dict, word: int = 4, log=print) -> dict:
     cases = [("1", {"din": 1, "write_cell": True, "columns": word}), ("0", {"din": 0, "write_cell": True, "columns": word})]
     if column.tile == "colza":
         cases.append(("0->0", {"din": 0, "write_cell": True, "flip": False, "columns": word}))
-    runs = column.run(devices, [(typical, case) for _, case in cases])
+    runs = column.run(devices, [(typical, case) for _, case in cases], drawn=True)
     result["energy_fj"] = {name: {supply: round(_figure(values, f"v{supply}_fj"), 3)
                                   for supply in ("col", "cells", "we", "din", "pch")}
                            for (name, _), values in zip(cases, runs)}

@@ -100,15 +100,17 @@ summed over each bench's runs while signoff's parallel runs shared the two cores
 The sense amplifier adds two benches. In a run of `signoff run signoff/za16x16.toml
 --only spec` on the working tree of its change, timed the same way, offset took 40
 runs (the samples at tt_27) and 322 s summed, 8.1 s a run, because each sample
-bisects the input difference in 14 steps after checking both ends, 16 transients in all. sensetime took 15 runs and 20 s.
-Its DRC, LVS and extraction add a few seconds. `make test` also extracts za8t once
+bisects the input difference in 14 steps after checking both ends, 16 transients in
+all. sensetime took 15 runs and 20 s. Its DRC, LVS and extraction add a few seconds. `make test` also extracts za8t once
 (`signoff extract`, for the column bench's hand check), and `conserve size column`
 (388 ngspice runs, 868 s on 2 processes) runs outside CI, as the cell sizing does.
-Its periphery part, `conserve size column --rows 16 --bits 16 --from sizes`, took 444
-ngspice runs and 630 s on 3 processes (200 runs for colza, 244 for col6t), also
-outside CI. In its bench a 5 ns write on one column of 16 extracted cells took 5.5 s
-a run, and a word of four columns 29.7 s (13.1 s with nothing switching), averaged
-over the 15 corners from the run folders' file times, on the loaded machine.
+Its periphery part, `conserve size column --rows 16 --bits 16 --from sizes`, took 524
+ngspice runs and 611 s on 3 processes (216 runs for colza, 308 for col6t, with the
+drawn check's layouts and `signoff extract` of each pick), also outside CI. In its
+bench a 5 ns write on one column of 16 extracted cells took 5.5 s a run, and a word
+of four columns 29.7 s (13.1 s with nothing switching), averaged over the 15 corners
+from the run folders' file times of the earlier, schematic run, on the loaded
+machine.
 
 drv spends its time in the butterfly scan over 66 supply levels and in its restore
 transient. wtrip runs 24 transient writes of a 5 ns pulse.

@@ -272,71 +272,66 @@ logic stays at 0.3 um. Each candidate runs on one column of 16 extracted cells w
 the Metal2 bitline, the candidate at the top and the sense amplifier at the bottom,
 the far cell next to the amplifier.
 
-| stack width | colza: WZ below 60 mV at ss_125 | col6t: the later of BL and BLB |
+These first picks run on the candidate's schematic. The pick is then drawn by its
+layout generator, extracted with `signoff extract` and run again at the same
+corners, and a width whose drawn cell misses its target steps up to the next one
+until both targets hold. The drawn cells are slower, because their wiring (11.2 fF
+in colza, 13.8 fF in col6t) and the drains of the long driver strips load the
+bitlines.
+
+| stack width | colza: WZ below 60 mV at ss_125, schematic | col6t: the later of BL and BLB, schematic |
 |---|---|---|
 | 0.3 um | 901.1 ps | 536.4 ps |
 | 0.6 um | 473.0 ps | 303.3 ps |
 | 1.0 um | 294.6 ps | 205.8 ps |
-| 1.2 um | 251.3 ps | 182.3 ps (chosen) |
-| 1.5 um | 208.8 ps | |
-| 2.0 um | 167.3 ps (chosen) | |
+| 1.2 um | 251.3 ps | 182.3 ps (first pick), drawn 216.2 ps |
+| 1.5 um | 208.8 ps | drawn 192.1 ps (chosen) |
+| 2.0 um | 167.3 ps (first pick), drawn 187.0 ps (chosen) | |
 
 ss_125 was the worst corner for every width. The zero-aware driver must be wider
 because WZ also carries the drains of the 16 N4 devices. The pull-up met the
-restore at 0.4 um on colza (867.8 ps, 0.3 um gave 1061.4 ps) and at the least
-width tried, 0.3 um, on col6t (662.8 ps).
+restore at 0.4 um on colza (867.8 ps on the schematic, 970.7 ps drawn; 0.3 um gave
+1061.4 ps) and at the least width tried, 0.3 um, on col6t (662.8 ps, 860.8 ps drawn
+with the 1.5 um driver).
 
 | device | colza | col6t |
 |---|---|---|
 | PBL, PBLB | 0.4/0.13 | 0.3/0.13 |
 | PEQ | 0.24/0.13 | 0.18/0.13 |
 | PM1, PM2, NM1, NM2, PP1, PP2, NP1, NP2 | 0.3/0.13 | 0.3/0.13 |
-| NW1, NW2 (and NW3, NW4 on col6t) | 2.0/0.13 | 1.2/0.13 |
+| NW1, NW2 (and NW3, NW4 on col6t) | 2.0/0.13 | 1.5/0.13 |
 | PI, NI | | 0.6/0.13, 0.3/0.13 |
 
 The amplifier's part was kept from the committed sizes for this run
-(`conserve size column --rows 16 --bits 16 --from sizes`, 444 ngspice runs, 630 s
+(`conserve size column --rows 16 --bits 16 --from sizes`, 524 ngspice runs, 611 s
 on 3 processes), and the file was accepted. The whole command, which repeats the
-amplifier's part as well, was not run on this version.
+amplifier's part as well, was not run on this version. The drawn cells are signed
+off at these sizes: colza 3.395 x 12.585 um (42.73 um2) and col6t 2.78 x 12.685 um
+(35.26 um2) (`signoff run signoff/za16x16.toml --only drawn`).
 
 ## The periphery bench
 
-The same column then runs a whole write at every corner: WE rises, WS of the far
-cell's row falls 200 ps later and WWL rises after the spec's ws_lead (WL on
-ref6t), the far cell's supply sits at assist_vdd during the 5 ns pulse on za8t, WE
-falls hold_ps after the word line, and the pull-up restores the bitlines. Each
-write flips the far cell, and every other cell of the column stores the written
-value. Word lines and the written row's supply are ideal sources. Every write of a
-1 and of a 0 left the far cell in its new state at all 15 corners on both tiles.
+The same column then runs a whole write at every corner, on the drawn and
+extracted periphery: WE rises, WS of the far cell's row falls 200 ps later and WWL
+rises after the spec's ws_lead (WL on ref6t), the far cell's supply sits at
+assist_vdd during the 5 ns pulse on za8t, WE falls hold_ps after the word line, and
+the pull-up restores the bitlines. Each write flips the far cell, and every other
+cell of the column stores the written value. Word lines, the written row's supply
+and the control inputs are ideal sources. Every write of a 1 and of a 0 left the
+far cell in its new state at all 15 corners on both tiles.
 
-| corner | colza write 1: WZ fall | colza write 1: restore | col6t: WZ fall, 1 / 0 | col6t: restore, 1 / 0 |
+| corner | colza write 1: WZ fall | colza write 1: restore | col6t: fall, 1 / 0 | col6t: restore, 1 / 0 |
 |---|---|---|---|---|
-| tt_27 | 126.5 ps | 667.7 ps | 124.6 / 130.6 ps | 517.5 / 516.7 ps |
-| ff_m40 | 109.1 ps | 498.2 ps | 107.7 / 112.0 ps | 387.2 / 386.7 ps |
-| ss_m40 | 139.1 ps | 756.5 ps | 138.4 / 146.1 ps | 585.1 / 584.0 ps |
-| ss_125 | 160.9 ps | 868.1 ps | 158.0 / 165.3 ps | 674.9 / 673.9 ps |
-| sf_125 | 150.7 ps | 647.1 ps | 148.0 / 153.0 ps | 503.8 / 503.1 ps |
+| tt_27 | 146.3 ps | 750.2 ps | 151.3 / 150.7 ps | 670.7 / 661.4 ps |
+| ff_m40 | 125.1 ps | 563.9 ps | 129.1 / 128.5 ps | 506.4 / 499.2 ps |
+| ss_m40 | 162.4 ps | 860.8 ps | 168.2 / 168.4 ps | 774.9 / 763.5 ps |
+| ss_125 | 186.9 ps | 970.9 ps | 192.1 / 190.9 ps | 873.0 / 861.1 ps |
+| sf_125 | 173.8 ps | 728.9 ps | 177.0 / 176.0 ps | 660.9 / 652.1 ps |
 
 sizes/column.json holds every corner. The worst are at ss_125: the precharge time
-868.1 ps on colza and 674.9 ps on col6t, and the write line's fall 160.9 ps and
-165.3 ps. A write of 0 on colza needs no restore, because no line moved.
-
-The sizing and this bench run the schematic periphery. The same deck was run by
-hand on the extracted colza and col6t of `signoff run signoff/za16x16.toml --only
-drawn` (at tt_27 and ss_125, not committed), and the drawn cells are slower:
-
-| cell, figure at ss_125 | schematic | extracted | target |
-|---|---|---|---|
-| colza, WZ fall | 160.9 ps | 186.9 ps | 200 ps |
-| colza, restore | 868.1 ps | 970.9 ps | 1000 ps |
-| col6t, BLB fall / BL fall | 158.0 / 165.3 ps | 217.2 / 215.8 ps | 200 ps |
-| col6t, restore | 674.9 ps | 858.6 ps | 1000 ps |
-
-The drawn col6t misses the write line's target by 17 ps, and the drawn colza meets
-both targets with little to spare. The wiring of the drawn cells (11.2 fF in
-colza, 13.7 fF in col6t) and the drain areas of the long driver strips load the
-bitlines. The sizing has to check its pick on the drawn cell, and this is open
-in signoff/pending.
+970.9 ps on colza and 873.0 ps on col6t, against 1000 ps, and the write line's fall
+186.9 ps and 192.1 ps, against 200 ps. A write of 0 on colza needs no restore,
+because no line moved.
 
 ### The zero-aware write of 0
 
@@ -346,18 +341,19 @@ nothing switching (WE low, no row written), which is leakage alone.
 
 | corner | the 0->0 write | leakage alone | over leakage |
 |---|---|---|---|
-| tt_27 | 0.195 fC | 0.008 fC | 0.187 fC |
-| ss_m40 | 0.003 fC | 0.001 fC | 0.003 fC |
-| ff_125 | 5.043 fC | 1.618 fC | 3.424 fC |
-| fs_125 | 2.441 fC | 0.587 fC | 1.854 fC |
-| tt_125 | 1.611 fC | 0.334 fC | 1.277 fC |
+| tt_27 | 0.337 fC | 0.008 fC | 0.329 fC |
+| ss_m40 | 0.047 fC | 0.001 fC | 0.046 fC |
+| ff_125 | 4.808 fC | 1.617 fC | 3.191 fC |
+| fs_125 | 2.332 fC | 0.586 fC | 1.746 fC |
+| tt_125 | 1.613 fC | 0.333 fC | 1.280 fC |
 
 No column line moves, but the write is not free of charge beyond static leakage.
-At ff_125 the 3.42 fC over leakage is 1.8 % of the column charge of a word of 1s
-(195 fC at tt_27). Four more runs at ff_125 split it (made by hand from the
-bench's deck, not committed): with the row written and WE held low the column
-supply took 3.33 fC, with WE pulsed and no assist on the row 4.78 fC, and with
-neither WE nor assist 3.07 fC. So about 1.7 fC comes with WE and about 1.5 to 1.7 fC
+At ff_125 the 3.19 fC over leakage is 1.4 % of the column charge of a word of 1s
+(231 fC at tt_27). Four more runs at ff_125 on the schematic periphery split it
+(made by hand from the bench's deck, not committed): with the row written and WE
+held low the column supply took 3.33 fC, with WE pulsed and no assist on the row
+4.78 fC, and with neither WE nor assist 3.07 fC, against 5.04 fC for the bench's
+write and 1.62 fC of leakage. So about 1.7 fC comes with WE and about 1.5 to 1.7 fC
 with the row's own write, with or without the assist. We have not taken either part
 further. The WE part is consistent with the inner nodes SW and SM, which WE pulls to
 ground at each write and which leakage from the bitline refills, and a 2 um stack
@@ -373,17 +369,17 @@ which the tile's control buffers will drive from VDDP.
 
 | write | column supply | cells | WE | DIN |
 |---|---|---|---|---|
-| colza, word of 0->1 | 233.9 | 0.03 | 7.70 | 1.26 |
-| colza, word of 1->0 | 10.6 | 0.04 | 1.83 | 0 |
-| colza, word of 0->0 | 0.23 | 0.04 | 1.83 | 0 |
-| col6t, word of 1 | 154.7 | 12.4 | 6.34 | 0.60 |
-| col6t, word of 0 | 154.0 | 10.3 | 6.21 | 0 |
+| colza, word of 0->1 | 277.2 | 0 | 7.07 | 1.45 |
+| colza, word of 1->0 | 10.8 | 0.04 | 1.82 | 0 |
+| colza, word of 0->0 | 0.40 | 0.04 | 1.82 | 0 |
+| col6t, word of 1 | 237.9 | 12.3 | 6.51 | 0.93 |
+| col6t, word of 0 | 231.8 | 10.3 | 6.55 | 0 |
 
 The window runs from 50 ps before WE rises to the end of the restore, the same for
 both tiles. The energy stand-in put 20.1 fJ of a 16-column 0->0 word into the
 columns at tt_27 (Write study, section Energy), when PCH_B was toggled in every
-write. With PCH held, four columns take 0.23 fJ, about 0.9 fJ for 16. A word of 1s
+write. With PCH held, four columns take 0.40 fJ, about 1.6 fJ for 16. A word of 1s
 costs the ZA column more than a 6T word, because WZ carries the N4 drains and the
-driver is wider. The 1->0 word's 10.6 fJ is the QB charge of the flipping cells,
+driver is wider. The 1->0 word's 10.8 fJ is the QB charge of the flipping cells,
 which comes from WZ through N4. These figures are predictions of the column bench.
 The tile's energy bench holds the rows that count.
