@@ -132,3 +132,22 @@ def test_size_past_the_range_fails_with_one_clear_line(tmp_path, cell, changes, 
 ], ids=["w_at_most", "driver_just_fits"])
 def test_just_inside_the_range_draws(cell, changes):
     assert cells.connectivity(cell, sizes(cell, **changes)) == []
+
+
+@pytest.mark.parametrize("cell", ["colza", "col6t"])
+def test_the_drawing_does_not_depend_on_the_hash_seed(cell, tmp_path):
+    """Two processes with other string hashes draw the same shapes: the generator once picked a
+    shared net of two gates in set order."""
+    import klayout.db as db
+
+    drawn = []
+    for seed in ("1", "2"):
+        out = tmp_path / f"{cell}_{seed}.gds"
+        done = subprocess.run([sys.executable, "-m", "conserve", "layout", "cell", cell, "--sizes", str(PROVISIONAL),
+                               "--out", str(out)], cwd=ROOT, capture_output=True, text=True,
+                              env=dict(os.environ, PYTHONPATH=str(ROOT / "src"), PYTHONHASHSEED=seed))
+        assert done.returncode == 0, done.stderr
+        layout = db.Layout()
+        layout.read(str(out))
+        drawn.append(layout)
+    assert db.LayoutDiff().compare(drawn[0], drawn[1], db.LayoutDiff.Silent)

@@ -259,37 +259,15 @@ def size(column: Column, log=print) -> dict:
     drive = [(c, {"din": d}) for c in spec.corners for d in dins(column.tile)]
 
     # the driver: WZ low at the far cell within we_lead_ps at every corner
-    chosen = None
-    for width in DRIVER_W:
-        devices = devices_of(column.tile, FIRST_PULLUP_W, width)
-        found = [_figure(v, "wz_ps") for v in column.run(devices, drive)]
-        k, worst = worst_of(found)
-        log(f"size column: {column.tile} driver {width:g} um: WZ below {targets['wz_mv']:g} mV after {worst:.1f} ps "
-            f"at {drive[k][0].name}, DIN={drive[k][1]['din']} (target {targets['we_lead_ps']:g} ps)")
-        if worst <= targets["we_lead_ps"]:
-            chosen = width
-            break
-    if chosen is None:
-        raise SpecError(f"{column.tile}: no driver width up to {DRIVER_W[-1]:g} um brings WZ low within "
-                        f"{targets['we_lead_ps']:g} ps")
-    driver_w = chosen
+    driver_w = _least(column, DRIVER_W, lambda w: devices_of(column.tile, FIRST_PULLUP_W, w), drive, "wz_ps",
+                      targets["we_lead_ps"], f"driver {{width:g}} um: WZ below {targets['wz_mv']:g} mV after",
+                      "brings WZ low within", log)
 
     # the pull-up: both bitlines back within restore_ps at ss_125
     restore = [(by_name["ss_125"], {"din": d}) for d in dins(column.tile)]
-    chosen = None
-    for width in PULLUP_W:
-        devices = devices_of(column.tile, width, driver_w)
-        found = [_figure(v, "restore_ps") for v in column.run(devices, restore)]
-        k, worst = worst_of(found)
-        log(f"size column: {column.tile} pull-up {width:g} um: bitlines within {targets['restore_mv']:g} mV of the "
-            f"supply {worst:.1f} ps after WE at ss_125 (target {targets['restore_ps']:g} ps)")
-        if worst <= targets["restore_ps"]:
-            chosen = width
-            break
-    if chosen is None:
-        raise SpecError(f"{column.tile}: no pull-up width up to {PULLUP_W[-1]:g} um restores the bitlines within "
-                        f"{targets['restore_ps']:g} ps at ss_125")
-    pullup_w = chosen
+    pullup_w = _least(column, PULLUP_W, lambda w: devices_of(column.tile, w, driver_w), restore, "restore_ps",
+                      targets["restore_ps"], f"pull-up {{width:g}} um: bitlines within {targets['restore_mv']:g} mV "
+                      "of the supply after", "restores the bitlines within", log)
 
     # the pick drawn and extracted: the drawn wiring loads the bitlines, so a width that misses
     # there steps up to the next one, and the check repeats
@@ -306,6 +284,20 @@ def size(column: Column, log=print) -> dict:
             driver_w = _next(DRIVER_W, driver_w, column.tile, "driver")
         if back > targets["restore_ps"]:
             pullup_w = _next(PULLUP_W, pullup_w, column.tile, "pull-up")
+
+
+def _least(column: Column, widths: tuple, devices_for, points: list, key: str, target: float, said: str,
+           failed: str, log) -> float:
+    """The least width whose worst figure over points lies within target."""
+    for width in widths:
+        found = [_figure(v, key) for v in column.run(devices_for(width), points)]
+        k, worst = worst_of(found)
+        log(f"size column: {column.tile} {said.format(width=width)} {worst:.1f} ps at {points[k][0].name}, "
+            f"DIN={points[k][1]['din']} (target {target:g} ps)")
+        if worst <= target:
+            return width
+    what = said.split()[0]
+    raise SpecError(f"{column.tile}: no {what} width up to {widths[-1]:g} um {failed} {target:g} ps")
 
 
 def _next(widths: tuple, width: float, tile: str, what: str) -> float:

@@ -10,7 +10,7 @@ from ...netlist import TOPOLOGY, read_sizes
 from ..draw import Canvas
 from ..parts import Strip, gl, gr, snap, snap_up
 from . import ref6t, za8t
-from .senseamp import DRAWN_AS, WELLS, Block, lift, spacing_table
+from .senseamp import DRAWN_AS, WELLS, Block, lift, spacing_table, take_rules
 
 ROOT = Path(__file__).resolve().parents[4]
 BITCELL = {"colza": ("za8t", za8t), "col6t": ("ref6t", ref6t)}
@@ -55,17 +55,9 @@ class Periphery:
         self.x_line = {"BL": self.x_bl, "BLB": self.x_blb}
         self.axis = snap((self.x_bl + self.x_blb) // 2, canvas)
 
-        self.cnt = canvas.cnt
-        self.hc = self.cnt // 2
-        self.cenc, self.penc = r("Cnt_c"), r("Cnt_d")
-        self.hpoly = self.hc + self.penc
-        self.m1s, self.m1end = r("M1_b"), r("M1_c1")
-        self.v1, self.v1enc, self.v1end = r("V1_a"), r("V1_c"), r("V1_c1")
-        self.hv1 = self.v1 // 2
-        self.m2w, self.m2s, self.m2end = r("Mn_a"), r("Mn_b"), r("Vn_c1")
+        take_rules(self, canvas)
         self.vn = r("Vn_a")
         self.hvn = self.vn // 2
-        self.gat_b, self.gat_c = r("Gat_b"), r("Gat_c")
         self.act_s = r("Act_b")
         self.wire_h = self.v1 + 2 * self.v1enc
         self.mn_len = snap_up(-(-canvas.rules.area_nm2("Mn_d") // self.m2w), self.grid)
@@ -186,7 +178,7 @@ class Periphery:
         ends = [set(self.topology[n][0:3:2]) for n in gates]
         contacts = [None]
         for a, b in zip(ends, ends[1:]):
-            shared = sorted(a & b, key=lambda net: net == contacts[-1])
+            shared = sorted(a & b, key=lambda net: (net == contacts[-1], net))
             if not shared:
                 raise ValueError(f"{self.cell}: {', '.join(gates)} share no terminals in a row")
             contacts.append(shared[0])

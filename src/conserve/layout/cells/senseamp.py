@@ -173,6 +173,20 @@ def split(total: int, count: int, grid: int) -> list:
     return [base + grid if k < extra else base for k in range(count)]
 
 
+def take_rules(block, canvas: Canvas) -> None:
+    """The contact, via, metal and poly rules that the column's generators use, as attributes."""
+    r = canvas.r
+    block.cnt = canvas.cnt
+    block.hc = block.cnt // 2
+    block.cenc, block.penc = r("Cnt_c"), r("Cnt_d")
+    block.hpoly = block.hc + block.penc
+    block.m1s, block.m1end = r("M1_b"), r("M1_c1")
+    block.v1, block.v1enc, block.v1end = r("V1_a"), r("V1_c"), r("V1_c1")
+    block.hv1 = block.v1 // 2
+    block.m2w, block.m2s, block.m2end = r("Mn_a"), r("Mn_b"), r("Vn_c1")
+    block.gat_b, block.gat_c = r("Gat_b"), r("Gat_c")
+
+
 class Amplifier:
     def __init__(self, canvas: Canvas, sizes: dict):
         self.canvas = canvas
@@ -191,15 +205,7 @@ class Amplifier:
         self.width = pitch["width"]
         self.x_bl, self.x_blb = pitch["BL"], pitch["BLB"]
         self.axis = snap((self.x_bl + self.x_blb) // 2, canvas)
-        self.cnt = canvas.cnt
-        self.hc = self.cnt // 2
-        self.cenc, self.penc = r("Cnt_c"), r("Cnt_d")
-        self.hpoly = self.hc + self.penc
-        self.m1s, self.m1end = r("M1_b"), r("M1_c1")
-        self.v1, self.v1enc, self.v1end = r("V1_a"), r("V1_c"), r("V1_c1")
-        self.hv1 = self.v1 // 2
-        self.m2w, self.m2s, self.m2end = r("Mn_a"), r("Mn_b"), r("Vn_c1")
-        self.gat_b, self.gat_c = r("Gat_b"), r("Gat_c")
+        take_rules(self, canvas)
         self.cnt_e = r("Cnt_e")
         self.act_s = r("Act_b")
         self.wire_h = self.v1 + 2 * self.v1enc                 # Metal1 that can take a Via1

@@ -304,8 +304,11 @@ with the 1.5 um driver).
 
 The amplifier's part was kept from the committed sizes for this run
 (`conserve size column --rows 16 --bits 16 --from sizes`, 524 ngspice runs, 611 s
-on 3 processes), and the file was accepted. The whole command, which repeats the
-amplifier's part as well, was not run on this version. The drawn cells are signed
+on 3 processes), and the file was accepted. After the generator's choice of a
+shared net between two gates was made independent of Python's string hashing, the
+same command was run again and wrote a byte-equal file (524 runs, 548 s on 3
+processes). The whole command, which repeats the amplifier's part as well, was not
+run on this version. The drawn cells are signed
 off at these sizes: colza 3.395 x 12.585 um (42.73 um2) and col6t 2.78 x 12.685 um
 (35.26 um2) (`signoff run signoff/za16x16.toml --only drawn`).
 
