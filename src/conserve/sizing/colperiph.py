@@ -68,7 +68,8 @@ def deck(tile: str, rows: int, cell: Path, periphery: Path, senseamp: Path, heig
     amplifier at the bottom, both bitlines precharged. WE rises, the far cell's row is written if
     write_cell (WS falls and WWL rises we_lead later on za8t, WL on ref6t, with the cell supply at
     assist_vdd during a za8t pulse), WE falls hold_ps after the word line has started to fall, and the
-    pull-up then restores the bitlines. Prints wz_ps, restore_ps, q_far_v and charges by supply in fC."""
+    pull-up then restores the bitlines. Prints wz_ps, restore_ps, q_far_v, and the charge (fC) and
+    energy (fJ) drawn from each source."""
     leaf, ports = LEAF[tile]
     write = spec.write
     column = spec.column
@@ -145,7 +146,6 @@ def deck(tile: str, rows: int, cell: Path, periphery: Path, senseamp: Path, heig
               "  end",
               "end",
               f"meas tran q_far find v(xc0_{far}.q) at=$&tmeas", "let q_far_v = q_far", "print q_far_v"]
-    # charges from just before WE's edge, when the initial state has settled, to the end
     # charge and energy drawn from each source, from just before WE's edge (the initial state has
     # settled) to the end
     for source, node in (("vcol", "VCOL"), ("vcells", "VCELLS"), ("vwe", "WE"), ("vdin", "DIN"), ("vpch", "PCH")):
@@ -155,7 +155,6 @@ def deck(tile: str, rows: int, cell: Path, periphery: Path, senseamp: Path, heig
                   f"print {source}_fc {source}_fj"]
     lines += [".endc"]
     return "\n".join(lines) + "\n"
-
 
 
 # ---- runs ------------------------------------------------------------------------------------
@@ -169,6 +168,7 @@ class Column:
         self.tile, self.rows, self.cell, self.senseamp = tile, rows, cell, senseamp
         self.height_um, self.spec, self.work, self.jobs = height_um, spec, Path(work), jobs
         self.runs = 0
+        self.drawn = {}
 
     def netlist(self, devices: dict) -> Path:
         key = json.dumps(devices, sort_keys=True)
@@ -185,8 +185,11 @@ class Column:
 
         folder = self.netlist(devices)
         found = folder / "drawn" / f"{self.tile}.spice"
-        if found.is_file():
-            return found
+        key = json.dumps(devices, sort_keys=True)
+        # extracted once a run: a netlist left in the folder by an earlier run may be of another generator
+        if key in self.drawn:
+            return self.drawn[key]
+        found.unlink(missing_ok=True)
         nl.write_atomic(folder / "column.json", json.dumps({"cell": "column", self.tile: {"devices": devices}}) + "\n")
         generators.build(self.tile, folder / "column.json", folder / f"{self.tile}.gds")
         config = folder / "extract.toml"
@@ -202,6 +205,7 @@ class Column:
         if done.returncode or not found.is_file():
             last = (done.stderr.strip() or done.stdout.strip() or "no output").splitlines()[-1]
             raise SpecError(f"signoff extract of the candidate {self.tile} in {folder} failed: {last}")
+        self.drawn[key] = found
         return found
 
     def run(self, devices: dict, points: list, drawn: bool = False) -> list:
