@@ -288,16 +288,16 @@ def run(spec, rows: int, bits: int, out_dir: Path, work: Path | None = None, log
         raise SpecError(f"--bits {bits} lies outside {BITS_RANGE[0]} .. {BITS_RANGE[1]}")
     if spec.column is None:
         raise SpecError(f"spec {spec.path} has no [column] table of the periphery's targets")
-    cells = {leaf: ROOT / f"build/extracted/{leaf}.spice" for leaf in ("za8t", "ref6t")}
-    for path in cells.values():
-        if not path.is_file():
-            raise SpecError(f"extracted cell {path} is missing: run signoff extract signoff/za16x16.toml za8t ref6t")
     kept = None
     if start_dir is not None:
         kept = read(Path(start_dir) / "column.json")
         if kept.get("rows") != rows or kept.get("bits") != bits:
             raise SpecError(f"{Path(start_dir) / 'column.json'} was sized for {kept.get('rows')} rows and "
                             f"{kept.get('bits')} bits, not {rows} and {bits}")
+    cells = {leaf: ROOT / f"build/extracted/{leaf}.spice" for leaf in ("za8t", "ref6t")}
+    for path in cells.values():
+        if not path.is_file():
+            raise SpecError(f"extracted cell {path} is missing: run signoff extract signoff/za16x16.toml za8t ref6t")
     work = (Path(work) if work else Path(out_dir).parent / "sizing_column").resolve()
     start = time.time()
     if kept is None:

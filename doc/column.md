@@ -1,5 +1,9 @@
 # The column periphery
 
+Every column of a tile has a sense amplifier below row 0 and, above row 15, one cell
+with its pull-up, column gate and write driver (colza on za16x16, col6t on
+ref6t16x16, section Pull-up, column gate and write drivers).
+
 Each column reads through one buffered latch sense amplifier, the circuit of the
 reference thesis (section 3.4, figure 5). The input pair M1 M2 sits on BL and BLB,
 the cross-coupled pMOS load M3 M4 on the node TOP, and the enable M5 between TOP
@@ -36,16 +40,16 @@ every sizes file it reads or writes:
 | length | every L at least 1.5 Lmin = 0.195 um |
 | enable | W(M5) = 2 W(M3), the device that M5 feeds |
 
-The bitlines are precharged to the supply, so M1 and M2 always run with an
-overdrive of about 0.8 V. They must be weaker than the load, or the latch never
-leaves its reset state. Our first try (M1 0.6/0.195, M3 1.0/0.195) settled with
-both nodes at 0.08 V for any input. A strong load in turn makes the input pair's
-share of the decision small, so the offset of this latch is large. At M1 0.4/0.4
-and M3 4.0/0.3, 40 samples at tt_27 gave a sigma of 26.8 mV, against 13.8 mV from
-the input pair's threshold mismatch alone (section Offset). Split into groups with
-the kit's mm_ok switch (10 samples each, probe runs), the input pair gives 26.6 mV,
-because its current mismatch counts with the whole 0.8 V overdrive, the load
-19.8 mV and the logic on X1 and X2 9.7 mV.
+The bitlines are precharged to the supply, so M1 and M2 always run with an overdrive
+of about 0.9 V (0.902 V at tt_27, section Offset). They must be weaker than the
+load, or the latch never leaves its reset state. Our first try (M1 0.6/0.195, M3
+1.0/0.195) settled with both nodes at 0.08 V for any input. A strong load in turn
+makes the input pair's share of the decision small, so the offset of this latch is
+large. At M1 0.4/0.4 and M3 4.0/0.3, 40 samples at tt_27 gave a sigma of 26.8 mV,
+against 13.8 mV from the input pair's threshold mismatch alone (section Offset).
+Split into groups with the kit's mm_ok switch (10 samples each, probe runs), the
+input pair gives 26.6 mV, because its current mismatch counts with the whole
+overdrive, the load 19.8 mV and the logic on X1 and X2 9.7 mV.
 
 `conserve size column --rows 16 --bits 16` (`make column`) picks M1 and M3 from a
 grid of nine such pairs by the read that they allow. A candidate must decide within
