@@ -110,7 +110,8 @@ drawn check's layouts and `signoff extract` of each pick), also outside CI. In i
 bench a 5 ns write on one column of 16 extracted cells took 5.5 s a run, and a word
 of four columns 29.7 s (13.1 s with nothing switching), averaged over the 15 corners
 from the run folders' file times of the earlier, schematic run, on the loaded
-machine.
+machine. The whole command took 912 ngspice runs and 1706 s on 2 processes, while a
+CI run shared the machine.
 
 drv spends its time in the butterfly scan over 66 supply levels and in its restore
 transient. wtrip runs 24 transient writes of a 5 ns pulse.

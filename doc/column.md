@@ -311,8 +311,10 @@ The amplifier's part was kept from the committed sizes for this run
 on 3 processes), and the file was accepted. After the generator's choice of a
 shared net between two gates was made independent of Python's string hashing, the
 same command was run again and wrote a byte-equal file (524 runs, 548 s on 3
-processes). The whole command, which repeats the amplifier's part as well, was not
-run on this version. The drawn cells are signed
+processes). The whole command, `conserve size column --rows 16 --bits 16`, which
+repeats the amplifier's part as well, then wrote the same file but for its
+generated_by line (912 ngspice runs, 1706 s on 2 processes), and that file is the
+committed one. The drawn cells are signed
 off at these sizes: colza 3.395 x 12.585 um (42.73 um2) and col6t 2.78 x 12.685 um
 (35.26 um2) (`signoff run signoff/za16x16.toml --only drawn`).
 
