@@ -33,20 +33,14 @@ netlists: $(CELLS:%=build/netlist/%.spice)
 build/netlist/%.spice: sizes/%.json src/conserve/netlist/templates/%.spice.j2 src/conserve/netlist/__init__.py
 	$(CONSERVE) netlist $* --sizes $< --out $@
 
-build/netlist/senseamp.spice: sizes/column.json src/conserve/netlist/templates/senseamp.spice.j2 src/conserve/netlist/__init__.py
-	$(CONSERVE) netlist senseamp --sizes $< --out $@
-build/netlist/colza.spice: sizes/column.json src/conserve/netlist/templates/colza.spice.j2 src/conserve/netlist/__init__.py
-	$(CONSERVE) netlist colza --sizes $< --out $@
-build/netlist/col6t.spice: sizes/column.json src/conserve/netlist/templates/col6t.spice.j2 src/conserve/netlist/__init__.py
-	$(CONSERVE) netlist col6t --sizes $< --out $@
+# the column's cells share sizes/column.json, and their generators draw the bitcells from sizes/
+COLUMN_CELLS = senseamp colza col6t
+$(COLUMN_CELLS:%=build/netlist/%.spice): build/netlist/%.spice: sizes/column.json src/conserve/netlist/templates/%.spice.j2 src/conserve/netlist/__init__.py
+	$(CONSERVE) netlist $* --sizes $< --out $@
 
 layouts: $(CELLS:%=build/gds/%.gds)
-build/gds/senseamp.gds: sizes/column.json sizes/za8t.json $(wildcard src/conserve/layout/*.py src/conserve/layout/cells/*.py)
-	$(CONSERVE) layout cell senseamp --sizes $< --out $@
-build/gds/colza.gds: sizes/column.json sizes/za8t.json $(wildcard src/conserve/layout/*.py src/conserve/layout/cells/*.py)
-	$(CONSERVE) layout cell colza --sizes $< --out $@
-build/gds/col6t.gds: sizes/column.json sizes/ref6t.json $(wildcard src/conserve/layout/*.py src/conserve/layout/cells/*.py)
-	$(CONSERVE) layout cell col6t --sizes $< --out $@
+$(COLUMN_CELLS:%=build/gds/%.gds): build/gds/%.gds: sizes/column.json sizes/za8t.json sizes/ref6t.json $(wildcard src/conserve/layout/*.py src/conserve/layout/cells/*.py)
+	$(CONSERVE) layout cell $* --sizes $< --out $@
 build/gds/%.gds: sizes/%.json $(wildcard src/conserve/layout/*.py src/conserve/layout/cells/*.py)
 	$(CONSERVE) layout cell $* --sizes $< --out $@
 

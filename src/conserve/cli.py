@@ -14,8 +14,12 @@ import click
 from .spec import SpecError
 
 
-# Cells whose sizes live in a file of several cells
-SIZES_OF = {"senseamp": "sizes/column.json", "colza": "sizes/column.json", "col6t": "sizes/column.json"}
+def _sizes_of(cell: str) -> str:
+    """The committed sizes file of a cell: its own, or that of the group of cells it belongs to."""
+    from .netlist import GROUPS
+
+    group = next((name for name, cells in GROUPS.items() if cell in cells), cell)
+    return f"sizes/{group}.json"
 
 
 def _fail(message: str) -> None:
@@ -127,7 +131,7 @@ def netlist_cmd(cell: str, sizes_path: str | None, out_path: str | None) -> None
         return
     if cell not in netlist.TOPOLOGY:
         raise SpecError(f"unknown cell {cell!r}; cells: {', '.join(netlist.TOPOLOGY)}")
-    sizes_path = sizes_path or SIZES_OF.get(cell, f"sizes/{cell}.json")
+    sizes_path = sizes_path or _sizes_of(cell)
     made = netlist.write(sizes_path, out_path or f"build/netlist/{cell}.spice", cell)
     if made != cell:
         raise SpecError(f"{sizes_path} holds sizes of {made}, not {cell}")
@@ -146,7 +150,7 @@ def layout_cell(cell: str, sizes_path: str | None, out_path: str | None) -> None
     """Draw CELL from its sizes and the kit's rule table."""
     from .layout import cells as generators
 
-    generators.build(cell, sizes_path or SIZES_OF.get(cell, f"sizes/{cell}.json"), out_path or f"build/gds/{cell}.gds")
+    generators.build(cell, sizes_path or _sizes_of(cell), out_path or f"build/gds/{cell}.gds")
 
 
 @cli.command("bench-params")

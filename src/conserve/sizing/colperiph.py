@@ -25,6 +25,7 @@ from pathlib import Path
 from .. import netlist as nl
 from .. import sim
 from ..spec import SpecError
+from .rows import snap
 
 # Widths tried, least first
 PULLUP_W = (0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0)
@@ -36,13 +37,15 @@ EQ_RATIO = 0.6
 GATE_RATIO = 0.5
 LOGIC_W = 0.3
 STEP_PS = 5
+# Metal2 bitline between cell taps: 0.088 ohm/sq, 0.2 um wide, one cell high (its C is in the
+# extracted cells); Metal3 RWL likewise one cell wide.
 RSQ = 0.088
 WIRE_W_UM = 0.2
 JOBS = 2
 
 
 def _snap(value: float) -> float:
-    return round(max(0.15, round(value / nl.GRID_UM) * nl.GRID_UM), 3)
+    return max(nl.W_MIN_UM, snap(value))
 
 
 def devices_of(tile: str, pullup_w: float, driver_w: float) -> dict:

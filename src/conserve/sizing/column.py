@@ -34,6 +34,7 @@ from .. import sim
 from .. import spec as specmod
 from ..netlist import periphery
 from . import colperiph
+from .colperiph import RSQ, STEP_PS, WIRE_W_UM
 from ..spec import SpecError
 
 ROOT = sim.ROOT
@@ -59,11 +60,6 @@ SLACK = 0.05
 # The delay's margin covers what the column bench stands in for: a schematic pull-up and
 # amplifier, ideal RSEL and PCB edges, and the spread of SAE in the tile's buffers.
 MARGIN = 0.2
-# Metal2 bitline between cell taps: 0.088 ohm/sq, 0.2 um wide, one cell high (its C is in the
-# extracted cells); Metal3 RWL likewise one cell wide.
-RSQ = 0.088
-WIRE_W_UM = 0.2
-STEP_PS = 5
 STOP_NS = 2.5
 
 

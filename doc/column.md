@@ -156,8 +156,8 @@ The read of a stored 1 (BLB falling) is the slower one at every corner, by 95 to
 142 ps. We have not taken this apart. BLB also carries the N4 drains of all 16
 cells, which BL does not.
 
-A second simulation of the same column checks the bench by hand, in
-tests/test_column.py. With every cell off, BLB driven down by the split target
+A second simulation of the same column checks the bench against charge over
+current, in tests/test_column.py. With every cell off, BLB driven down by the split target
 in 1 ns draws a charge that gives its capacitance, 23.2 fF at tt_27. With the far
 cell's RWL high and BLB held half-way down, the cell sinks 31.7 uA. C times the
 target over I is 254.5 ps, against the bench's 303.2 ps for a stored 1 at tt_27
@@ -359,7 +359,7 @@ nothing switching (WE low, no row written), which is leakage alone.
 No column line moves, but the write is not free of charge beyond static leakage.
 At ff_125 the 3.19 fC over leakage is 1.4 % of the column charge of a word of 1s
 (231 fC at tt_27). Four more runs at ff_125 on the schematic periphery split it
-(made by hand from the bench's deck, not committed): with the row written and WE
+(edited copies of the bench's deck, not committed): with the row written and WE
 held low the column supply took 3.33 fC, with WE pulsed and no assist on the row
 4.78 fC, and with neither WE nor assist 3.07 fC, against 5.04 fC for the bench's
 write and 1.62 fC of leakage. So about 1.7 fC comes with WE and about 1.5 to 1.7 fC

@@ -286,8 +286,8 @@ load pair lies nearer the middle well tie. BL couples 0.40 fF to X2 and BLB
 
 ### Footprint
 
-The sizes are provisional: `tests/cases/column_sizes.json` is hand-written
-test input, not a sizing result, until the sizing tool writes
+The table below starts from the test input `tests/cases/column_sizes.json`,
+whose amplifier has the sizes that `conserve size column` later wrote into
 `sizes/column.json`. At those sizes the cell is 3.395 um x 19.27 um,
 65.42 um2. The footprint follows M1 and M3 as below (from `footprint()`, each
 row the provisional sizes with one change).
@@ -311,8 +311,8 @@ naming the strip.
 
 ### Building and sign-off
 
-Until `sizes/column.json` exists, both views are built by hand from the
-provisional sizes:
+`make all` builds both views from `sizes/column.json`. Other sizes, such as the
+test input, are drawn and checked with:
 
     PYTHONPATH=src .venv/bin/python -m conserve netlist senseamp --sizes tests/cases/column_sizes.json
     PYTHONPATH=src .venv/bin/python -m conserve layout cell senseamp --sizes tests/cases/column_sizes.json
@@ -478,8 +478,8 @@ somewhat shorter lengths.
 
 ### Building and sign-off
 
-Until the sizing tool writes colza and col6t into `sizes/column.json`, both
-views are built by hand from the provisional sizes:
+`make all` builds both views from `sizes/column.json`. The first runs drew them
+from the test input instead:
 
     PYTHONPATH=src .venv/bin/python -m conserve netlist colza --sizes tests/cases/column_sizes.json --out build/netlist/colza.spice
     PYTHONPATH=src .venv/bin/python -m conserve layout cell colza --sizes tests/cases/column_sizes.json --out build/gds/colza.gds
@@ -519,10 +519,11 @@ the periphery cell, for both tiles, at the provisional sizes and at those of
 ties of row 15 and of the periphery face each other at the diffusion spacing,
 as between two bitcells.
 
-Not run: the column benches on the extracted cells, density and antenna
+The periphery bench of `conserve size column` runs the extracted cells (The
+column periphery, section The periphery bench). Not run: density and antenna
 rules, and an LVS of a whole column. The sweep and the stacks were throwaway
-scripts under build/, not committed. The provisional sizes are hand-written
-test input, not a sizing result.
+scripts under build/, not committed. The provisional sizes are test input, not a
+sizing result.
 
 ## Design rules
 
